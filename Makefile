@@ -1,0 +1,50 @@
+# arm_bias views and checks
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON = $(or $(PYTHON_EXE),python3)
+TOOL = bin/ragbias $(wildcard lib/ragbias/*.tcl)
+CELLS = diode_unit diode_array
+
+.PHONY: all mag gds netlist ringcheck test signoff setup clean
+.DELETE_ON_ERROR:
+
+all: mag gds netlist
+
+setup:
+	bash .ci/setup
+
+mag: build/mag/diode_array.mag
+
+netlist: build/netlist/diode_array.spice
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+# Tiled arrays
+build/mag/diode_array.mag build/netlist/diode_array.spice &: mag/diode_unit.mag $(TOOL)
+	bin/ragbias tile -leaf diode_unit -n 38
+
+# GDS from Magic
+build/gds/%.gds: mag/write_gds.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	CELL=$* $(MAGIC) mag/write_gds.tcl < /dev/null > build/gds/$*.log 2>&1
+	@test -s $@ || { echo "gds: Magic wrote no $@, see build/gds/$*.log"; exit 1; }
+	@echo "gds: wrote $@"
+
+build/gds/diode_unit.gds: mag/diode_unit.mag
+build/gds/diode_array.gds: build/mag/diode_array.mag mag/diode_unit.mag
+
+# Own layout checks
+ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
+	$(PYTHON) checks/guard_ring.py build/gds/diode_unit.gds
+	$(PYTHON) checks/guard_ring.py build/gds/diode_array.gds
+
+test: setup all
+	bash tests/run
+
+signoff: setup all
+	signoff run signoff/arm_bias.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of arm_bias and ragbias was reviewed once before any design work, and a second review of the plan added two cases for the benches. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. Severity says which row of the specification the finding endangers.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The held mirror gate cannot settle from OFF to ON in 20 ns.
+     - A 1:200 mirror with about 5 pF of gate, driven through about 28 kohm from the 10 uA input, has a time constant of 140 to 160 ns. The kick of the series switch (140 to 260 mV) kept the current outside the 10% band for 220 to 310 ns.
+     - misses settle_on
+     - The mirror gate is held by 25 to 40 pF to ``vdd``, sized by ``driver size`` from the kick charge, or the kick is cancelled or buffered in ON mode.
+     - Not built yet: ``arm_bias:spec:settle_on*``.
+   * - 2
+     - The hold capacitance makes start-up slow.
+     - 35 pF charged by the 10 uA branch took 2.17 us at ss, -40 C and 3.0 V, and 40 pF took up to 3.3 us.
+     - misses startup
+     - A start-up assist charges the gate node until the reference is up and then draws nothing. The capacitance goes to ``vdd``.
+     - Not built yet: ``arm_bias:spec:startup*``.
+   * - 3
+     - The ON-current budget undercounts the resistor.
+     - The current goes as 1/R, so a sheet 10% low gives +11.1%. The n+ diffusion width moves with the MOS corner, so at 1 um width ss MOS with low resistance gives +16.0%.
+     - misses ion at the crossings
+     - Resistors are 3 um wide or more. The crossings ss_rlow and ff_rhigh are corners of the specification. The attempts are made in order (untrimmed, composite resistor, 3-bit trim) and recorded.
+     - Not built yet: ``arm_bias:spec:ion*``.
+   * - 4
+     - The MJ reference fails on pw2nd_05v5.
+     - Against the capacitance-weighted mj of 0.377, a correct single-junction fit gives 0.324 to 0.330, because the sidewall is a nearly constant 14% of Cj0.
+     - misses diode_mj
+     - The fit is CT = Cj0/(1+VR/Vbi)^mj + Cp, compared with the bottom junction's mj, on both devices.
+     - Not built yet: ``arm_bias:spec:diode_mj*``.
+   * - 5
+     - The fco proof cannot measure, or compares the tool with itself.
+     - The kit diode's RS is about 1.5e-9 ohm a unit, so the unit alone reaches a Q of 1 only near 2e23 Hz. With the tool's own access network added, a factor of 2 in the spreading term would still pass.
+     - blocks diode_fco
+     - The AC run includes the access network, and a test compares the tool's Rs with an independent calculation from the kit's sheet and contact resistances.
+     - Not built yet: ``arm_bias:spec:diode_fco*``.
+   * - 6
+     - The Is and n fit is biased at both ends.
+     - A default gmin adds 1e-13 A at 0.1 V, and above 0.72 V the high-injection term doubles the current. A window of 0.08 to 0.90 V gives IS +46%. At 27 C instead of the cards' 30 C, IS is 28% lower.
+     - misses diode_is and diode_n
+     - gmin of 1e-18 in extraction runs, a window from 3kT/q to where the slope leaves its low-current value, and extraction at the card's reference temperature.
+     - Not built yet: ``arm_bias:spec:diode_is*`` and ``arm_bias:spec:diode_n*``.
+   * - 7
+     - ``arm size`` and ``driver size`` cannot choose their record.
+     - pw2nd_05v5 and pd2nw_05v5 are both extracted for the same unit, and the commands name neither.
+     - degrades driver_proof
+     - Both commands take ``-device`` and ``-corner`` with defaults from the project's settings, and stop when the record is ambiguous.
+     - Not built yet: ``ragbias:command:arm_size`` and ``ragbias:command:driver_size``.
+   * - 8
+     - Switching transients stall in ngspice.
+     - Probes stopped with "timestep too small" at the series-switch edge, or ran over 5 minutes for 4 us, with a plain diode as well as the kit's.
+     - blocks the switch, startup and driver_proof benches
+     - The switch bench is built first on the kit diode array, with edges from the block's own inverters, and its options and time per run set the CI budget.
+     - Not built yet: ``arm_bias:spec:settle_on*``, ``arm_bias:spec:settle_off*`` and ``arm_bias:spec:driver_ton*``.
+   * - 9
+     - The start-up figure goes negative.
+     - At 3.6 V a good reference settles about 4 us before the ramp ends, so the figure is -3.99 us, which sign-off refuses against a maximum.
+     - blocks startup
+     - The bench prints zero when both currents settle before the ramp ends, and measures the slower of the two.
+     - Not built yet: ``arm_bias:spec:startup*``.
+   * - 10
+     - Locked open rows are forced out early.
+     - A check with nothing configured is not applicable, and an open row under which nothing fails is itself a failure.
+     - blocks CI at a landing
+     - signoff/arm_bias.toml lists arm_bias with its layout path build/gds/arm_bias.gds and its rebuilt LEF, and lists reference, driver, mirror_unit and mirror_array at their future paths, so their checks fail under their open rows. diode_array is a cell of its own. Each fault is planted once its target passes. The rows ``arm_bias:faults:dropped_2pi``, ``swapped_elastance`` and ``half_width_mirror`` were dropped because signoff refuses a row under which nothing fails, and those faults stay open as ``ragbias:fault`` rows.
+     - The signoff run of ``bash .ci/run`` at each landing, which ends SIGNOFF OPEN with every failure on the open list.
+   * - 11
+     - The ground switch has no margin on rgnd.
+     - 1600 um at L 0.5 um and Vgs 3.0 V gives 1.81 to 2.05 ohm at 125 C before wiring.
+     - degrades the rgnd stretch row
+     - The switch is 2000 um wide.
+     - Not built yet: ``ragbias:stretch:rgnd``.
+   * - 12
+     - Monte Carlo would not see resistor mismatch.
+     - The kit's n+ diffusion resistor has no mismatch term.
+     - weakens spread
+     - The reference uses a resistor with a mismatch model, or its bench adds the mismatch from a cited value and the datasheet says so.
+     - Not built yet: ``arm_bias:spec:spread*``.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The start-up row can pass a reference that never starts.
+     - A self-biased reference has a second stable state at low current. If the start-up circuit lets go early at 3.0 V and -40 C and the ON current rests at 0.1 mA, a bench that measures against the waveform's own final value prints zero, and a dc operating point can still land on the 2 mA state.
+     - passes a dead block
+     - The startup bench takes both final values from the dc bench's 2 mA state at the same corner, supply and temperature, times the last exit from the 5% band around them, and fails a run that ends outside the band.
+     - Not built yet: ``arm_bias:spec:startup*``, whose reason states the rule.
+   * - S2
+     - The settle_on row can take the disturbed current as its final value.
+     - With a hold capacitor too small, the kick raises the current by 25% and decays in 300 ns. Against the current at the end of a 50 ns pulse the figure passes, while against 2.0 mA it is about 275 ns. A short OFF pulse before the ON edge also hides the fault.
+     - passes a slow block
+     - The switch bench holds OFF until the mirror gate has settled before the ON edge, and takes the dc ON current at the same corner, supply and temperature as the final value.
+     - Not built yet: ``arm_bias:spec:settle_on*``, whose reason states the rule.
+
+No simulation was run for the second review's cases, because the startup and switch benches and the block they measure are not built yet.

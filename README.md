@@ -1,0 +1,39 @@
+# ragbias
+
+ragbias is a Tcl sizing tool for diode-based RF switch arms on SKY130. It characterises a diode unit in ngspice, sizes the diode array and its bias driver from the fits, and tiles drawn leaf cells into arrays in Magic. It runs under tclsh, and under Magic 8.3 in batch mode where it draws.
+
+The tool is proved by arm_bias, the bias cell of a shunt-diode T/R arm. A self-biased current reference feeds a complementary driver of pfet_g5v0d10v5 and nfet_g5v0d10v5 devices, which forces 2 mA through a tiled array of 38 p+/n-well diode units in ON mode and reverse-biases the array in OFF mode, from 3.3 V.
+
+## Set-up and use
+
+Two commands, run from the repository root on a fresh machine, do all the set-up. Each installs the Debian packages the project uses when they are missing and stops with one line when a tool of the machine image is absent.
+
+| command | what it does |
+| --- | --- |
+| `make signoff` | builds every layout, GDS and netlist from source and runs `signoff run signoff/arm_bias.toml` |
+| `make test` | builds the same views and runs the tests, ending with a line `N passed, N failed` |
+
+The project needs these tools of the machine image: Magic 8.3, ngspice, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The project's sign-off is `signoff run signoff/arm_bias.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the open list, signoff/pending, which `bash .ci/run` prints at its end.
+
+## The tool
+
+```
+bin/ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]
+```
+
+`tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array). The commands `diode extract`, `varactor fit`, `arm size` and `driver size` are not built yet. The user guide in doc/guide.rst describes the commands and cells.
+
+## Repository
+
+| folder | contents |
+| --- | --- |
+| bin/ | the `ragbias` launcher |
+| lib/ragbias/ | the Tcl package |
+| mag/ | drawn leaf cells and Magic scripts |
+| netlist/ | schematics written apart from the layout |
+| checks/ | the project's own layout checks |
+| signoff/ | sign-off configuration, the locked specification and the open list |
+| tests/ | test suites, with inputs in cases/ and planted faults in faults/ |
+| doc/ | user guide and design review |
+
+Built views go to build/, which is never committed.
