@@ -3,6 +3,8 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests scratch]
+configure -tmpdir [file join $root build tests scratch]
 lappend auto_path [file join $root lib]
 package require ragbias
 source [file join $root lib ragbias mag.tcl]
