@@ -43,7 +43,7 @@ ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
 test: setup all
 	bash tests/run
 
-signoff: setup all
+signoff: setup all ringcheck
 	signoff run signoff/arm_bias.toml
 
 clean:

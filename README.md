@@ -10,7 +10,7 @@ Two commands, run from the repository root on a fresh machine, do all the set-up
 
 | command | what it does |
 | --- | --- |
-| `make signoff` | builds every layout, GDS and netlist from source and runs `signoff run signoff/arm_bias.toml` |
+| `make signoff` | builds every layout, GDS and netlist from source, runs the project's own guard-ring check and then `signoff run signoff/arm_bias.toml` |
 | `make test` | builds the same views and runs the tests, ending with a line `N passed, N failed` |
 
 The project needs these tools of the machine image: Magic 8.3, ngspice, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The project's sign-off is `signoff run signoff/arm_bias.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the open list, signoff/pending, which `bash .ci/run` prints at its end.
