@@ -104,4 +104,20 @@ test tile-2.15 {a failed Magic run leaves the earlier array intact} -body {
     list $code [string match {ragbias: tile: Magic did not draw diode_array*see build/runs/tile-diode_array-*/magic.log} [last_line $output]] $kept [file exists [file join $clean build netlist]]
 } -result {1 1 earlier 0}
 
+test tile-2.16 {a Magic other than 8.3 fails in one line} -body {
+    set clean [scratch_project]
+    set bin [makeDirectory oldmagic-[clock clicks]]
+    makeFile "#!/bin/sh\necho 8.2.194" [file join $bin magic]
+    file attributes [file join $bin magic] -permissions 0755
+    lassign [ragbias_run $clean {tile -leaf diode_unit -n 4} [list PATH $bin:/usr/bin:/bin]] code output
+    list $code [last_line $output] [file exists [file join $clean build]]
+} -result {1 {ragbias: tile: Magic 8.3 is needed, 'magic --version' gives '8.2.194'} 0}
+
+test tile-2.17 {a missing Magic fails in one line} -body {
+    set clean [scratch_project]
+    set bin [makeDirectory nomagic-[clock clicks]]
+    lassign [ragbias_run $clean {tile -leaf diode_unit -n 4} [list PATH $bin:/usr/bin:/bin]] code output
+    list $code [last_line $output] [file exists [file join $clean build]]
+} -result {1 {ragbias: tile: magic is not on PATH} 0}
+
 cleanupTests

@@ -206,6 +206,16 @@ proc ragbias::tile::draw {plan folder} {
     magic::save [file join $folder [dict get $plan name]]
 }
 
+# Require Magic 8.3
+proc ragbias::tile::magic_version {} {
+    if {[auto_execok magic] eq ""} {
+        ragbias::fail "tile: magic is not on PATH"
+    }
+    if {[catch {exec magic --version < /dev/null 2>@1} version] || ![string match 8.3.* [string trim $version]]} {
+        ragbias::fail "tile: Magic 8.3 is needed, 'magic --version' gives '[string trim [lindex [split $version \n] 0]]'"
+    }
+}
+
 # Command line of ragbias tile
 proc ragbias::tile::main {arguments} {
     set options [ragbias::options tile $arguments {leaf "" n "" cols "" name ""}]
@@ -246,6 +256,7 @@ proc ragbias::tile::main {arguments} {
     }
 
     # Draw in Magic, in a run folder of its own
+    magic_version
     set folder [file join build runs tile-$name-[pid]]
     file delete -force $folder
     file mkdir $folder
