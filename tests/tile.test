@@ -47,6 +47,10 @@ test tile-1.9 {the netlist has one instance a unit on the leaf's ports} -body {
         [regexp -line {^\.subckt diode_array anode cathode vss$} $text]
 } -result {38 1}
 
+test tile-1.10 {two strapped ports at one height are refused} -body {
+    user_error {ragbias::tile::plan [ragbias::mag::read [file join $root tests cases level_ports.mag]] 4 "" level_array}
+} -result {tile: the labels of left and right are too close in height for separate straps}
+
 # Command line
 set project [scratch_project]
 

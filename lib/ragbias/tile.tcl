@@ -8,6 +8,7 @@ namespace eval ragbias::tile {
     variable spine_gap 1000
     variable via1_size 260
     variable via2_length 800
+    variable metal2_space 140
 }
 
 # Array name from the leaf name
@@ -25,6 +26,7 @@ proc ragbias::tile::plan {layout count columns name} {
     variable spine_gap
     variable via1_size
     variable via2_length
+    variable metal2_space
 
     lassign [ragbias::mag::bbox $layout] left bottom right top
     set pitch_x [expr {$right - $left}]
@@ -68,7 +70,19 @@ proc ragbias::tile::plan {layout count columns name} {
         }
     }
 
-    # Draw a met2 strap a row and a met3 spine a strapped port
+    # Keep the row straps of different ports apart
+    foreach port $strapped {
+        lassign [dict get $port box] x1 y1 x2 y2
+        set height [expr {($y1 + $y2) / 2}]
+        foreach other $strapped {
+            lassign [dict get $other box] u1 v1 u2 v2
+            if {$other ne $port && abs(($v1 + $v2) / 2 - $height) < $strap_width + $metal2_space} {
+                ragbias::fail "tile: the labels of [dict get $port name] and [dict get $other name] are too close in height for separate straps"
+            }
+        }
+    }
+
+    # Plan a met2 strap a row and a met3 spine a strapped port
     set array_width [expr {$columns * $pitch_x}]
     set straps {}
     set side_count [dict create west 0 east 0]
