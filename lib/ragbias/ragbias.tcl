@@ -5,9 +5,9 @@ namespace eval ragbias {
     variable library [file dirname [file normalize [info script]]]
     variable commands {
         tile           {tile.tcl     ragbias::tile::main}
-        {diode extract} {}
+        {diode extract} {diode.tcl ragbias::diode::main}
         {varactor fit}  {}
-        {arm size}      {}
+        {arm size}      {arm.tcl   ragbias::arm::main}
         {driver size}   {}
     }
 }
@@ -22,8 +22,8 @@ proc ragbias::say {command message} {
     flush stdout
 }
 
-# Find the kit
-proc ragbias::pdk {} {
+# Find the kit's folder
+proc ragbias::kit {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         fail "PDK_ROOT is not set"
     }
@@ -31,7 +31,12 @@ proc ragbias::pdk {} {
     if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
         set kit $::env(PDK)
     }
-    set root [file join $::env(PDK_ROOT) $kit]
+    return [list $kit [file join $::env(PDK_ROOT) $kit]]
+}
+
+# Find the kit's Magic set-up
+proc ragbias::pdk {} {
+    lassign [kit] kit root
     set magicrc [file join $root libs.tech magic $kit.magicrc]
     if {![file isfile $magicrc]} {
         fail "no Magic set-up for $kit under PDK_ROOT ($magicrc)"
