@@ -1,4 +1,4 @@
 * diode_unit schematic
 .subckt diode_unit anode cathode vss
-D1 anode cathode sky130_fd_pr__diode_pd2nw_05v5 area=0.4096 pj=2.56
+XD1 anode cathode sky130_fd_pr__diode_pd2nw_05v5 area=0.4096 perim=2.56
 .ends
