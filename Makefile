@@ -6,10 +6,18 @@ PYTHON = $(or $(PYTHON_EXE),python3)
 TOOL = bin/ragbias $(wildcard lib/ragbias/*.tcl)
 CELLS = diode_unit diode_array
 
-.PHONY: all mag gds netlist ringcheck test signoff setup clean
+# Diode records of the block
+DIODE = sky130_fd_pr__diode_pd2nw_05v5
+UNIT = 0.64x0.64
+CORNER = tt
+CELLS_IN_ARM = 38
+UNIT_RECORD = build/records/$(DIODE)-$(UNIT)-$(CORNER).json
+ARM_RECORD = build/records/diode_array-$(CELLS_IN_ARM)-$(DIODE)-$(UNIT)-$(CORNER).json
+
+.PHONY: all mag gds netlist records ringcheck test signoff setup clean
 .DELETE_ON_ERROR:
 
-all: mag gds netlist
+all: mag gds netlist records
 
 setup:
 	bash .ci/setup
@@ -23,6 +31,15 @@ gds: $(CELLS:%=build/gds/%.gds)
 # Tiled arrays
 build/mag/diode_array.mag build/netlist/diode_array.spice &: mag/diode_unit.mag $(TOOL)
 	bin/ragbias tile -leaf diode_unit -n 38
+
+# Unit and array records from the tool
+records: $(ARM_RECORD)
+
+$(UNIT_RECORD): $(TOOL)
+	bin/ragbias diode extract -device $(DIODE) -unit $(UNIT) -corner $(CORNER)
+
+$(ARM_RECORD): $(UNIT_RECORD) mag/diode_unit.mag netlist/diode_unit.spice ragbias.settings
+	bin/ragbias arm size -cells $(CELLS_IN_ARM) -unit $(UNIT) -device $(DIODE) -corner $(CORNER)
 
 # GDS from Magic
 build/gds/%.gds: mag/write_gds.tcl
