@@ -1,0 +1,155 @@
+#!/usr/bin/env tclsh
+# diode_proof bench
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require ragbias
+package require json
+source [file join $root lib ragbias card.tcl]
+
+set devices {sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pd2nw_05v5}
+
+proc stop {message} {
+    puts stderr "diode_proof: $message"
+    exit 1
+}
+
+proc progress {message} {
+    puts "diode_proof: $message"
+    flush stdout
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        stop "$name is not set, so this bench runs only under signoff"
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set corner $env(SIGNOFF_CORNER)
+
+# Take the unit's junction from the cell's netlist
+set handle [open $env(SIGNOFF_NETLIST)]
+set junctions [regexp -all -inline -line -nocase {^X\S+\s+\S+\s+\S+\s+(sky130_fd_pr__diode_\w+)\s+(.*)$} [read $handle]]
+close $handle
+if {[llength $junctions] != 3} {
+    stop "the netlist of diode_unit must hold one kit diode, not [expr {[llength $junctions] / 3}]"
+}
+lassign $junctions -> drawn settings
+if {![regexp -nocase {\marea\s*=\s*([0-9.eE+-]+)} $settings -> area]
+        || ![regexp -nocase {\m(?:pj|perim)\s*=\s*([0-9.eE+-]+)} $settings -> perimeter]} {
+    stop "the diode of diode_unit has no area and perimeter ($settings)"
+}
+set side [expr {sqrt($area)}]
+if {abs(4 * $side - $perimeter) > 0.001 * $perimeter} {
+    stop "the diode of diode_unit is not square (area $area um2, perimeter $perimeter um)"
+}
+set unit [format %gx%g [expr {round($side * 1000) / 1000.0}] [expr {round($side * 1000) / 1000.0}]]
+if {$drawn ni $devices} {
+    stop "diode_unit holds $drawn, which this bench does not prove"
+}
+progress "diode_unit holds $drawn, a $unit um junction"
+
+# Extract both devices, each in a folder of its own
+set records {}
+foreach device $devices {
+    set work [file join $folder $device]
+    file mkdir $work
+    progress "ragbias diode extract -device $device -unit $unit -corner $corner in $work"
+    cd $work
+    set status [catch {exec tclsh [file join $root bin ragbias] diode extract -device $device -unit $unit -corner $corner > extract.log 2>@1}]
+    cd $root
+    if {$status} {
+        stop "diode extract failed on $device, see [file join $work extract.log]"
+    }
+    set path [file join $work build records $device-$unit-$corner.json]
+    if {![file isfile $path]} {
+        stop "diode extract wrote no $path"
+    }
+    set handle [open $path]
+    dict set records $device [json::json2dict [read $handle]]
+    close $handle
+}
+
+# Run the same one-ports, without their test structure, under the sign-off models
+set deck [list "* diode_proof: Q of each one-port at zero bias" ".include $env(SIGNOFF_HEADER)" \
+    ".option gmin=1e-18 klu" ".temp [dict get $records [lindex $devices 0] temp_c]"]
+set currents {}
+set index 0
+foreach device $devices {
+    set record [dict get $records $device]
+    if {[dict get $record temp_c] != [dict get $records [lindex $devices 0] temp_c]} {
+        stop "the two records were extracted at different temperatures"
+    }
+    set handle [open [file join $folder $device build records [dict get $record network]]]
+    set network [read $handle]
+    close $handle
+    if {[regsub -all -line {^(\.subckt|\.ends)\s+ragbias_unit\M} $network "\\1 unit$index" network] != 2} {
+        stop "the network of $device does not hold one ragbias_unit subcircuit"
+    }
+    lappend deck $network "Vport$index port$index 0 dc 0 ac 1" "Xport$index port$index 0 unit$index"
+    lappend currents i(Vport$index)
+    incr index
+}
+lappend deck .control "set wr_singlescale" "set wr_vecnames" "option numdgt=15" \
+    "ac dec 200 1e10 1e14" "wrdata q.txt [join $currents]" quit .endc .end
+set work [file join $folder quality]
+file mkdir $work
+set handle [open [file join $work q.sp] w]
+puts $handle [join $deck \n]
+close $handle
+progress "AC sweep of both one-ports in $work"
+cd $work
+set status [catch {exec ngspice -b -o q.log q.sp < /dev/null > /dev/null 2>@1}]
+cd $root
+if {$status || ![file isfile [file join $work q.txt]]} {
+    stop "the AC sweep failed, see [file join $work q.log]"
+}
+
+# Find where Q falls through 1
+set handle [open [file join $work q.txt]]
+set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+close $handle
+set crossings {}
+for {set index 0} {$index < [llength $devices]} {incr index} {
+    set previous {}
+    set crossing ""
+    foreach line $lines {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != 1 + 2 * [llength $devices]} {
+            stop "q.txt has a line of [llength $values] values"
+        }
+        set frequency [lindex $values 0]
+        set real [expr {-[lindex $values [expr {1 + 2 * $index}]]}]
+        set imaginary [expr {-[lindex $values [expr {2 + 2 * $index}]]}]
+        set magnitude [expr {$real * $real + $imaginary * $imaginary}]
+        set resistance [expr {$real / $magnitude}]
+        set reactance [expr {-$imaginary / $magnitude}]
+        set quality [expr {-$reactance / $resistance}]
+        if {$previous ne "" && [lindex $previous 1] > 1 && $quality <= 1} {
+            lassign $previous low_frequency low_quality
+            set fraction [expr {log($low_quality) / (log($low_quality) - log($quality))}]
+            set crossing [expr {exp(log($low_frequency) + $fraction * (log($frequency) - log($low_frequency)))}]
+            break
+        }
+        set previous [list $frequency $quality]
+    }
+    if {$crossing eq ""} {
+        stop "Q of [lindex $devices $index] never falls through 1 between 10 GHz and 100 THz"
+    }
+    lappend crossings $crossing
+}
+
+# Compare with the kit's cards and the AC run
+set kit [ragbias::card::load $corner]
+foreach device $devices crossing $crossings {
+    set record [dict get $records $device]
+    set card [ragbias::card::diode $kit $device $area $perimeter [dict get $record temp_c]]
+    progress "$device: fco [format %.4g [dict get $record fco_hz]] Hz from the tool, Q of 1 at [format %.4g $crossing] Hz"
+    foreach {figure extracted expected} [list \
+            is_error_pct [dict get $record is_a] [dict get $card is] \
+            n_error_pct [dict get $record n] [dict get $card n] \
+            cj_error_pct [dict get $record cj0_f] [dict get $card cj0] \
+            mj_error_pct [dict get $record mj] [dict get $card mj] \
+            fco_error_pct [dict get $record fco_hz] $crossing] {
+        puts [format "%s = %.4f" $figure [expr {100.0 * abs($extracted - $expected) / abs($expected)}]]
+    }
+}
