@@ -36,25 +36,25 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - Against the capacitance-weighted mj of 0.377, a correct single-junction fit gives 0.324 to 0.330, because the sidewall is a nearly constant 14% of Cj0.
      - misses diode_mj
      - The fit is CT = Cj0/(1+VR/Vbi)^mj + Cp, compared with the bottom junction's mj, on both devices.
-     - Not built yet: ``arm_bias:spec:diode_mj*``.
+     - The diode_proof bench, row diode_mj, on both devices. In the sign-off run of ``bash .ci/run`` the fit gave mj 7.0% under the card's bottom mj for pd2nw_05v5 and 0.14% for pw2nd_05v5.
    * - 5
      - The fco proof cannot measure, or compares the tool with itself.
      - The kit diode's RS is about 1.5e-9 ohm a unit, so the unit alone reaches a Q of 1 only near 2e23 Hz. With the tool's own access network added, a factor of 2 in the spreading term would still pass.
      - blocks diode_fco
      - The AC run includes the access network, and a test compares the tool's Rs with an independent calculation from the kit's sheet and contact resistances.
-     - Not built yet: ``arm_bias:spec:diode_fco*``.
+     - The diode_proof bench, row diode_fco, whose AC run holds the unit's access network, and the test diode-3.2, which holds the tool's Rs to a hand calculation from the kit's sheet and contact resistances within 15%.
    * - 6
      - The Is and n fit is biased at both ends.
      - A default gmin adds 1e-13 A at 0.1 V, and above 0.72 V the high-injection term doubles the current. A window of 0.08 to 0.90 V gives IS +46%. At 27 C instead of the cards' 30 C, IS is 28% lower.
      - misses diode_is and diode_n
      - gmin of 1e-18 in extraction runs, a window from 3kT/q to where the slope leaves its low-current value, and extraction at the card's reference temperature.
-     - Not built yet: ``arm_bias:spec:diode_is*`` and ``arm_bias:spec:diode_n*``.
+     - The diode_proof bench, rows diode_is and diode_n, and the tests diode-2.3 to diode-2.6 of the window on a recorded sweep, which keep the fit through the high-current end as a known case (Is 59% high, n 4.8% high).
    * - 7
      - ``arm size`` and ``driver size`` cannot choose their record.
      - pw2nd_05v5 and pd2nw_05v5 are both extracted for the same unit, and the commands name neither.
      - degrades driver_proof
      - Both commands take ``-device`` and ``-corner`` with defaults from the project's settings, and stop when the record is ambiguous.
-     - Not built yet: ``ragbias:command:arm_size`` and ``ragbias:command:driver_size``.
+     - The test arm-1.3, where ``arm size`` stops on two records, and arm-1.4 and arm-1.5, where ``-device`` or the settings choose one. ``driver size`` is not built yet (``ragbias:command:driver_size``).
    * - 8
      - Switching transients stall in ngspice.
      - Probes stopped with "timestep too small" at the series-switch edge, or ran over 5 minutes for 4 us, with a plain diode as well as the kit's.
@@ -71,7 +71,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - Locked open rows are forced out early.
      - A check with nothing configured is not applicable, and an open row under which nothing fails is itself a failure.
      - blocks CI at a landing
-     - signoff/arm_bias.toml lists arm_bias with its layout path build/gds/arm_bias.gds and its rebuilt LEF, and lists reference, driver, mirror_unit and mirror_array at their future paths, so their checks fail under their open rows. diode_array is a cell of its own. Each fault is planted once its target passes. The rows ``arm_bias:faults:dropped_2pi``, ``swapped_elastance`` and ``half_width_mirror`` were dropped because signoff refuses a row under which nothing fails, and those faults stay open as ``ragbias:fault`` rows.
+     - signoff/arm_bias.toml lists arm_bias with its layout path build/gds/arm_bias.gds and its rebuilt LEF, and lists reference, driver, mirror_unit and mirror_array at their future paths, so their checks fail under their open rows. diode_array is a cell of its own. Each fault is planted once its target passes. The rows ``arm_bias:faults:dropped_2pi``, ``swapped_elastance`` and ``half_width_mirror`` were dropped because signoff refuses a row under which nothing fails. dropped_2pi and swapped_elastance are planted with the diode extract command, and half_width_mirror stays open as a ``ragbias:fault`` row.
      - The signoff run of ``bash .ci/run`` at each landing, which ends SIGNOFF OPEN with every failure on the open list.
    * - 11
      - The ground switch has no margin on rgnd.

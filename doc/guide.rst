@@ -54,6 +54,106 @@ The tile command
 
 Outputs are written in the run folder and moved into place only when Magic has drawn every unit, so a failed run leaves the earlier array intact. On bad input, such as an unknown leaf, an ``-n`` that is not a positive integer, a garbled leaf or a missing ``PDK_ROOT``, the command prints one line and exits with 1. When Magic fails, the message names the run folder's log.
 
+The diode extract command
+-------------------------
+
+``bin/ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]`` characterises one diode unit of the kit in ngspice and fits the textbook models to it, after sections 2.2.2 and 2.4.2 of the CMOS diode dissertation. D is the kit's full device name, and W and L are the island's size in um. It runs three single-threaded ngspice decks, each in its own folder under build/runs, and writes a record of the unit to build/records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - what is taken from it
+   * - one-port
+     - the unit's access network and junction, behind a probe resistance of 1 ohm and a pad of 5 fF, with the open and short structures of the same fixture, at 10 GHz and zero bias
+     - Rs and Cj0 by the open and short de-embedding of equations 2-15 to 2-20
+   * - forward sweep
+     - the kit diode behind the Rs just found, 0 to 1.0 V in 5 mV steps
+     - Is and n from the ideal-diode law, from 3kT/q up to where the local ideality leaves its low-current value by more than 0.5%
+   * - reverse C-V sweep
+     - one copy of the kit diode for each reverse bias from 0 to ``-vr`` (3.3 V by default) in steps of about 50 mV, at 1 MHz
+     - Cj, mj, Vbi and Cp of CT = Cj / (1 + VR/Vbi)^mj + Cp, with Cp held at zero or above
+
+The access network is drawn from the unit's geometry. The island, its contacts and a contacted ring 0.27 um away follow the rules of the drawn leaf, so a 0.64 x 0.64 um unit gets the 4 island contacts and 16 ring contacts that mag/diode_unit.mag has. The well under and around the island is a resistor mesh of cells of about 0.04 um, drained at the ring's inner edge, and the island's own diffusion is a second mesh over it. The junction is split over the island's cells as kit diodes whose areas and perimeters add up to the unit's. Sheet and contact resistances are the kit's own figures for the corner (rnw, sw_pw_rs, sw_rdp, sw_rdn, rcp, rcn and rcl1), taken at the run's temperature with the kit's temperature coefficients.
+
+The command prints a table of the extracted figures beside the kit card's, with fco = 1/(2 pi Rs Cj0) and fcd = (Smax - Smin)/(2 pi Rs), where Smin is the elastance at zero bias and Smax the elastance at ``-vr``, both from the fitted junction law. It runs at the card's reference temperature (30 C for the kit's diodes) unless you give ``-temp``. The record is named after the device, unit and corner, for example build/records/sky130_fd_pr__diode_pd2nw_05v5-0.64x0.64-tt.json, and the access network is kept beside it as a SPICE subcircuit ``ragbias_unit`` so that you can simulate the same one-port again. ``-keep 1`` keeps the run folders with their decks and logs.
+
+The following is the output of ``bin/ragbias diode extract -device sky130_fd_pr__diode_pd2nw_05v5 -unit 0.64x0.64 -corner tt``, as ``make records`` runs it::
+
+      figure    extracted     kit card  unit
+      Is      2.0686e-15   2.0670e-15  A
+      n           1.3633       1.3632
+      Cj0         0.5587       0.5587  fF
+      Cj          0.5587               fF
+      mj          0.3221       0.3463
+      Vbi         0.6817               V
+      Cp          0.0000               fF
+      Rs          347.94               ohm
+      fco         0.8187               THz
+      fcd         0.6268               THz
+    diode extract: forward window 0.080 to 0.690 V, 123 points
+
+The same command on ``sky130_fd_pr__diode_pw2nd_05v5`` gives Rs = 544.7 ohm, Cj0 = 0.6464 fF, mj = 0.4394 against the card's 0.44, Cp = 0.0914 fF and fco = 0.452 THz, because its p-well spreads the current at 3816 ohm/sq. The fitted mj of pd2nw_05v5 lies 7% under the card's bottom mj, because the card's sidewall, 45% of Cj0, grades at 0.298. The diode_proof bench of the sign-off compares these figures with the kit's cards and with the frequency at which an AC run of the saved one-port has a Q of 1.
+
+The model-card reader
+~~~~~~~~~~~~~~~~~~~~~
+
+lib/ragbias/card.tcl reads the kit's ngspice library ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) for one corner and evaluates its ``.param`` expressions. For a unit of area A and perimeter P it returns the card's IS = js A + jsw P, N, CJ0 = cj A + cjsw P and the bottom junction's MJ at a given temperature, scaled as ngspice 45 scales a level-3 diode. Note that ngspice scales the junction capacitance from 27 C, not from the card's reference temperature of 30 C, so CJ0 of the pd2nw_05v5 unit is 0.5587 fF at 30 C and 0.5573 fF at 27 C. The reader also gives the list of the kit's files that a deck needs for one device. The tool's decks include those files directly, because a deck that loads the whole library takes about 8 s, and one that loads these files about 0.03 s, in the test card-4.5, which shows that both give the same diode current.
+
+Simulator settings
+~~~~~~~~~~~~~~~~~~
+
+The tool's decks set gmin to 1e-18 and use the KLU solver, which solves the meshes much faster than ngspice's default solver. Each kit diode is instanced with ``rs_int=0``. The kit's own series resistance of 6e-10 ohm is nil for the unit, but it puts a conductance of 1.6e9 S into the matrix, and ngspice then returns the real parts of small-signal currents with errors that swamp the unit's Rs below about 100 GHz.
+
+Limits of the model
+~~~~~~~~~~~~~~~~~~~
+
+The one-port holds no wiring capacitance. Magic's extraction of diode_unit (``signoff extract signoff/arm_bias.toml diode_unit``) gives 0.41 fF between the anode and cathode metal, which adds to Cp in silicon. The well mesh uses one sheet resistance under the island and under the trench isolation, and the parasitic substrate transistor of the unit is not modelled.
+
+The arm size command
+--------------------
+
+``bin/ragbias arm size -cells N -unit WxL [-device D] [-corner C]`` takes the unit record of the device, unit and corner, plans the array as ``ragbias tile`` would draw it from the leaf named in the settings, and gives the array's Rs, Cj0 and fco. Rs is the unit's Rs over N plus the wiring of each strap. The wiring is counted with equal unit currents, each wire piece weighted by the square of the share of the array's current that it carries: one via1 a unit, the met2 rail of each row from the spine to its last unit, the via2 cuts where each rail meets its spine, and the met3 spine from its label to each row. Cj0 is N times the unit's. The anode and cathode spines lie on opposite sides, so both straps are counted. The command writes a record of the array, for example build/records/diode_array-38-sky130_fd_pr__diode_pd2nw_05v5-0.64x0.64-tt.json.
+
+The command checks the record against the leaf: the leaf's schematic must hold the record's device, and its island must have the record's size. If more than one unit record could serve, because two devices were extracted for the same unit and corner and neither ``-device`` nor the settings name one, the command stops and names them.
+
+The following is the output of ``bin/ragbias arm size -cells 38 -unit 0.64x0.64`` after the extraction above::
+
+      figure              value  unit
+      Rs of units         9.156  ohm
+      anode wiring        1.042  ohm
+      cathode wiring      1.070  ohm
+      Rs                 11.269  ohm
+      Cj0                21.232  fF
+      fco                0.6652  THz
+
+The wiring capacitance of the array is not counted in Cj0.
+
+Project settings
+----------------
+
+The tool reads ragbias.settings in the folder where you run it, a setting a line as ``name value``, with ``#`` for comments. A missing file gives the defaults below, and an unknown setting is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - default
+     - used for
+   * - ``device``
+     - none
+     - the device of ``arm size`` when ``-device`` is not given
+   * - ``corner``
+     - ``tt``
+     - the corner when ``-corner`` is not given
+   * - ``records``
+     - ``build/records``
+     - where records are written and read
+   * - ``leaf``
+     - ``diode_unit``
+     - the leaf whose array ``arm size`` plans
+
 The guard-ring check
 --------------------
 
@@ -92,3 +192,9 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - open_diode_units
      - leaves four units off the tiler's straps
      - LVS of diode_array
+   * - dropped_2pi
+     - drops 2 pi from the tool's fco
+     - the spec row diode_fco
+   * - swapped_elastance
+     - takes Smin less Smax in fcd
+     - the test diode-2.18, a hand calculation of fcd

@@ -10,7 +10,7 @@ Two commands, run from the repository root on a fresh machine, do all the set-up
 
 | command | what it does |
 | --- | --- |
-| `make signoff` | builds every layout, GDS and netlist from source, runs the project's own guard-ring check and then `signoff run signoff/arm_bias.toml` |
+| `make signoff` | builds every layout, GDS, netlist and tool record from source, runs the project's own guard-ring check and then `signoff run signoff/arm_bias.toml` |
 | `make test` | builds the same views and runs the tests, ending with a line `N passed, N failed` |
 
 The project needs these tools of the machine image: Magic 8.3, ngspice, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The project's sign-off is `signoff run signoff/arm_bias.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the open list, signoff/pending, which `bash .ci/run` prints at its end.
@@ -19,9 +19,13 @@ The project needs these tools of the machine image: Magic 8.3, ngspice, Netgen, 
 
 ```
 bin/ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]
+bin/ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]
+bin/ragbias arm size -cells N -unit WxL [-device D] [-corner C]
 ```
 
-`tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array). The commands `diode extract`, `varactor fit`, `arm size` and `driver size` are not built yet. The user guide in doc/guide.rst describes the commands and cells.
+`tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array).
+
+`diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. Defaults come from ragbias.settings. The commands `varactor fit` and `driver size` are not built yet. The user guide in doc/guide.rst describes the commands and cells.
 
 ## Repository
 
@@ -30,9 +34,11 @@ bin/ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]
 | bin/ | the `ragbias` launcher |
 | lib/ragbias/ | the Tcl package |
 | mag/ | drawn leaf cells and Magic scripts |
+| bench/ | the proof benches that signoff runs |
 | netlist/ | schematics written apart from the layout |
 | checks/ | the project's own layout checks |
 | signoff/ | sign-off configuration, the locked specification and the open list |
+| ragbias.settings | the tool's defaults for this project |
 | tests/ | test suites, with inputs in cases/ and planted faults in faults/ |
 | doc/ | user guide and design review |
 
