@@ -4,7 +4,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ragbias
 package require json
-source [file join $root lib ragbias card.tcl]
+foreach part {card fit spice} {
+    source [file join $root lib ragbias $part.tcl]
+}
 
 set devices {sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pd2nw_05v5}
 
@@ -105,35 +107,17 @@ if {$status || ![file isfile [file join $work q.txt]]} {
 }
 
 # Find where Q falls through 1
-set handle [open [file join $work q.txt]]
-set lines [lrange [split [string trim [read $handle]] \n] 1 end]
-close $handle
+set rows [ragbias::spice::table diode_proof [file join $work q.txt] [expr {1 + 2 * [llength $devices]}]]
+set frequencies [lmap row $rows {lindex $row 0}]
 set crossings {}
 for {set index 0} {$index < [llength $devices]} {incr index} {
-    set previous {}
-    set crossing ""
-    foreach line $lines {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != 1 + 2 * [llength $devices]} {
-            stop "q.txt has a line of [llength $values] values"
-        }
-        set frequency [lindex $values 0]
-        set real [expr {-[lindex $values [expr {1 + 2 * $index}]]}]
-        set imaginary [expr {-[lindex $values [expr {2 + 2 * $index}]]}]
-        set magnitude [expr {$real * $real + $imaginary * $imaginary}]
-        set resistance [expr {$real / $magnitude}]
-        set reactance [expr {-$imaginary / $magnitude}]
-        set quality [expr {-$reactance / $resistance}]
-        if {$previous ne "" && [lindex $previous 1] > 1 && $quality <= 1} {
-            lassign $previous low_frequency low_quality
-            set fraction [expr {log($low_quality) / (log($low_quality) - log($quality))}]
-            set crossing [expr {exp(log($low_frequency) + $fraction * (log($frequency) - log($low_frequency)))}]
-            break
-        }
-        set previous [list $frequency $quality]
-    }
-    if {$crossing eq ""} {
-        stop "Q of [lindex $devices $index] never falls through 1 between 10 GHz and 100 THz"
+    set real [expr {1 + 2 * $index}]
+    set imaginary [expr {2 + 2 * $index}]
+    set impedances [lmap row $rows {
+        ragbias::fit::cinv [list [expr {-[lindex $row $real]}] [expr {-[lindex $row $imaginary]}]]
+    }]
+    if {[catch {ragbias::fit::unity_quality $frequencies $impedances} crossing]} {
+        stop "[lindex $devices $index]: $crossing"
     }
     lappend crossings $crossing
 }

@@ -197,4 +197,4 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
      - the spec row diode_fco
    * - swapped_elastance
      - takes Smin less Smax in fcd
-     - the test diode-2.18, a hand calculation of fcd
+     - the test diode-2.18, against a hand calculation of fcd

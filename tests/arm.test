@@ -25,7 +25,7 @@ proc arm_project {files {settings ""}} {
 
 set both [list $pd2nw-0.64x0.64-tt.json $pd2nw-0.64x0.64-tt.json $pw2nd-0.64x0.64-tt.json $pw2nd-0.64x0.64-tt.json]
 
-# Wiring of two units in a row, by hand, for either strap:
+# Hand calculation of the wiring of two units in a row, for either strap:
 #   via1, one 4.5 ohm cut a unit, each carrying half    2 x 4.5 / 4    2.2500
 #   met2 from the spine's centre to the first unit, 3.32 um of a 0.4 um rail at
 #   0.124 ohm/sq, carrying all                                         1.0292
@@ -51,8 +51,8 @@ test arm-1.3 {two records for one unit stop arm size without -device} -body {
     list $status $output
 } -result [list 1 "ragbias: arm size: 2 records could serve a 0.64x0.64 unit at corner tt ($pd2nw, $pw2nd), so name one with -device or in ragbias.settings"]
 
-# By hand: Rs = 300 / 2 + 2 x 5.2663 = 160.533 ohm, Cj0 = 2 x 0.5 fF, fco = 1 / (2 pi Rs Cj0) = 0.9914 THz
-test arm-1.4 {-device chooses the record, and Rs, Cj0 and fco follow by hand} -body {
+# Hand calculation: Rs = 300 / 2 + 2 x 5.2663 = 160.533 ohm, Cj0 = 2 x 0.5 fF, fco = 1 / (2 pi Rs Cj0) = 0.9914 THz
+test arm-1.4 {-device chooses the record, and Rs, Cj0 and fco match a hand calculation} -body {
     lassign [ragbias_run [arm_project $both] [list arm size -cells 2 -unit 0.64x0.64 -device $pd2nw]] status output
     list $status [regexp -inline -line {^  Rs  .*$} $output] [regexp -inline -line {^  Cj0 .*$} $output] [regexp -inline -line {^  fco .*$} $output]
 } -result {0 {{  Rs                160.533  ohm}} {{  Cj0                 1.000  fF}} {{  fco                0.9914  THz}}}

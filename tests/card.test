@@ -137,7 +137,7 @@ test card-2.7 {a parameter loop names its file and line} -body {
 
 # Diode cards
 
-test card-3.1 {the pd2nw unit card by hand} -body {
+test card-3.1 {the pd2nw unit card against a hand calculation} -body {
     # is = 2.1483e-17 * 0.4096 + 8.04e-16 * 2.56 = 2.0670394e-15 A
     # cj = 0.0007408e-12 F/um2, cjsw = 9.88e-17 * 0.0007408 / 7.3802e-4 F/um, cta and ctp from 27 C:
     # cj0 = 7.408e-16 * 0.4096 * (1 + 0.0012407 * 3) + 9.917218e-17 * 2.56 * (1 + 0.00037357 * 3) = 5.587263e-16 F
@@ -146,7 +146,7 @@ test card-3.1 {the pd2nw unit card by hand} -body {
         [dict get $card n] [dict get $card mj]
 } -result {1 1 1.3632 0.34629}
 
-test card-3.2 {the pw2nd unit card by hand} -body {
+test card-3.2 {the pw2nd unit card against a hand calculation} -body {
     # is = 2.75e-15 * 0.4096 + 6e-16 * 2.56 = 2.6624e-15 A
     # cj0 = 1.35e-15 * 0.4096 * (1 + 0.000792 * 3) + 3.6001e-17 * 2.56 * (1 + 1e-5 * 3) = 6.464392e-16 F
     set card [ragbias::card::diode $kit $pw2nd 0.4096 2.56]
@@ -159,7 +159,7 @@ test card-3.3 {the card reports where it came from and defaults to its tref} -bo
     lmap key {model file temp tref rs} {dict get $card $key}
 } -result {pdiode continuous/models_diodes.spice 30.0 30.0 6e-10}
 
-test card-3.4 {junction potential and capacitance at 125 C by hand} -body {
+test card-3.4 {junction potential and capacitance at 125 C against a hand calculation} -body {
     # pb = 0.6587 - 0.0020386 * 98 = 0.4589172 V, cj = 7.408e-16 * (1 + 0.0012407 * 98) F/um2
     set card [ragbias::card::diode $kit $pd2nw 0.4096 2.56 125]
     list [near [dict get $card vj] 0.4589172] [near [dict get $card cj] 8.3087283488e-16] [dict get $card temp]
@@ -248,12 +248,12 @@ test card-4.5 {the minimal deck matches a deck that loads the whole library} -bo
 
 # Access network
 
-test card-5.1 {access figures at tt by hand} -body {
+test card-5.1 {access figures at tt against a hand calculation} -body {
     set figures [ragbias::card::resistance $kit]
     lmap figure {nwell pwell pdiff li licon_p licon_n mcon via1} {dict get $figures $figure}
 } -result {1700.0 3816.0 197.0 12.3 600.0 182.0 9.3 4.5}
 
-test card-5.2 {access figures at 125 C by hand} -body {
+test card-5.2 {access figures at 125 C against a hand calculation} -body {
     # nwell = 1700 * (1 + 1.483e-3 * 95 + 7.824e-6 * 95^2) = 2059.5442 ohm/sq
     # licon_p = 600 * (1 + 5.25e-4 * 95 + 3.544e-6 * 95^2) = 649.11576 ohm
     set figures [ragbias::card::resistance $kit 125]

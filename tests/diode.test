@@ -171,7 +171,7 @@ test diode-2.15 {a C-V sweep with unpaired points is refused} -body {
     user_error {ragbias::fit::junction {0 0.5 1 1.5 2 2.5} {1e-15 9e-16 8e-16}}
 } -result {a C-V sweep needs 6 or more points of reverse voltage and capacitance, not 6 and 3}
 
-# De-embedding: a 300 ohm, 0.5 fF unit behind 1 ohm of probe and 5 fF of pad, worked by hand at 10 GHz
+# De-embedding: a 300 ohm, 0.5 fF unit behind 1 ohm of probe and 5 fF of pad, as a hand calculation at 10 GHz
 proc structure {frequency rs cj probe pad} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set pad_admittance [list 0.0 [expr {$omega * $pad}]]
@@ -191,13 +191,13 @@ test diode-2.16 {de-embedding recovers the unit behind its pad and probe} -body 
     list [format %.4f [dict get $result rs]] [format %.6e [dict get $result cj]]
 } -result {300.0000 5.000000e-16}
 
-test diode-2.17 {fco is worked by hand for 300 ohm and 1 fF} -body {
+test diode-2.17 {fco matches a hand calculation for 300 ohm and 1 fF} -body {
     format %.4e [ragbias::diode::fco 300 1e-15]
 } -result 5.3052e+11
 
-# By hand: CT(0) = 0.6 fF, CT(3.3) = 0.5 / (1 + 3.3/0.7)^0.5 + 0.1 = 0.30916 fF,
+# Hand calculation: CT(0) = 0.6 fF, CT(3.3) = 0.5 / (1 + 3.3/0.7)^0.5 + 0.1 = 0.30916 fF,
 # so Smin = 1.66667e15, Smax = 3.23452e15 and fcd = 1.56785e15 / (2 pi 300) = 8.3177e11 Hz.
-test diode-2.18 {fcd is worked by hand from the junction law} -body {
+test diode-2.18 {fcd matches a hand calculation from the junction law} -body {
     lmap value [ragbias::diode::fcd 300 {cj 0.5e-15 mj 0.5 vbi 0.7 cp 0.1e-15} 3.3] {format %.4e $value}
 } -result {8.3177e+11 1.6667e+15 3.2345e+15}
 
@@ -210,7 +210,7 @@ test diode-3.1 {a unit is extracted and recorded} -body {
         [file exists [file join $project build records $pd2nw-0.64x0.64-tt.spice]] [glob -nocomplain -directory [file join $project build runs] *]
 } -match glob -result {0 {diode extract: 3 ngspice runs took * s of * s} 1 1 {}}
 
-# Rs by hand from the kit's figures at tt and 30 C for the 0.64 x 0.64 pd2nw unit:
+# Hand calculation of Rs from the kit's figures at tt and 30 C for the 0.64 x 0.64 pd2nw unit:
 #   anode contacts, 4 licon on p+ of 600 ohm                150.00
 #   anode mcons, 4 of 9.3 ohm                                 2.33
 #   cathode contacts, 16 licon on n+ of 182 ohm              11.38
@@ -300,6 +300,77 @@ foreach {name arguments message} {
         failed_run [concat {diode extract} $arguments] $pd2nw-0.64x0.64-tt.json
     } -result [list 1 1 $message earlier]
 }
+
+# Q of one-ports
+proc series_rc {resistance capacitance frequencies} {
+    lmap frequency $frequencies {list $resistance [expr {-1.0 / (2 * acos(-1) * $frequency * $capacitance)}]}
+}
+
+proc decades {low high points} {
+    set frequencies {}
+    set count [expr {int(round(log10($high / $low) * $points))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend frequencies [expr {$low * 10 ** (double($index) / $points)}]
+    }
+    return $frequencies
+}
+
+# Hand calculation: Q = 1 / (2 pi f R C) falls through 1 at 1 / (2 pi 300 ohm 1 fF) = 5.3052e11 Hz
+test diode-6.1 {Q of a series RC falls through 1 where a hand calculation puts it} -body {
+    set frequencies [decades 1e10 1e14 200]
+    format %.4e [ragbias::fit::unity_quality $frequencies [series_rc 300 1e-15 $frequencies]]
+} -result 5.3052e+11
+
+test diode-6.2 {a Q that never falls through 1 fails} -body {
+    set frequencies [decades 1e10 1e11 20]
+    user_error [list ragbias::fit::unity_quality $frequencies [series_rc 300 1e-15 $frequencies]]
+} -result {Q never falls through 1 between 10000000000.0 and 100000000000.0 Hz}
+
+test diode-6.3 {an impedance of negative resistance fails} -body {
+    user_error {ragbias::fit::unity_quality {1e10 2e10 3e10} {{300 -1e5} {-3 -1e4} {300 -1e3}}}
+} -result {a Q sweep needs rising frequencies and impedances of positive resistance and negative reactance, not -3 -1e4 ohm at 2e10 Hz}
+
+test diode-6.4 {frequencies that fall fail} -body {
+    user_error {ragbias::fit::unity_quality {1e10 3e10 2e10} {{300 -1e5} {300 -1e4} {300 -1e2}}}
+} -result {a Q sweep needs rising frequencies, not 2e10 Hz after 3e10 Hz}
+
+test diode-6.5 {a C-V sweep of five points, one short of the least, is refused} -body {
+    user_error {ragbias::fit::junction {0 0.5 1 1.5 2} {1e-15 9e-16 8e-16 7e-16 6e-16}}
+} -result {a C-V sweep needs 6 or more points of reverse voltage and capacitance, not 5 and 5}
+
+# Proof bench outside sign-off
+proc proof_bench {netlist} {
+    global root env
+    set folder [makeDirectory proof-[clock clicks]]
+    set path [file join $folder cells.spice]
+    set handle [open $path w]
+    puts $handle $netlist
+    close $handle
+    set saved [array get env SIGNOFF_*]
+    array set env [list SIGNOFF_DIR $folder SIGNOFF_CORNER tt SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST $path]
+    set status [catch {exec tclsh [file join $root bench diode_proof.tcl] 2>@1} output]
+    array unset env SIGNOFF_*
+    array set env $saved
+    regsub {\nchild process exited abnormally$} $output "" output
+    return [list $status [last_line $output]]
+}
+
+test diode-7.1 {the proof bench refuses to run outside sign-off} -body {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+    set status [catch {exec tclsh [file join $root bench diode_proof.tcl] 2>@1} output]
+    array set env $saved
+    regsub {\nchild process exited abnormally$} $output "" output
+    list $status [last_line $output]
+} -result {1 {diode_proof: SIGNOFF_DIR is not set, so this bench runs only under signoff}}
+
+test diode-7.2 {the proof bench refuses a unit of two diodes} -body {
+    proof_bench ".subckt diode_unit anode cathode vss\nX1 anode cathode $pd2nw area=0.4096 perim=2.56\nX2 anode cathode $pd2nw area=0.4096 perim=2.56\n.ends"
+} -result {1 {diode_proof: the netlist of diode_unit must hold one kit diode, not 2}}
+
+test diode-7.3 {the proof bench refuses a unit that is not square} -body {
+    proof_bench ".subckt diode_unit anode cathode vss\nX1 anode cathode $pd2nw area=0.4096 perim=2.6\n.ends"
+} -result {1 {diode_proof: the diode of diode_unit is not square (area 0.4096 um2, perimeter 2.6 um)}}
 
 # Schematic of the leaf
 test diode-5.1 {the schematic of diode_unit passes its whole junction to the kit diode} -body {

@@ -342,6 +342,34 @@ proc ragbias::fit::deembed {frequency diode open short} {
     return [dict create rs $real cj [expr {-1.0 / (2 * $pi * $frequency * $imaginary)}]]
 }
 
+# Frequency where the Q of a capacitive one-port falls through 1, by log interpolation
+proc ragbias::fit::unity_quality {frequencies impedances} {
+    if {[llength $frequencies] != [llength $impedances] || [llength $frequencies] < 2} {
+        ragbias::fail "a Q sweep needs two or more frequencies with an impedance each"
+    }
+    set previous {}
+    foreach frequency $frequencies impedance $impedances {
+        lassign $impedance resistance reactance
+        if {![string is double -strict $frequency] || $frequency <= 0 || ![string is double -strict $resistance]
+                || ![string is double -strict $reactance] || $resistance <= 0 || $reactance >= 0} {
+            ragbias::fail "a Q sweep needs rising frequencies and impedances of positive resistance and negative reactance, not $impedance ohm at $frequency Hz"
+        }
+        set quality [expr {-$reactance / $resistance}]
+        if {$previous ne ""} {
+            lassign $previous low_frequency low_quality
+            if {$frequency <= $low_frequency} {
+                ragbias::fail "a Q sweep needs rising frequencies, not $frequency Hz after $low_frequency Hz"
+            }
+            if {$low_quality > 1 && $quality <= 1} {
+                set fraction [expr {log($low_quality) / (log($low_quality) - log($quality))}]
+                return [expr {exp(log($low_frequency) + $fraction * (log($frequency) - log($low_frequency)))}]
+            }
+        }
+        set previous [list $frequency $quality]
+    }
+    ragbias::fail "Q never falls through 1 between [lindex $frequencies 0] and [lindex $frequencies end] Hz"
+}
+
 proc ragbias::fit::csub {a b} {
     return [list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]]
 }
