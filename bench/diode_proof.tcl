@@ -4,9 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require ragbias
 package require json
-foreach part {card fit spice} {
-    source [file join $root lib ragbias $part.tcl]
-}
+source [file join $root lib ragbias diode.tcl]
 
 set devices {sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pd2nw_05v5}
 
@@ -72,8 +70,8 @@ foreach device $devices {
 }
 
 # Run the same one-ports, without their test structure, under the sign-off models
-set deck [list "* diode_proof: Q of each one-port at zero bias" ".include $env(SIGNOFF_HEADER)" \
-    ".option gmin=1e-18 klu" ".temp [dict get $records [lindex $devices 0] temp_c]"]
+set deck [ragbias::diode::head "diode_proof: Q of each one-port at zero bias" \
+    [list ".include $env(SIGNOFF_HEADER)"] [dict get $records [lindex $devices 0] temp_c]]
 set currents {}
 set index 0
 foreach device $devices {
@@ -91,19 +89,11 @@ foreach device $devices {
     lappend currents i(Vport$index)
     incr index
 }
-lappend deck .control "set wr_singlescale" "set wr_vecnames" "option numdgt=15" \
-    "ac dec 200 1e10 1e14" "wrdata q.txt [join $currents]" quit .endc .end
+lappend deck {*}[ragbias::diode::control] "ac dec 200 1e10 1e14" "wrdata q.txt [join $currents]"
 set work [file join $folder quality]
-file mkdir $work
-set handle [open [file join $work q.sp] w]
-puts $handle [join $deck \n]
-close $handle
 progress "AC sweep of both one-ports in $work"
-cd $work
-set status [catch {exec ngspice -b -o q.log q.sp < /dev/null > /dev/null 2>@1}]
-cd $root
-if {$status || ![file isfile [file join $work q.txt]]} {
-    stop "the AC sweep failed, see [file join $work q.log]"
+if {[catch {ragbias::spice::run diode_proof $work q [concat $deck [ragbias::spice::finish]] {q.txt}} message]} {
+    stop $message
 }
 
 # Find where Q falls through 1

@@ -7,11 +7,6 @@ set small [ragbias::card::load tt [file join $root tests cases card_kit sky130.l
 set pd2nw sky130_fd_pr__diode_pd2nw_05v5
 set pw2nd sky130_fd_pr__diode_pw2nd_05v5
 
-# Compare within a relative tolerance
-proc near {value expected {tolerance 1e-9}} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
 # Run a deck in a scratch folder and read what it prints
 proc simulate {name lines} {
     set folder [makeDirectory ngspice-$name-[clock clicks]]

@@ -67,6 +67,11 @@ proc ragbias_run {folder arguments {environment {}}} {
     return [list $code $output]
 }
 
+# Compare within a relative tolerance
+proc near {value expected {tolerance 1e-9}} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
 # Last line of an output
 proc last_line {text} {
     lindex [split [string trim $text] \n] end

@@ -6,11 +6,6 @@ set cases [file join $root tests cases]
 set pd2nw sky130_fd_pr__diode_pd2nw_05v5
 set pw2nd sky130_fd_pr__diode_pw2nd_05v5
 
-# Compare within a relative tolerance
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
 # Read the recorded forward sweep, without its V = 0 point
 proc recorded_sweep {} {
     global cases

@@ -115,7 +115,6 @@ proc ragbias::diode::number {command name value} {
 
 # Command line of ragbias diode extract
 proc ragbias::diode::main {arguments} {
-    variable cv_step
     variable frequency
     set command "diode extract"
     set settings [ragbias::record::settings]
