@@ -51,6 +51,46 @@ test tile-1.10 {two strapped ports at one height are refused} -body {
     user_error {ragbias::tile::plan [ragbias::mag::read [file join $root tests cases level_ports.mag]] 4 "" level_array}
 } -result {tile: the labels of left and right are too close in height for separate straps}
 
+# Mirror unit
+set mirror [ragbias::mag::read [file join $root mag mirror_unit.mag]]
+set plan30 [ragbias::tile::plan $mirror 30 "" mirror_array]
+
+test tile-1.11 {30 mirror units fill 5 rows of 6} -body {
+    list [dict get $plan30 count] [dict get $plan30 rows] [dict get $plan30 columns] [llength [dict get $plan30 units]]
+} -result {30 5 6 30}
+
+test tile-1.12 {the mirror's ring joins vss and d and g are strapped on opposite sides} -body {
+    list [dict get $plan30 joined] [lmap strap [dict get $plan30 straps] {list [dict get $strap name] [dict get $strap side]}]
+} -result {vss {{d west} {g east}}}
+
+test tile-1.13 {every mirror unit gets a via on each strap} -body {
+    lmap strap [dict get $plan30 straps] {
+        list [llength [dict get $strap vias]] [llength [lsort -unique -integer [lmap via [dict get $strap vias] {lindex $via 0}]]]
+    }
+} -result {{30 30} {30 30}}
+
+test tile-1.14 {the d and g straps are at least 0.6 um apart} -body {
+    lassign [lmap strap [dict get $plan30 straps] {lindex [dict get $strap rails] 0}] d g
+    expr {abs(([lindex $d 1] + [lindex $d 3]) - ([lindex $g 1] + [lindex $g 3])) / 2 >= 600}
+} -result 1
+
+test tile-1.15 {each via of the first mirror unit lands on its own port's metal only} -body {
+    set ports [ragbias::mag::ports $mirror]
+    lmap strap [dict get $plan30 straps] {
+        set via [lindex [dict get $strap vias] 0 1]
+        lmap port $ports {
+            set hit 0
+            foreach box [ragbias::mag::net_boxes $mirror $port] {
+                if {[ragbias::mag::touch $box $via]} {
+                    set hit 1
+                }
+            }
+            if {!$hit} continue
+            dict get $port name
+        }
+    }
+} -result {d g}
+
 # Command line
 set project [scratch_project]
 
