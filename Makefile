@@ -4,7 +4,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON = $(or $(PYTHON_EXE),python3)
 TOOL = bin/ragbias $(wildcard lib/ragbias/*.tcl)
-CELLS = diode_unit diode_array
+CELLS = diode_unit diode_array mirror_unit mirror_copy mirror_array
 
 # Diode records of the block
 DIODE = sky130_fd_pr__diode_pd2nw_05v5
@@ -14,23 +14,36 @@ CELLS_IN_ARM = 38
 UNIT_RECORD = build/records/$(DIODE)-$(UNIT)-$(CORNER).json
 ARM_RECORD = build/records/diode_array-$(CELLS_IN_ARM)-$(DIODE)-$(UNIT)-$(CORNER).json
 
-.PHONY: all mag gds netlist records ringcheck test signoff setup clean
+# First-pass driver from the tool
+ION = 2m
+VDD = 3.3
+TSW = 20n
+DRIVER_RECORD = build/records/driver.json
+units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
+
+.PHONY: all mag gds netlist records driver ringcheck test signoff setup clean
 .DELETE_ON_ERROR:
 
-all: mag gds netlist records
+all: mag gds netlist records driver
 
 setup:
 	bash .ci/setup
 
-mag: build/mag/diode_array.mag
+mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag
 
-netlist: build/netlist/diode_array.spice
+netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice
 
 gds: $(CELLS:%=build/gds/%.gds)
 
 # Tiled arrays
 build/mag/diode_array.mag build/netlist/diode_array.spice &: mag/diode_unit.mag $(TOOL)
 	bin/ragbias tile -leaf diode_unit -n 38
+
+build/mag/mirror_copy.mag build/netlist/mirror_copy.spice &: mag/mirror_unit.mag $(DRIVER_RECORD) $(TOOL)
+	bin/ragbias tile -leaf mirror_unit -n $(call units,copy_units) -name mirror_copy
+
+build/mag/mirror_array.mag build/netlist/mirror_array.spice &: mag/mirror_unit.mag $(DRIVER_RECORD) $(TOOL)
+	bin/ragbias tile -leaf mirror_unit -n $(call units,tail_units)
 
 # Unit and array records from the tool
 records: $(ARM_RECORD)
@@ -40,6 +53,12 @@ $(UNIT_RECORD): $(TOOL)
 
 $(ARM_RECORD): $(UNIT_RECORD) mag/diode_unit.mag netlist/diode_unit.spice ragbias.settings
 	bin/ragbias arm size -cells $(CELLS_IN_ARM) -unit $(UNIT) -device $(DIODE) -corner $(CORNER)
+
+# Driver netlist and its prediction
+driver: $(DRIVER_RECORD)
+
+$(DRIVER_RECORD) build/netlist/driver.spice &: $(ARM_RECORD) netlist/mirror_unit.spice ragbias.settings $(TOOL)
+	bin/ragbias driver size -ion $(ION) -vdd $(VDD) -tsw $(TSW) -device $(DIODE) -corner $(CORNER)
 
 # GDS from Magic
 build/gds/%.gds: mag/write_gds.tcl
@@ -51,6 +70,9 @@ build/gds/%.gds: mag/write_gds.tcl
 
 build/gds/diode_unit.gds: mag/diode_unit.mag
 build/gds/diode_array.gds: build/mag/diode_array.mag mag/diode_unit.mag
+build/gds/mirror_unit.gds: mag/mirror_unit.mag
+build/gds/mirror_copy.gds: build/mag/mirror_copy.mag mag/mirror_unit.mag
+build/gds/mirror_array.gds: build/mag/mirror_array.mag mag/mirror_unit.mag
 
 # Own layout checks
 ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds

@@ -8,7 +8,7 @@ namespace eval ragbias {
         {diode extract} {diode.tcl ragbias::diode::main}
         {varactor fit}  {}
         {arm size}      {arm.tcl   ragbias::arm::main}
-        {driver size}   {}
+        {driver size}   {driver.tcl ragbias::driver::main}
     }
 }
 

@@ -1,0 +1,137 @@
+# ragbias driver size tests
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root lib ragbias driver.tcl]
+package require json
+
+set records [file join $root tests cases records]
+set pd2nw sky130_fd_pr__diode_pd2nw_05v5
+set pw2nd sky130_fd_pr__diode_pw2nd_05v5
+set settings {records build/records corner tt device "" leaf diode_unit}
+
+# Make a scratch project with unit and array records
+proc driver_project {devices {settings ""}} {
+    global root records
+    set folder [scratch_project]
+    file mkdir [file join $folder netlist] [file join $folder build records]
+    file copy [file join $root netlist diode_unit.spice] [file join $root netlist mirror_unit.spice] [file join $folder netlist]
+    foreach device $devices {
+        foreach name [list $device-0.64x0.64-tt.json diode_array-38-$device-0.64x0.64-tt.json] {
+            file copy [file join $records $name] [file join $folder build records]
+        }
+    }
+    if {$settings ne ""} {
+        set handle [open [file join $folder ragbias.settings] w]
+        puts $handle $settings
+        close $handle
+    }
+    return $folder
+}
+
+# Quantities
+foreach {name text value} {
+    1.1 2m 2e-3
+    1.2 20n 2e-8
+    1.3 3.3 3.3
+    1.4 10u 1e-5
+    1.5 1meg 1e6
+    1.6 2e-3 2e-3
+} {
+    test driver-$name "$text reads as $value" -body {
+        near [ragbias::driver::quantity test -x $text] $value
+    } -result 1
+}
+
+foreach {name text} {1.7 2mA 1.8 fast 1.9 {} 1.10 2..1m} {
+    test driver-$name "'$text' is refused in one line" -body {
+        user_error {ragbias::driver::quantity "driver size" -tsw $text}
+    } -result "driver size: -tsw must be a number such as 2m or 2e-3, not '$text'"
+}
+
+# Limits of the command line, just inside and just past each
+test driver-2.1 {-vdd at the 5.5 V rating is taken} -body {
+    dict get [ragbias::driver::inputs {-ion 2m -vdd 5.5 -tsw 20n} $settings] vdd
+} -result 5.5
+
+test driver-2.2 {-vdd just above the rating is refused} -body {
+    user_error {ragbias::driver::inputs {-ion 2m -vdd 5.51 -tsw 20n} $settings}
+} -result {driver size: -vdd 5.51 is above the 5.5 V rating of the g5v0d10v5 devices}
+
+test driver-2.3 {an ion of two references is taken, and one reference is refused} -body {
+    list [dict get [ragbias::driver::inputs {-ion 20u -vdd 3.3 -tsw 20n} $settings] ratio] \
+        [user_error {ragbias::driver::inputs {-ion 10u -vdd 3.3 -tsw 20n} $settings}]
+} -result {2 {driver size: -ion must be a whole multiple of -iref of 2 or more, not 1}}
+
+test driver-2.4 {an ion between whole multiples of the reference is refused} -body {
+    user_error {ragbias::driver::inputs {-ion 2.005m -vdd 3.3 -tsw 20n} $settings}
+} -result {driver size: -ion must be a whole multiple of -iref of 2 or more, not 200.5}
+
+test driver-2.5 {the ratio of the default reference is 200} -body {
+    dict get [ragbias::driver::inputs {-ion 2m -vdd 3.3 -tsw 20n} $settings] ratio
+} -result 200
+
+# Refusals of the command, each one line and a non-zero exit
+foreach {name arguments message} {
+    3.1 {-ion 0 -vdd 3.3 -tsw 20n} {ragbias: driver size: -ion must be above zero, not '0'}
+    3.2 {-ion 2m -vdd 3.3 -tsw -20n} {ragbias: driver size: -tsw must be above zero, not '-20n'}
+    3.3 {-ion 2m -vdd 3.3 -tsw soon} {ragbias: driver size: -tsw must be a number such as 2m or 2e-3, not 'soon'}
+    3.4 {-ion 2m -vdd 6 -tsw 20n} {ragbias: driver size: -vdd 6 is above the 5.5 V rating of the g5v0d10v5 devices}
+    3.5 {-ion 2m -vdd 3.3} {ragbias: driver size: -tsw is required}
+    3.6 {-ion 2m -vdd 3.3 -tsw 20n -device nokit} {ragbias: driver size: no array record of nokit at corner tt in build/records (run ragbias arm size first)}
+    3.7 {-ion 2m -vdd 3.3 -tsw 20n -corner ff} {ragbias: driver size: no array record at corner ff in build/records (run ragbias arm size first)}
+    3.8 {-ion 2m -vdd 3.3 -tsw 20n -slew 1} {ragbias: driver size: unknown option -slew (known: -ion -vdd -tsw -iref -cells -device -corner -name -keep)}
+} {
+    test driver-$name "driver size refuses $arguments" -body {
+        ragbias_run [driver_project [list $pd2nw]] [concat {driver size} $arguments]
+    } -result [list 1 $message]
+}
+
+test driver-3.9 {two array records for the same unit stop driver size without -device} -body {
+    ragbias_run [driver_project [list $pd2nw $pw2nd]] {driver size -ion 2m -vdd 3.3 -tsw 20n}
+} -result [list 1 "ragbias: driver size: 2 array records could serve at corner tt ($pd2nw x 38, $pw2nd x 38), so name one with -device, -cells or in ragbias.settings"]
+
+test driver-3.10 {a garbled array record fails in one line} -body {
+    set folder [driver_project [list $pd2nw]]
+    set handle [open [file join $folder build records diode_array-38-$pd2nw-0.64x0.64-tt.json] w]
+    puts $handle "\{ \"kind\" : \"array\", "
+    close $handle
+    ragbias_run $folder {driver size -ion 2m -vdd 3.3 -tsw 20n}
+} -result [list 1 "ragbias: build/records/diode_array-38-$pd2nw-0.64x0.64-tt.json is not a JSON record"]
+
+# Tables of the pass device
+set table [ragbias::driver::even_table {{0.0 0.0} {0.5 1e-6} {1.0 1e-5} {1.5 4e-5}}]
+
+test driver-4.1 {the pass table interpolates and holds its ends} -body {
+    lmap drop {-0.2 0.25 1.25 2.0} {format %.3g [ragbias::driver::pass_current $table $drop]}
+} -result {0 5e-07 2.5e-05 4e-05}
+
+test driver-4.2 {the drop for a current inverts the table, in both directions of search} -body {
+    list [format %.4f [ragbias::driver::pass_drop $table 2.5e-5]] [format %.4f [ragbias::driver::pass_drop $table 5e-7]] \
+        [ragbias::driver::pass_drop $table 1e-4]
+} -result {1.2500 0.2500 {}}
+
+# Hand calculations on the block's own prediction, which make driver writes
+set prediction_path [file join $root build records driver.json]
+
+test driver-5.1 {the ON current is Iref Rref / Rsense with the loop-gain error} -body {
+    set handle [open $prediction_path]
+    set record [json::json2dict [read $handle]]
+    close $handle
+    set rref [expr {[dict get $record reference_units] * [dict get $record unit_ohm]}]
+    set rsense [expr {[dict get $record unit_ohm] / [dict get $record sense_units]}]
+    set loop [dict get $record loop_gain]
+    set hand [expr {[dict get $record iref_a] * $rref / $rsense * $loop / (1 + $loop)}]
+    list [near [dict get $record prediction ion_a] $hand 0.01] [near [expr {$rref / $rsense}] 200 1e-9]
+} -result {1 1}
+
+# Slew of the pass gate from vdd to its ON level: C dV / (B Itail), in which the kicked tail
+# current is the one that flows while the gate slews
+test driver-5.2 {the predicted gate slew agrees with a hand calculation} -body {
+    set handle [open $prediction_path]
+    set record [json::json2dict [read $handle]]
+    close $handle
+    set swing [expr {[dict get $record vdd_v] - [dict get $record gate_on_v]}]
+    set hand [expr {[dict get $record gate_f] * $swing / ([dict get $record mirror_gain] * [dict get $record tail_kick_a])}]
+    near [dict get $record prediction slew_s] $hand 0.25
+} -result 1
+
+cleanupTests
