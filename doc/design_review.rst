@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arm_bias and ragbias was reviewed once before any design work, and a second review of the plan added two cases for the benches. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. Severity says which row of the specification the finding endangers.
+The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. Severity says which row of the specification the finding endangers.
 
 .. list-table:: First review
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - The held mirror gate cannot settle from OFF to ON in 20 ns.
      - A 1:200 mirror with about 5 pF of gate, driven through about 28 kohm from the 10 uA input, has a time constant of 140 to 160 ns. The kick of the series switch (140 to 260 mV) kept the current outside the 10% band for 220 to 310 ns.
      - misses settle_on
-     - The mirror gate is held by 25 to 40 pF to ``vdd``, sized by ``driver size`` from the kick charge, or the kick is cancelled or buffered in ON mode.
-     - Not built yet: ``arm_bias:spec:settle_on*``.
+     - The mirror gate is held by 25 to 40 pF to ``vdd``, sized by ``driver size`` from the kick charge, or the kick is cancelled or buffered in ON mode. Superseded by finding 15: the driver is a regulation loop with no held mirror gate.
+     - Finding 15's runs. The block's row stays open: ``arm_bias:spec:settle_on*``.
    * - 2
      - The hold capacitance makes start-up slow.
      - 35 pF charged by the 10 uA branch took 2.17 us at ss, -40 C and 3.0 V, and 40 pF took up to 3.3 us.
@@ -54,13 +54,13 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - pw2nd_05v5 and pd2nw_05v5 are both extracted for the same unit, and the commands name neither.
      - degrades driver_proof
      - Both commands take ``-device`` and ``-corner`` with defaults from the project's settings, and stop when the record is ambiguous.
-     - The test arm-1.3, where ``arm size`` stops on two records, and arm-1.4 and arm-1.5, where ``-device`` or the settings choose one. ``driver size`` is not built yet (``ragbias:command:driver_size``).
+     - The test arm-1.3, where ``arm size`` stops on two records, and arm-1.4 and arm-1.5, where ``-device`` or the settings choose one. The test driver-3.9, where ``driver size`` stops on two array records of the same unit.
    * - 8
      - Switching transients stall in ngspice.
      - Probes stopped with "timestep too small" at the series-switch edge, or ran over 5 minutes for 4 us, with a plain diode as well as the kit's.
      - blocks the switch, startup and driver_proof benches
      - The switch bench is built first on the kit diode array, with edges from the block's own inverters, and its options and time per run set the CI budget.
-     - Not built yet: ``arm_bias:spec:settle_on*``, ``arm_bias:spec:settle_off*`` and ``arm_bias:spec:driver_ton*``.
+     - The driver_proof bench, which switches the generated driver and the 38 kit units with ``on`` through bench inverters and ``method=gear``. The stall was traced, in probes outside the project, to the kit diode's 6e-10 ohm series resistance: with it, a current step into the 38 units stalled ngspice in every probe, with and without series wiring, with the trapezoidal method and with KLU, while ``rs_int=0`` on each unit ran the whole bench in seconds. The switching run took 6.1 to 8.3 s at tt, ss_rlow and ff_rhigh (the user guide's table). The block's rows stay open: ``arm_bias:spec:settle_on*`` and ``settle_off*``.
    * - 9
      - The start-up figure goes negative.
      - At 3.6 V a good reference settles about 4 us before the ramp ends, so the figure is -3.99 us, which sign-off refuses against a maximum.
@@ -71,14 +71,14 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - Locked open rows are forced out early.
      - A check with nothing configured is not applicable, and an open row under which nothing fails is itself a failure.
      - blocks CI at a landing
-     - signoff/arm_bias.toml lists arm_bias with its layout path build/gds/arm_bias.gds and its rebuilt LEF, and lists reference, driver, mirror_unit and mirror_array at their future paths, so their checks fail under their open rows. diode_array is a cell of its own. Each fault is planted once its target passes. The rows ``arm_bias:faults:dropped_2pi``, ``swapped_elastance`` and ``half_width_mirror`` were dropped because signoff refuses a row under which nothing fails. dropped_2pi and swapped_elastance are planted with the diode extract command, and half_width_mirror stays open as a ``ragbias:fault`` row.
+     - signoff/arm_bias.toml lists arm_bias with its layout path build/gds/arm_bias.gds and its rebuilt LEF, and lists reference, driver, mirror_unit and mirror_array at their future paths, so their checks fail under their open rows. diode_array is a cell of its own. Each fault is planted once its target passes. The rows ``arm_bias:faults:dropped_2pi``, ``swapped_elastance`` and ``half_width_mirror`` were dropped because signoff refuses a row under which nothing fails. dropped_2pi and swapped_elastance are planted with the diode extract command, and half_width_mirror is planted with the driver and caught by the row driver_ion on the driver's schematic.
      - The signoff run of ``bash .ci/run`` at each landing, which ends SIGNOFF OPEN with every failure on the open list.
    * - 11
      - The ground switch has no margin on rgnd.
      - 1600 um at L 0.5 um and Vgs 3.0 V gives 1.81 to 2.05 ohm at 125 C before wiring.
      - degrades the rgnd stretch row
      - The switch is 2000 um wide.
-     - Not built yet: ``ragbias:stretch:rgnd``.
+     - ``driver size`` sizes the switch for 1.6 ohm at ss, 125 C and 2.97 V from the kit device's own on-resistance, which gives 2100 um and 1.563 ohm there (the user guide's example). The block's figure with wiring is not measured yet: ``ragbias:stretch:rgnd``.
    * - 12
      - Monte Carlo would not see resistor mismatch.
      - The kit's n+ diffusion resistor has no mismatch term.
@@ -110,3 +110,39 @@ The plan of arm_bias and ragbias was reviewed once before any design work, and a
      - Not built yet: ``arm_bias:spec:settle_on*``, whose reason states the rule.
 
 No simulation was run for the second review's cases, because the startup and switch benches and the block they measure are not built yet.
+
+
+.. list-table:: The regulated driver
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 15
+     - The switched mirror cannot settle, whatever holds its gate.
+     - With the series switch open, the mirror's output devices fall into triode at zero current, and closing it kicked the held gate by -92 to -108 mV. The current was 26% to 32% high at 20 ns and settled in 1.45 to 1.73 us.
+     - misses settle_on
+     - A regulation loop: a PMOS pass device with a sense resistor, Rref = 200 Rsense carrying a copy of Iref, and an OTA enabled only in ON mode.
+     - The driver_proof bench on the generated driver: 4.40 ns OFF to ON and 1.49 ns ON to OFF at tt, and at most 6.91 and 2.82 ns at ss_rlow and ff_rhigh (the user guide's table). Rows driver_ton and driver_toff on the driver's schematic.
+   * - 16
+     - The OTA's offset and the copy of Iref use up the Monte Carlo share.
+     - With Vr = 0.375 V, an offset of 5.5 mV sigma gave 4.27% at 3 sigma, and 6.88% with a cascoded 4/4 um copy.
+     - misses spread
+     - Vr of 0.6 to 0.75 V, long loads and sinks, and a copy unit sized for about 2% at 3 sigma.
+     - ``driver size`` sets Vr to 0.750 V. The row mirror_match holds the unit pair at 0.661% sigma, and the row spread_driver holds the driver at 0.932% sigma, 2.8% at 3 sigma, with the copy of two units a side (bench driver_mc, 30 samples). The block's row stays open: ``arm_bias:spec:spread*``.
+   * - 17
+     - The OFF-current budget left out the reference's output branch.
+     - A 10 uA output into a driver-side mirror input is drawn in OFF mode too, which took the untrimmed ss_rlow case at 3.6 V and 125 C to 41.6 uA.
+     - misses ioff
+     - The reference exports ``nbias``, and the driver copies it 1 to 1 into Rref, with no cascode bias branch.
+     - The driver's input is ``nbias`` and its mirror unit is a self-cascode with one gate, so it draws no bias branch. ``driver size`` predicts 10.0 uA of OFF supply current for the driver. The block's row stays open: ``arm_bias:spec:ioff*``.
+   * - 18
+     - The loop's DC error spans more than its budget line.
+     - From -2.48% to +2.97% over corners, from 23 to 32 dB of loop gain and the systematic offset.
+     - degrades ion
+     - Counted as 3% in the ON-current budget, with longer loads for more gain.
+     - The current-mirror OTA gives 43.2 dB of loop gain at tt in the prediction. The driver_proof bench puts the driver's ON current within 1.07% of the prediction at tt, and at 1.9994 and 2.0105 mA at ss_rlow and ff_rhigh from a fixed 10 uA. Row driver_ion on the driver's schematic. The block's row stays open: ``arm_bias:spec:ion*``.

@@ -47,6 +47,31 @@ The diode array
 
 diode_array is ``bin/ragbias tile -leaf diode_unit -n 38``, built by ``make mag``. The 38 units are placed in 6 rows of 7, filled from the bottom row. Each row has a met2 strap for ``anode`` and one for ``cathode``, dropped to every unit by a via1 on its label. The anode straps end on a met3 spine on the west side and the cathode straps on one on the east side, and the port labels are on the spines. The guard rings abut into one grid, which carries ``vss``, labelled in the array's top cell over the first unit's ring.
 
+The mirror unit and its arrays
+------------------------------
+
+mirror_unit copies the reference current. It is a self-cascode of two nfet_g5v0d10v5 devices with one gate, ``g``: M1 (W 4 um, L 8 um) sits on ``vss`` and M2 (W 4 um, L 2 um) on top of it, so the cascode needs no bias of its own and draws no branch. The cell is drawn in Magic as mag/mirror_unit.mag (redrawn by mag/mirror_unit.tcl) and its schematic is netlist/mirror_unit.spice. It is 12.39 um x 5.785 um, with both devices on one diffusion and a p+ tap ring on ``vss`` whose met1 reaches every edge, so abutted units share their rings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+     - label
+   * - ``d``
+     - output (drain of M2)
+     - met1 over the drain contacts, 2.78 um above the cell's bottom
+   * - ``g``
+     - gate of both devices
+     - met1 over the gate contact, 5.01 um above the cell's bottom
+   * - ``vss``
+     - sources of M1 and the substrate
+     - met1 ring
+
+The unit was sized for a copy error of about 2% at 3 sigma at 10 uA. A unit copies a unit with a spread of 0.661% sigma over the bench mirror_pair's 30 fixed-seed samples (``signoff sim signoff/arm_bias.toml mirror_pair --samples 30``), which the row mirror_match holds under 0.667%. Longer devices lower the spread and wider ones barely change it, because the unit runs in strong inversion.
+
+The driver uses two arrays of the unit, both built by ``make mag`` from the counts that ``driver size`` writes. mirror_copy (2 units) copies Iref into Rref, and mirror_array (22 units for the block) is the OTA's tail. The reference's ``nbias`` device is counted as two units, so the copy is 1 to 1 and a tail unit carries Iref/2.
+
 The tile command
 ----------------
 
@@ -130,6 +155,115 @@ The following is the output of ``bin/ragbias arm size -cells 38 -unit 0.64x0.64`
 
 The wiring capacitance of the array is not counted in Cj0.
 
+The driver size command
+-----------------------
+
+``bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [-cells N] [-name CELL] [-keep 1]`` sizes the regulated driver of the arm for an ON current ``-ion`` from a supply ``-vdd``, with ``-tsw`` as the settling time it must allow, and writes the driver's netlist (build/netlist/CELL.spice, ``driver`` by default) and a JSON prediction beside the records (build/records/CELL.json). Values take SI suffixes (``2m``, ``20n``). It reads the array record that ``arm size`` wrote for the device and corner, with the same defaults from ragbias.settings, and stops and names the records when more than one could serve. The netlist says that it is generated and names its command line. Change a size by changing the tool's rules, never by editing the netlist. ``make driver`` runs the command for the block (``-ion 2m -vdd 3.3 -tsw 20n``).
+
+The driver
+~~~~~~~~~~
+
+A PMOS pass device feeds ``anode`` from ``vdd`` through the sense resistor Rsense in its source. A copy of Iref (mirror_copy, from the reference's ``nbias``) flows through Rref from ``vdd``, and Rref is the ratio ``-ion``/``-iref`` times Rsense, built from the same res_high_po units (Rsense in parallel, Rref in series). The OTA compares the two drops and drives the pass gate ``pg``, so the ON current is Iref Rref / Rsense less the loop-gain error. In OFF mode the OTA's tail is switched off and ``pg`` is pulled to ``vdd``. The ground switch, the cathode pull-up and the anode pull-down are plain switches.
+
+The OTA is of the current-mirror type: an NMOS pair with diode-connected PMOS loads, mirrored 1 to 2 onto ``pg`` directly and through an NMOS mirror. A five-transistor OTA cannot pull ``pg`` below its input pair's source less a threshold, and the pass device needs ``pg`` at about 0.6 V at the slow corner and 3.0 V. The current-mirror type swings to within a saturation drop of either rail, and its gain is set by its output devices alone.
+
+Two parts guard the settling against kicks. The tail array's gate is fed from ``nbias`` through a 1 Mohm res_xhigh_po, because switching 22 units on and off kicks their gate node through the drain overlap, and on ``nbias`` that kick moved the Rref copy, and with it the ON current, for microseconds. The kick lands on the tail's own gate instead, so the tail current starts at about twice its DC value after an OFF period (226 uA against 110 uA in the tool's tail run, ``tail_kick_a`` in the record), which the prediction counts. A 1 pF MIM capacitor holds the Rref node (``sr``) against the kick of the input pair when the tail turns on. The rest of that kick decays with Rref's time constant of about 75 ns. In the gate drivers, the middle stage of the ground switch's chain has a starved pull-up, so the switch opens about 5 ns after ``on`` falls. Opened earlier, its gate charge pulled ``cathode`` below ``vss`` while the pass device still conducted, and the array current rose again before it fell. The tool's timing run puts that kick at -0.22 V on the bypass capacitor alone (``cathode_kick_v`` in the record).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - rule
+     - block (``make driver``)
+   * - Vr
+     - as large as the headroom at 0.9 ``-vdd``, ss and -40 C allows, after the array drop at ``-ion``, the ground path and 0.6 V across the pass device, with 15% for the resistor, at most 0.75 V
+     - 0.750 V
+   * - Rsense, Rref
+     - res_high_po units 1.41 um wide, Rsense the fewest parallel units that carry 0.2 mA each, Rref the rest of the ratio in series, the length from Vr at the prediction corner
+     - 10 and 20 units, 15.08 um, 3750.9 ohm
+   * - pass device
+     - 80 um fingers at L 0.5 um, enough to carry 1.2 ``-ion`` with ``pg`` at 0.5 V at 0.9 ``-vdd``, ss and -40 C
+     - 3 fingers, 240 um
+   * - ground switch
+     - 100 um fingers at L 0.5 um, for 1.6 ohm at 0.9 ``-vdd``, ss and 125 C
+     - 21 fingers, 2100 um
+   * - tail
+     - mirror units for the current that slews ``pg`` from ``vdd`` to its ON level in 0.2 ``-tsw``
+     - 22 units, 110 uA DC
+   * - OTA
+     - input pair W 10 um, L 1 um, loads at 3.75 uA/um with L 1 um, sinks at 7.5 uA/um with L 2 um, output mirrors 1 to 2
+     - loads 15 um, sinks 7 um
+   * - compensation
+     - the least MIM capacitor on ``pg`` for which the predicted overshoot is 5% or less, from 0.2 pF in steps of 0.05 pF
+     - 0.35 pF
+   * - pull-up of ``pg``
+     - its on-resistance times the gate capacitance within 0.05 ``-tsw``
+     - 3 um
+   * - cathode pull-up, anode pull-down
+     - on-resistance times the node's capacitance within 0.25 and 0.1 ``-tsw``
+     - 3 and 2 um
+   * - gate drivers
+     - a chain with fan-out 4 to the ground switch, ending at a sixteenth of its width
+     - 8, 33 and 131 um NMOS
+
+Prediction
+~~~~~~~~~~
+
+The command characterises single kit devices in ngspice, each run single-threaded in its own folder under build/runs: the pass device's current against its gate drop, the switches' on-resistance, the OTA's devices at their currents, the resistor and MIM units, and the array's forward drop, at ss, 0.9 ``-vdd``, -40 C and 125 C for the sizes and at the prediction corner (``-corner``, 27 C, ``-vdd``) for the figures. Two more runs time the gate drivers with their loads and switch the tail on alone, because the gate kick of the tail is too large to leave out.
+
+The ON current is Iref times the resistor ratio times T/(1+T), where the loop gain T is the OTA's gain (2 gm of the pair over the output conductance) times the pass device's degeneration gm Rsense/(1+gm Rsense). The settling figures come from a macromodel of the loop that the tool integrates in 2 ps steps: the OTA's two output paths behind their mirror lags, the pass device's own current table, the gate capacitance against the gate drop, the anode and cathode nodes with the array's junction law (from the unit record), the switches' delays from the timing run, and the cathode's kick when the ground switch opens. Settling is timed from the 50% point of ``on`` to the last exit from the band of 10% of ``-ion``, as the benches time it.
+
+The following is the output of ``make driver`` in the CI run of this commit::
+
+      figure                    predicted  unit
+      ON current                   1.9863  mA
+      loop gain                      43.2  dB
+      unity-gain frequency          143.7  MHz
+      gate slew                      2.64  ns
+      OFF to ON                      4.37  ns
+      ON to OFF                      1.33  ns
+      OFF reverse bias              3.300  V
+      ground path, tt               1.027  ohm
+      ground path, ss 125 C         1.563  ohm
+      OFF supply current           10.000  uA
+
+The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance and the kicked tail current of the record, gives 2.60 ns (test driver-5.2). The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it. The command takes about 40 s, of which 14 s are ngspice.
+
+On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), or two array records that could serve.
+
+The driver proof benches
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+bench/driver_proof.tcl simulates the generated driver under signoff's models with the 38 kit units of the array, the 2 pF cathode bypass and the 1 pF anode coupling into 50 ohm, and ``nbias`` from a 10 uA bench source into two diode-connected mirror units. ``on`` comes through two thick-oxide inverters built in the bench. It takes the ON current from an operating point with ``on`` high, and times both edges of a transient that starts from the OFF operating point, switches ON at 50 ns and OFF at 250 ns (``method=gear``, 0.05 ns steps at most). At the prediction's corner it prints the errors against the prediction, and elsewhere only the measured figures. bench/driver_mc.spice holds the ON current at 30 fixed-seed mismatch samples (row spread_driver).
+
+.. list-table:: Schematic of the driver, CI run of this commit and ``signoff sim signoff/arm_bias.toml driver_proof --schematic --corner C``
+   :header-rows: 1
+
+   * - corner
+     - ON current
+     - OFF to ON
+     - ON to OFF
+     - switching run
+   * - tt, 3.3 V, 27 C
+     - 2.0075 mA (1.07% over the prediction)
+     - 4.40 ns (0.76%)
+     - 1.49 ns (11.9%)
+     - 7.3 s
+   * - ss_rlow, 3.0 V, 125 C
+     - 1.9994 mA
+     - 6.91 ns
+     - 2.82 ns
+     - 6.1 s
+   * - ff_rhigh, 3.6 V, -40 C
+     - 2.0105 mA
+     - 3.97 ns
+     - 0.84 ns
+     - 8.3 s
+
+The ON current's spread is 0.932% sigma over the mean in the 30 samples of driver_mc, so the driver takes 2.8% of the block's 10% at 3 sigma, within its 4% share. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
+
+The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. With the switching run at 6 to 8 s, the architecture's 300 runs come to about 5 minutes on 8 cores, well within the CI budget of 60 minutes. The whole CI run of this commit took 148 s.
+
 Project settings
 ----------------
 
@@ -198,3 +332,6 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - swapped_elastance
      - takes Smin less Smax in fcd
      - the test diode-2.18, against a hand calculation of fcd
+   * - half_width_mirror
+     - gives the Rref copy one mirror unit instead of two, in the netlist and in mirror_copy
+     - the spec row driver_ion on the driver's schematic

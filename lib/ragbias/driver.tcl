@@ -944,7 +944,7 @@ proc ragbias::driver::main {arguments} {
         {*}[ragbias::record::figures [list ion_a $ion iref_a $iref vdd_v $vdd tsw_s $tsw temp_c $temp \
             tail_units $tail_units copy_units $copy_units input_units $input_units sense_units $sense_units reference_units $reference_units unit_length_um $unit_length \
             unit_ohm $unit_res vr_v $vr pass_width_um $pass_width ground_width_um $ground_width compensation_f $compensation \
-            gate_f $gate_cap gate_on_v $gate_on tail_kick_a $tail_kick mirror_gain $mirror_gain loop_gain $loop unity_hz $unity]] \
+            gate_f $gate_cap gate_on_v $gate_on tail_kick_a $tail_kick cathode_kick_v [dict get $timing cathode_kick] mirror_gain $mirror_gain loop_gain $loop unity_hz $unity]] \
         prediction [json::write object {*}[ragbias::record::figures [list ion_a $ion_predicted loop_error [expr {1 / (1 + $loop)}] \
             ton_s $ton toff_s $toff slew_s $slew vrev_v $vrev rgnd_ohm $rgnd rgnd_slow_ohm $rgnd_slow ioff_a $ioff]]]]]
     file rename -force $netlist_path.tmp $netlist_path
