@@ -171,7 +171,6 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     # Ground switch of 10 um at a small drop, gate at the low supply
     lappend lines "Vgnd gdrain 0 0.05" "Vgon ggate 0 [dict get $sizes low]"
     lappend lines "Xgnd gdrain ggate 0 0 $nfet w=10 l=$switch_length"
-    lappend lines "Xgoff gdrain 0 0 0 $nfet w=10 l=$switch_length"
 
     # PMOS switch of 10 um fully on, at a small drop
     lappend lines "Vpu pudrain 0 [expr {[dict get $sizes low] - 0.05}]" "Vpus pusource 0 [dict get $sizes low]"
@@ -221,7 +220,6 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
         pass_cgg1 @m.xpassop1.msky130_fd_pr__pfet_g5v0d10v5[cgg]
         pass_cgg  @m.xpassop2.msky130_fd_pr__pfet_g5v0d10v5[cgg]
         pass_cdd  @m.xpassop2.msky130_fd_pr__pfet_g5v0d10v5[cdd]
-        gnd_cgd   @m.xgoff.msky130_fd_pr__nfet_g5v0d10v5[cgd]
         load_vsg  v(pload)
         pair_vgs  v(npair)
         sink_vgs  v(nsink)
@@ -266,7 +264,7 @@ proc ragbias::driver::devices {command folder kit device temp vdd array sizes} {
     set lines [device_deck [includes $kit $device] $temp $vdd $array $sizes]
     ragbias::spice::run $command $folder $name $lines {pass.txt}
     set figures [echoed $command $folder $name]
-    foreach key {pass_cgg0 pass_cgg1 pass_cgg pass_cdd gnd_cgd load_vsg pair_vgs sink_vgs pair_gm load_gm load_cgg out5_gds out5_cdd sink_gm sink_cgg out8_gds out8_cdd gnd_id pu_id pu_sat array_v r1_i r2_i x1_i x2_i cap_f} {
+    foreach key {pass_cgg0 pass_cgg1 pass_cgg pass_cdd load_vsg pair_vgs sink_vgs pair_gm load_gm load_cgg out5_gds out5_cdd sink_gm sink_cgg out8_gds out8_cdd gnd_id pu_id pu_sat array_v r1_i r2_i x1_i x2_i cap_f} {
         if {![dict exists $figures $key]} {
             ragbias::fail "$command: the device run in $folder gave no $key"
         }
@@ -574,10 +572,8 @@ proc ragbias::driver::loop_transient {model} {
                 set reached [expr {$time - $quarter}]
             }
         }
-        if {$time >= [dict get $d record_from]} {
-            lappend times $time
-            lappend currents $idiode
-        }
+        lappend times $time
+        lappend currents $idiode
     }
     return [list $times $currents $reached]
 }
@@ -853,12 +849,12 @@ proc ragbias::driver::main {arguments} {
     set sink_lag [expr {abs([dict get $typical load_cgg]) * 2 / [dict get $typical load_gm] + abs([dict get $typical sink_cgg]) * (1 + $mirror_gain) / [dict get $typical sink_gm]}]
     set model [dict create vdd $vdd temp $temp vr $vr ion $ion_predicted pass_table $table pass_width $pass_width \
         rsense $rsense pair_gm [dict get $typical pair_gm] tail [expr {$tail_units * $iref / $input_units}] mirror_gain $mirror_gain \
-        source_lag $source_lag sink_lag $sink_lag gate_cap $gate_cap pullup_res [expr {$pu_ron_um / $pullup_width}] \
+        source_lag $source_lag sink_lag $sink_lag pullup_res [expr {$pu_ron_um / $pullup_width}] \
         pullup_current [expr {abs([dict get $typical pu_sat]) / 10 * $pullup_width}] \
         ideality [dict get $unit_record n] saturation [dict get $unit_record is_a] cells [dict get $array cells] \
         anode_cap $anode_cap cathode_cap $cathode_cap rgnd [expr {$n_ron_um / $ground_width}] \
         cathode_res [expr {$pu_ron_um / $cathode_pullup}] pulldown_res [expr {$n_ron_um / $anode_pulldown}] \
-        gate_on $gate_on anode_on [dict get $typical array_v] record_from 0.0]
+        gate_on $gate_on]
     set fixed [expr {$gate_cap - abs([dict get $typical pass_cgg]) / 10 * $pass_width}]
     dict set model gate_fixed $fixed
     dict set model gate_caps [lmap key {pass_cgg0 pass_cgg1 pass_cgg} {expr {abs([dict get $typical $key]) / 10 * $pass_width}}]
