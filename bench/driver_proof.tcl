@@ -6,6 +6,7 @@ package require ragbias
 package require json
 source [file join $root lib ragbias spice.tcl]
 source [file join $root lib ragbias wave.tcl]
+source [file join $root lib ragbias driver.tcl]
 
 proc stop {message} {
     puts stderr "driver_proof: $message"
@@ -107,19 +108,71 @@ proc deck {title on_source analysis} {
     return [concat $lines [ragbias::spice::finish]]
 }
 
-# ON current at the operating point
+# Read echoed figures of a run
+proc echoed {work name keys} {
+    set log [file join $work $name.log]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set figures {}
+    foreach key $keys {
+        if {![regexp -line "^figure: $key (\\S+)\\s*\$" $text -> value] || ![string is double -strict $value]} {
+            stop "the run gave no $key, see $log"
+        }
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+# ON operating point, and again with 0.1 mA more into the cathode for the ground path
 set work [file join $folder proof]
-progress "operating point with on held high in $work"
-set lines [deck "ON operating point" "Vsource source 0 $vdd" [list op "echo \"figure: ion \$&i(Vsense)\""]]
+progress "operating points with on held high and low in $work"
+set lines [deck "ON operating point" "Vsource source 0 $vdd\nIstep 0 cathode dc 0" [list op \
+    "echo \"figure: ion \$&i(Vsense)\"" "echo \"figure: gate \$&v(xdriver.pg)\"" "echo \"figure: sense \$&v(xdriver.sa)\"" \
+    "echo \"figure: anode \$&v(anode)\"" "echo \"figure: cathode \$&v(cathode)\"" \
+    "alter Istep dc = 1e-4" op "echo \"figure: stepped \$&v(cathode)\""]]
 if {[catch {ragbias::spice::run driver_proof $work dc $lines {}} message]} {
     stop $message
 }
-set handle [open [file join $work dc.log]]
-set log [read $handle]
-close $handle
-if {![regexp -line {^figure: ion (\S+)\s*$} $log -> ion] || ![string is double -strict $ion] || $ion <= 0} {
-    stop "the operating point gave no ON current, see [file join $work dc.log]"
+set on_figures [echoed $work dc {ion gate sense anode cathode stepped}]
+set ion [dict get $on_figures ion]
+if {$ion <= 0} {
+    stop "the ON operating point gave no forward current, see [file join $work dc.log]"
 }
+set rgnd [expr {([dict get $on_figures stepped] - [dict get $on_figures cathode]) / 1e-4}]
+
+# OFF operating point: supply current of the driver alone, and the reverse bias
+set lines [deck "OFF operating point" "Vsource source 0 0" [list op \
+    "echo \"figure: supply \$&i(Vdd)\"" "echo \"figure: anode \$&v(anode)\"" "echo \"figure: cathode \$&v(cathode)\""]]
+if {[catch {ragbias::spice::run driver_proof $work off $lines {}} message]} {
+    stop $message
+}
+set off_figures [echoed $work off {supply anode cathode}]
+set ioff [expr {-[dict get $off_figures supply] - [dict get $record iref_a]}]
+set vrev [expr {[dict get $off_figures cathode] - [dict get $off_figures anode]}]
+
+# Loop gain: the pass gates are driven from the ON operating point with an AC source, and
+# a copy of the pass fingers at their operating point keeps the OTA's load
+if {[catch {ragbias::driver::open_loop $netlist [dict get $on_figures gate] [dict get $on_figures anode] [dict get $on_figures sense]} opened]} {
+    stop $opened
+}
+set netlist_closed $netlist
+set netlist $opened
+set lines [deck "loop gain" "Vsource source 0 $vdd" [list "ac dec 50 1e3 1e10" \
+    "let gain = -v(xdriver.pg)" "wrdata loop.txt gain"]]
+set netlist $netlist_closed
+if {[catch {ragbias::spice::run driver_proof $work loop $lines {loop.txt}} message]} {
+    stop $message
+}
+set rows [ragbias::spice::table driver_proof [file join $work loop.txt] 3]
+set first [lindex $rows 0]
+set loop_db [expr {20 * log10(hypot([lindex $first 1], [lindex $first 2]))}]
+set decades [lmap row $rows {expr {log10([lindex $row 0])}}]
+set gains [lmap row $rows {expr {20 * log10(hypot([lindex $row 1], [lindex $row 2]))}}]
+if {[catch {ragbias::wave::crossing $decades $gains 0.0 fall} decade]} {
+    stop "the loop gain never falls through 0 dB, see [file join $work loop.txt]"
+}
+set unity [expr {pow(10, $decade)}]
 
 # Switching transient, OFF from a settled operating point, ON at 50 ns and OFF again at 250 ns
 progress "switching transient in $work"
@@ -155,8 +208,23 @@ if {[catch {
 puts [format "ion_ma = %.5f" [expr {$ion * 1e3}]]
 puts [format "ton_ns = %.4f" [expr {$ton * 1e9}]]
 puts [format "toff_ns = %.4f" [expr {$toff * 1e9}]]
+puts [format "ioff_ua = %.4f" [expr {$ioff * 1e6}]]
+puts [format "vrev_v = %.5f" $vrev]
+puts [format "rgnd_ohm = %.4f" $rgnd]
+puts [format "loop_gain_db = %.3f" $loop_db]
+puts [format "unity_mhz = %.3f" [expr {$unity / 1e6}]]
 if {!$predicted} {
     exit 0
+}
+foreach key {ioff_a vrev_v rgnd_ohm} {
+    if {![dict exists $prediction $key] || ![string is double -strict [dict get $prediction $key]]} {
+        stop "$record_path has no number for prediction $key"
+    }
+}
+foreach key {loop_gain unity_hz} {
+    if {![dict exists $record $key] || ![string is double -strict [dict get $record $key]]} {
+        stop "$record_path has no number for $key"
+    }
 }
 set predicted_ion [dict get $prediction ion_a]
 set predicted_ton [dict get $prediction ton_s]
@@ -164,6 +232,14 @@ set predicted_toff [dict get $prediction toff_s]
 progress [format "ON current %.4f mA, predicted %.4f mA" [expr {$ion * 1e3}] [expr {$predicted_ion * 1e3}]]
 progress [format "OFF to ON %.2f ns, predicted %.2f ns" [expr {$ton * 1e9}] [expr {$predicted_ton * 1e9}]]
 progress [format "ON to OFF %.2f ns, predicted %.2f ns" [expr {$toff * 1e9}] [expr {$predicted_toff * 1e9}]]
-foreach {figure measured predicted} [list ion_error_pct $ion $predicted_ion ton_error_pct $ton $predicted_ton toff_error_pct $toff $predicted_toff] {
+progress [format "OFF supply %.3f uA, predicted %.3f uA" [expr {$ioff * 1e6}] [expr {[dict get $prediction ioff_a] * 1e6}]]
+progress [format "OFF reverse bias %.4f V, predicted %.4f V" $vrev [dict get $prediction vrev_v]]
+progress [format "ground path %.4f ohm, predicted %.4f ohm" $rgnd [dict get $prediction rgnd_ohm]]
+progress [format "loop gain %.2f dB, predicted %.2f dB" $loop_db [expr {20 * log10([dict get $record loop_gain])}]]
+progress [format "unity-gain frequency %.1f MHz, predicted %.1f MHz" [expr {$unity / 1e6}] [expr {[dict get $record unity_hz] / 1e6}]]
+foreach {figure measured predicted} [list ion_error_pct $ion $predicted_ion ton_error_pct $ton $predicted_ton toff_error_pct $toff $predicted_toff \
+        ioff_error_pct $ioff [dict get $prediction ioff_a] vrev_error_pct $vrev [dict get $prediction vrev_v] \
+        rgnd_error_pct $rgnd [dict get $prediction rgnd_ohm] loop_gain_error_pct [expr {pow(10, $loop_db / 20)}] [dict get $record loop_gain] \
+        unity_error_pct $unity [dict get $record unity_hz]] {
     puts [format "%s = %.4f" $figure [expr {100.0 * abs($measured - $predicted) / abs($predicted)}]]
 }

@@ -60,7 +60,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - Probes stopped with "timestep too small" at the series-switch edge, or ran over 5 minutes for 4 us, with a plain diode as well as the kit's.
      - blocks the switch, startup and driver_proof benches
      - The switch bench is built first on the kit diode array, with edges from the block's own inverters, and its options and time per run set the CI budget.
-     - The driver_proof bench, which switches the generated driver and the 38 kit units with ``on`` through bench inverters and ``method=gear``. The stall was traced, in probes outside the project, to the kit diode's 6e-10 ohm series resistance: with it, a current step into the 38 units stalled ngspice in every probe, with and without series wiring, with the trapezoidal method and with KLU, while ``rs_int=0`` on each unit ran the whole bench in seconds. The switching run took 6.1 to 8.3 s at tt, ss_rlow and ff_rhigh (the user guide's table). The block's rows stay open: ``arm_bias:spec:settle_on*`` and ``settle_off*``.
+     - The driver_proof bench, which switches the generated driver and the 38 kit units with ``on`` through bench inverters and ``method=gear``. The stall was traced, in probes outside the project, to the kit diode's 6e-10 ohm series resistance: with it, a current step into the 38 units stalled ngspice in every probe, with and without series wiring, with the trapezoidal method and with KLU, while ``rs_int=0`` on each unit ran the whole bench in seconds. The switching run took 7.3 to 7.6 s at tt, ss_rlow and ff_rhigh (the user guide's table). The block's rows stay open: ``arm_bias:spec:settle_on*`` and ``settle_off*``.
    * - 9
      - The start-up figure goes negative.
      - At 3.6 V a good reference settles about 4 us before the ramp ends, so the figure is -3.99 us, which sign-off refuses against a maximum.
@@ -145,4 +145,4 @@ No simulation was run for the second review's cases, because the startup and swi
      - From -2.48% to +2.97% over corners, from 23 to 32 dB of loop gain and the systematic offset.
      - degrades ion
      - Counted as 3% in the ON-current budget, with longer loads for more gain.
-     - The current-mirror OTA gives 43.2 dB of loop gain at tt in the prediction. The driver_proof bench puts the driver's ON current within 1.07% of the prediction at tt, and at 1.9994 and 2.0105 mA at ss_rlow and ff_rhigh from a fixed 10 uA. Row driver_ion on the driver's schematic. The block's row stays open: ``arm_bias:spec:ion*``.
+     - The current-mirror OTA gives 37.3 dB of loop gain at tt in the prediction and 37.7 dB in the driver_proof bench's AC run, and 33.0 to 41.0 dB at ss_rlow and ff_rhigh. The bench puts the driver's ON current within 0.34% of the prediction at tt, and at 1.9994 and 2.0105 mA at ss_rlow and ff_rhigh from a fixed 10 uA. Row driver_ion on the driver's schematic. The block's row stays open: ``arm_bias:spec:ion*``.

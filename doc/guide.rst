@@ -211,58 +211,90 @@ Prediction
 
 The command characterises single kit devices in ngspice, each run single-threaded in its own folder under build/runs: the pass device's current against its gate drop, the switches' on-resistance, the OTA's devices at their currents, the resistor and MIM units, and the array's forward drop, at ss, 0.9 ``-vdd``, -40 C and 125 C for the sizes and at the prediction corner (``-corner``, 27 C, ``-vdd``) for the figures. Two more runs time the gate drivers with their loads and switch the tail on alone, because the gate kick of the tail is too large to leave out.
 
-The ON current is Iref times the resistor ratio times T/(1+T), where the loop gain T is the OTA's gain (2 gm of the pair over the output conductance) times the pass device's degeneration gm Rsense/(1+gm Rsense). The settling figures come from a macromodel of the loop that the tool integrates in 2 ps steps: the OTA's two output paths behind their mirror lags, the pass device's own current table, the gate capacitance against the gate drop, the anode and cathode nodes with the array's junction law (from the unit record), the switches' delays from the timing run, and the cathode's kick when the ground switch opens. Settling is timed from the 50% point of ``on`` to the last exit from the band of 10% of ``-ion``, as the benches time it.
+The ON current is the copy of Iref times Rref, less the OTA's input error, over Rsense. The copy's ratio comes from the reference's two units and mirror_copy simulated at the drain voltage of the Rref node. The loop settles where the OTA's two output currents balance with ``pg`` at its ON level, so the input error is their difference there over the pair's gm, and it holds the finite-gain error of the loop. The loop gain itself is the pair's gm over the output devices' conductance, times the pass device's degeneration gm Rsense/(1+gm Rsense). The settling figures come from a macromodel of the loop that the tool integrates in 2 ps steps: the OTA's two output paths behind their mirror lags, the pass device's own current table, the gate capacitance against the gate drop, the anode and cathode nodes with the array's junction law (from the unit record), the switches' delays from the timing run, and the cathode's kick when the ground switch opens. Settling is timed from the 50% point of ``on`` to the last exit from the band of 10% of ``-ion``, as the benches time it.
 
 The following is the output of ``make driver`` in the CI run of this commit::
 
       figure                    predicted  unit
-      ON current                   1.9863  mA
-      loop gain                      43.2  dB
-      unity-gain frequency          143.7  MHz
+      ON current                   2.0007  mA
+      loop gain                      37.3  dB
+      unity-gain frequency          143.8  MHz
       gate slew                      2.64  ns
-      OFF to ON                      4.37  ns
+      OFF to ON                      4.39  ns
       ON to OFF                      1.33  ns
       OFF reverse bias              3.300  V
       ground path, tt               1.027  ohm
       ground path, ss 125 C         1.563  ohm
       OFF supply current           10.000  uA
 
-The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance and the kicked tail current of the record, gives 2.60 ns (test driver-5.2). The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it. The command takes about 40 s, of which 14 s are ngspice.
+The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance and the kicked tail current of the record, gives 2.60 ns (test driver-5.2). The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it. The command takes about 40 s, of which 15 s are ngspice.
 
 On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), or two array records that could serve.
 
 The driver proof benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-bench/driver_proof.tcl simulates the generated driver under signoff's models with the 38 kit units of the array, the 2 pF cathode bypass and the 1 pF anode coupling into 50 ohm, and ``nbias`` from a 10 uA bench source into two diode-connected mirror units. ``on`` comes through two thick-oxide inverters built in the bench. It takes the ON current from an operating point with ``on`` high, and times both edges of a transient that starts from the OFF operating point, switches ON at 50 ns and OFF at 250 ns (``method=gear``, 0.05 ns steps at most). At the prediction's corner it prints the errors against the prediction, and elsewhere only the measured figures. bench/driver_mc.spice holds the ON current at 30 fixed-seed mismatch samples (row spread_driver).
+bench/driver_proof.tcl simulates the generated driver under signoff's models with the 38 kit units of the array, the 2 pF cathode bypass and the 1 pF anode coupling into 50 ohm, and ``nbias`` from a 10 uA bench source into two diode-connected mirror units. ``on`` comes through two thick-oxide inverters built in the bench. It takes the ON current and the ground path from operating points with ``on`` high (the path from 0.1 mA more into ``cathode``), the driver's OFF supply current (less the bench's 10 uA) and the reverse bias from one with ``on`` low, and times both edges of a transient that starts from the OFF operating point, switches ON at 50 ns and OFF at 250 ns (``method=gear``, 0.05 ns steps at most). It also opens the loop at the pass gates, driven from their ON operating point with a copy of the pass fingers as the OTA's load, and runs an AC sweep for the loop gain and its unity-gain frequency. At the prediction's corner it prints each figure's error against the prediction, and elsewhere only the measured figures. bench/driver_mc.spice holds the ON current at 30 fixed-seed mismatch samples (row spread_driver).
 
-.. list-table:: Schematic of the driver, CI run of this commit and ``signoff sim signoff/arm_bias.toml driver_proof --schematic --corner C``
+.. list-table:: Schematic of the driver, ``signoff sim signoff/arm_bias.toml driver_proof --schematic --corner C`` at this commit
    :header-rows: 1
 
-   * - corner
-     - ON current
-     - OFF to ON
-     - ON to OFF
-     - switching run
-   * - tt, 3.3 V, 27 C
-     - 2.0075 mA (1.07% over the prediction)
-     - 4.40 ns (0.76%)
-     - 1.49 ns (11.9%)
-     - 7.3 s
-   * - ss_rlow, 3.0 V, 125 C
+   * - figure
+     - tt, 3.3 V, 27 C
+     - error against the prediction
+     - ss_rlow, 3.0 V, 125 C
+     - ff_rhigh, 3.6 V, -40 C
+   * - ON current
+     - 2.0075 mA
+     - 0.34%
      - 1.9994 mA
-     - 6.91 ns
-     - 2.82 ns
-     - 6.1 s
-   * - ff_rhigh, 3.6 V, -40 C
      - 2.0105 mA
+   * - OFF to ON
+     - 4.40 ns
+     - 0.21%
+     - 6.91 ns
      - 3.97 ns
+   * - ON to OFF
+     - 1.49 ns
+     - 12.1%
+     - 2.82 ns
      - 0.84 ns
-     - 8.3 s
+   * - OFF supply current of the driver
+     - 10.03 uA
+     - 0.32%
+     - 10.16 uA
+     - 10.03 uA
+   * - OFF reverse bias
+     - 3.300 V
+     - 0
+     - 3.000 V
+     - 3.600 V
+   * - ground path
+     - 1.022 ohm
+     - 0.40%
+     - 1.542 ohm
+     - 0.756 ohm
+   * - loop gain
+     - 37.7 dB
+     - 4.3%
+     - 33.0 dB
+     - 41.0 dB
+   * - unity-gain frequency
+     - 113.1 MHz
+     - 21.3%
+     - 75.4 MHz
+     - 158.7 MHz
+   * - switching run
+     - 7.3 s
+     -
+     - 7.6 s
+     - 7.3 s
+
+The unity-gain frequency is the prediction's weakest figure: the tool's gate capacitance leaves out the junctions of the output devices and the MIM capacitor's bottom plate, so it predicts 21% high. The rows driver_ion, driver_ton and driver_toff hold the first three errors within 20% in every CI run.
 
 The ON current's spread is 0.932% sigma over the mean in the 30 samples of driver_mc, so the driver takes 2.8% of the block's 10% at 3 sigma, within its 4% share. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
 
-The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. With the switching run at 6 to 8 s, the architecture's 300 runs come to about 5 minutes on 8 cores, well within the CI budget of 60 minutes. The whole CI run of this commit took 148 s.
+The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. With the switching run at 7 to 8 s, the architecture's 300 runs come to about 5 minutes on 8 cores, well within the CI budget of 60 minutes. The whole CI run of this commit took 148 s.
 
 Project settings
 ----------------

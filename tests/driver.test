@@ -112,16 +112,17 @@ test driver-4.2 {the drop for a current inverts the table, in both directions of
 # Hand calculations on the block's own prediction, which make driver writes
 set prediction_path [file join $root build records driver.json]
 
-test driver-5.1 {the ON current is Iref Rref / Rsense with the loop-gain error} -body {
+test driver-5.1 {the ON current is Iref Rref / Rsense less the OTA's input error} -body {
     set handle [open $prediction_path]
     set record [json::json2dict [read $handle]]
     close $handle
     set rref [expr {[dict get $record reference_units] * [dict get $record unit_ohm]}]
     set rsense [expr {[dict get $record unit_ohm] / [dict get $record sense_units]}]
-    set loop [dict get $record loop_gain]
-    set hand [expr {[dict get $record iref_a] * $rref / $rsense * $loop / (1 + $loop)}]
-    list [near [dict get $record prediction ion_a] $hand 0.01] [near [expr {$rref / $rsense}] 200 1e-9]
-} -result {1 1}
+    set copy [expr {[dict get $record iref_a] * [dict get $record prediction copy_ratio]}]
+    set hand [expr {($copy * $rref - [dict get $record prediction offset_v]) / $rsense}]
+    list [near [dict get $record prediction ion_a] $hand 0.01] [near [expr {$rref / $rsense}] 200 1e-9] \
+        [expr {abs([dict get $record prediction offset_v]) < 0.01}] [expr {abs([dict get $record prediction copy_ratio] - 1) < 0.02}]
+} -result {1 1 1 1}
 
 # Slew of the pass gate from vdd to its ON level: C dV / (B Itail), in which the kicked tail
 # current is the one that flows while the gate slews
@@ -133,5 +134,21 @@ test driver-5.2 {the predicted gate slew agrees with a hand calculation} -body {
     set hand [expr {[dict get $record gate_f] * $swing / ([dict get $record mirror_gain] * [dict get $record tail_kick_a])}]
     near [dict get $record prediction slew_s] $hand 0.25
 } -result 1
+
+# Loop opening of the proof bench
+set closed ".subckt driver vdd vss on nbias anode cathode\nXPass1 anode pg sa sa pfet w=80 l=0.5\nXPass2 anode pg sa sa pfet w=80 l=0.5\nXPu pg en vdd vdd pfet w=3 l=0.5\n.ends driver"
+
+test driver-6.1 {every pass finger is driven from the loop source and copied as the gate's load} -body {
+    set opened [split [ragbias::driver::open_loop $closed 1.2 0.86 2.55] \n]
+    list [lsearch -all -inline $opened {XPass*}] [lsearch -all -inline $opened {V*}] [lindex $opened end]
+} -result {{{XPass1 anode loop sa sa pfet w=80 l=0.5} {XPass1load loaddrain pg loadsource loadsource pfet w=80 l=0.5} {XPass2 anode loop sa sa pfet w=80 l=0.5} {XPass2load loaddrain pg loadsource loadsource pfet w=80 l=0.5}} {{Vloop loop 0 dc 1.2 ac 1} {Vloaddrain loaddrain 0 0.86} {Vloadsource loadsource 0 2.55}} {.ends driver}}
+
+test driver-6.2 {a driver without pass fingers cannot have its loop opened} -body {
+    user_error {ragbias::driver::open_loop ".subckt driver a b\nXPu pg en vdd vdd pfet\n.ends driver" 1 1 1}
+} -result {the driver has no XPass fingers on anode, pg and sa to open the loop at}
+
+test driver-6.3 {a netlist without the driver fails} -body {
+    user_error {ragbias::driver::open_loop "* nothing here" 1 1 1}
+} -result {the netlist has no subcircuit driver to open the loop of}
 
 cleanupTests

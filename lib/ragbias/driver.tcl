@@ -206,6 +206,23 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     lappend lines "Vout8 out8 0 [dict get $sizes gate]"
     lappend lines "Xout8 out8 nsink 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
 
+    # Sinking path as the OTA has it, from the load's gate through a mirror of its own
+    lappend lines "Xpath6 path6 pload vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+    lappend lines "Xpath7 path6 path6 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+    lappend lines "Vpath8 path8 0 [dict get $sizes gate]"
+    lappend lines "Xpath8 path8 path6 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+
+    # Copy of Iref into the reference resistor's node, from the reference's units
+    lappend lines {*}[split [string trim [dict get $sizes unit]] \n]
+    lappend lines "Iinput vdd ninput [dict get $sizes iref]"
+    for {set index 1} {$index <= [dict get $sizes input_units]} {incr index} {
+        lappend lines "Xinput$index ninput ninput 0 mirror_unit"
+    }
+    lappend lines "Vcopy ncopy 0 [dict get $sizes copy_drain]"
+    for {set index 1} {$index <= [dict get $sizes copy_units]} {incr index} {
+        lappend lines "Xcopy$index ncopy ninput 0 mirror_unit"
+    }
+
     set probes {
         pair_gm   @m.xpair.msky130_fd_pr__nfet_g5v0d10v5[gm]
         load_gm   @m.xload.msky130_fd_pr__pfet_g5v0d10v5[gm]
@@ -216,6 +233,9 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
         sink_cgg  @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[cgg]
         out8_gds  @m.xout8.msky130_fd_pr__nfet_g5v0d10v5[gds]
         out8_cdd  @m.xout8.msky130_fd_pr__nfet_g5v0d10v5[cdd]
+        out5_id   @m.xout5.msky130_fd_pr__pfet_g5v0d10v5[id]
+        path8_id  @m.xpath8.msky130_fd_pr__nfet_g5v0d10v5[id]
+        copy_i    i(Vcopy)
         pass_cgg0 @m.xpassop0.msky130_fd_pr__pfet_g5v0d10v5[cgg]
         pass_cgg1 @m.xpassop1.msky130_fd_pr__pfet_g5v0d10v5[cgg]
         pass_cgg  @m.xpassop2.msky130_fd_pr__pfet_g5v0d10v5[cgg]
@@ -264,7 +284,7 @@ proc ragbias::driver::devices {command folder kit device temp vdd array sizes} {
     set lines [device_deck [includes $kit $device] $temp $vdd $array $sizes]
     ragbias::spice::run $command $folder $name $lines {pass.txt}
     set figures [echoed $command $folder $name]
-    foreach key {pass_cgg0 pass_cgg1 pass_cgg pass_cdd load_vsg pair_vgs sink_vgs pair_gm load_gm load_cgg out5_gds out5_cdd sink_gm sink_cgg out8_gds out8_cdd gnd_id pu_id pu_sat array_v r1_i r2_i x1_i x2_i cap_f} {
+    foreach key {pass_cgg0 pass_cgg1 pass_cgg pass_cdd load_vsg pair_vgs sink_vgs pair_gm load_gm load_cgg out5_gds out5_cdd sink_gm sink_cgg out8_gds out8_cdd out5_id path8_id copy_i gnd_id pu_id pu_sat array_v r1_i r2_i x1_i x2_i cap_f} {
         if {![dict exists $figures $key]} {
             ragbias::fail "$command: the device run in $folder gave no $key"
         }
@@ -623,6 +643,38 @@ proc ragbias::driver::inputs {arguments settings} {
         keep [dict get $options keep]]
 }
 
+# Open the loop at the pass gates: drive them from the ON operating point with an AC source,
+# and keep the OTA's load with a copy of the pass fingers held at their operating point
+proc ragbias::driver::open_loop {netlist gate anode sense} {
+    set opened {}
+    set fingers 0
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp {^\.subckt\s+driver\s} $line]} {
+            set inside 1
+        }
+        if {$inside && [regexp {^(XPass\d+) anode pg sa sa (.*)$} $line -> name rest]} {
+            lappend opened "$name anode loop sa sa $rest" "${name}load loaddrain pg loadsource loadsource $rest"
+            incr fingers
+            continue
+        }
+        if {$inside && [regexp {^\.ends\M} $line]} {
+            if {!$fingers} {
+                ragbias::fail "the driver has no XPass fingers on anode, pg and sa to open the loop at"
+            }
+            lappend opened [format "Vloop loop 0 dc %.9g ac 1" $gate]
+            lappend opened [format "Vloaddrain loaddrain 0 %.9g" $anode]
+            lappend opened [format "Vloadsource loadsource 0 %.9g" $sense]
+            set inside 0
+        }
+        lappend opened $line
+    }
+    if {!$fingers} {
+        ragbias::fail "the netlist has no subcircuit driver to open the loop of"
+    }
+    return [join $opened \n]
+}
+
 # Command line of ragbias driver size
 proc ragbias::driver::main {arguments} {
     variable rating
@@ -695,6 +747,15 @@ proc ragbias::driver::main {arguments} {
     set array [dict create device $device cells [dict get $record cells] area [expr {$width * $length}] perimeter [expr {2 * ($width + $length)}]]
     ragbias::say $command "[dict get $record cells] units of $device at corner $corner, from $array_path"
 
+    # Mirror unit of the copy and the tail
+    set unit_path [file join netlist mirror_unit.spice]
+    if {![file isfile $unit_path]} {
+        ragbias::fail "$command: no schematic $unit_path of the mirror unit"
+    }
+    set handle [open $unit_path]
+    set unit [read $handle]
+    close $handle
+
     # Split the resistor ratio into parallel and series units
     set sense_units ""
     for {set units 1} {$units <= $ratio} {incr units} {
@@ -710,7 +771,8 @@ proc ragbias::driver::main {arguments} {
     set job [file join build runs driver-[pid]]
     file delete -force $job
     set provisional [dict create ion $ion source [expr {$low - [lindex $vr_limits 1]}] drain [expr {$low - [lindex $vr_limits 1] - $pass_drop}] \
-        low $low half 150e-6 load_width 80 sink_width 20 gate 1.2]
+        low $low half 150e-6 load_width 80 sink_width 20 gate 1.2 \
+        unit $unit iref $iref input_units $input_units copy_units $copy_units copy_drain [expr {$low - [lindex $vr_limits 1]}]]
     set slow_kit [ragbias::card::load $slow]
     ragbias::say $command "characterising devices at $slow, $cold C and $hot C, [format %.2f $low] V"
     set coldest [devices $command [file join $job cold] $slow_kit $device $cold $low $array $provisional]
@@ -747,8 +809,10 @@ proc ragbias::driver::main {arguments} {
         set half [expr {$tail / 2}]
         set load_width [expr {max($least_width, round($half / $load_density))}]
         set sink_width [expr {max($least_width, round($half / $sink_density))}]
+        set gate [expr {$round == 1 ? $vdd / 3 : $gate_on}]
         set sizes [dict create ion $ion source [expr {$vdd - $vr}] drain [expr {$vdd - $vr - $pass_drop}] low $vdd \
-            half $half load_width $load_width sink_width $sink_width gate [expr {$vdd / 3}]]
+            half $half load_width $load_width sink_width $sink_width gate $gate \
+            unit $unit iref $iref input_units $input_units copy_units $copy_units copy_drain [expr {$vdd - $vr}]]
         set typical [devices $command [file join $job $corner-$round] $kit $device $temp $vdd $array $sizes]
         set table [dict get $typical pass_table]
         set vsg_on [pass_drop $table [expr {$ion / $pass_width}]]
@@ -770,7 +834,7 @@ proc ragbias::driver::main {arguments} {
         set wanted [expr {$gate_cap * ($vdd - $gate_on) / ($mirror_gain * $slew_share * $tsw)}]
         set next [expr {max(2, int(ceil($wanted * $input_units / $iref - 1e-9)))}]
         ragbias::say $command [format "round %d: tail %d units, Cc %.3f pF, gate %.3f pF" $round $tail_units [expr {$compensation * 1e12}] [expr {$gate_cap * 1e12}]]
-        if {$next == $tail_units} {
+        if {$next == $tail_units && $round > 1} {
             break
         }
         set tail_units $next
@@ -824,9 +888,6 @@ proc ragbias::driver::main {arguments} {
     }
 
     # Tail current just after it is switched on
-    set handle [open [file join netlist mirror_unit.spice]]
-    set unit [read $handle]
-    close $handle
     set tail_folder [file join $job tail]
     set tail_sizes [dict merge $sizes [dict create iref $iref common [expr {$vdd - $vr - [dict get $typical pair_vgs]}]]]
     ragbias::spice::run $command $tail_folder tail [tail_deck [includes $kit $device] $temp $vdd $unit $tail_sizes] {}
@@ -839,9 +900,17 @@ proc ragbias::driver::main {arguments} {
     set tail_kick [expr {abs([dict get $tail_figures tail_kick])}]
 
     # Loop gain and the ON current
-    set gain [expr {$mirror_gain * [dict get $typical pair_gm] / ([dict get $typical out5_gds] + [dict get $typical out8_gds])}]
+    # The output devices were characterised at one mirror unit's width and current, and carry
+    # mirror_gain times both in the OTA, so their conductance scales with it as the gain does
+    set gain [expr {[dict get $typical pair_gm] / ([dict get $typical out5_gds] + [dict get $typical out8_gds])}]
     set loop [expr {$gain * $degeneration}]
-    set ion_predicted [expr {$iref * $ratio * $loop / (1 + $loop)}]
+    set copy_ratio [expr {-[dict get $typical copy_i] * $input_units / ($iref * $copy_units)}]
+
+    # The loop settles where the OTA's output currents balance at the gate's ON level. Their
+    # difference there over the pair's gm is the input error, which holds the finite gain.
+    set offset [expr {([dict get $typical out5_id] - [dict get $typical path8_id]) / [dict get $typical pair_gm]}]
+    set drop [expr {$iref * $copy_ratio * $reference_units * $unit_res}]
+    set ion_predicted [expr {($drop - $offset) / $rsense}]
     set unity [expr {$mirror_gain * [dict get $typical pair_gm] * $degeneration / (2 * acos(-1) * $gate_cap)}]
 
     # Settling from the macromodel
@@ -941,7 +1010,8 @@ proc ragbias::driver::main {arguments} {
             tail_units $tail_units copy_units $copy_units input_units $input_units sense_units $sense_units reference_units $reference_units unit_length_um $unit_length \
             unit_ohm $unit_res vr_v $vr pass_width_um $pass_width ground_width_um $ground_width compensation_f $compensation \
             gate_f $gate_cap gate_on_v $gate_on tail_kick_a $tail_kick cathode_kick_v [dict get $timing cathode_kick] mirror_gain $mirror_gain loop_gain $loop unity_hz $unity]] \
-        prediction [json::write object {*}[ragbias::record::figures [list ion_a $ion_predicted loop_error [expr {1 / (1 + $loop)}] \
+        prediction [json::write object {*}[ragbias::record::figures [list ion_a $ion_predicted loop_error [expr {$offset / $drop}] \
+            copy_ratio $copy_ratio offset_v $offset \
             ton_s $ton toff_s $toff slew_s $slew vrev_v $vrev rgnd_ohm $rgnd rgnd_slow_ohm $rgnd_slow ioff_a $ioff]]]]]
     file rename -force $netlist_path.tmp $netlist_path
     file rename -force $temporary $record_path
