@@ -748,11 +748,11 @@ proc ragbias::driver::main {arguments} {
     ragbias::say $command "[dict get $record cells] units of $device at corner $corner, from $array_path"
 
     # Mirror unit of the copy and the tail
-    set unit_path [file join netlist mirror_unit.spice]
-    if {![file isfile $unit_path]} {
-        ragbias::fail "$command: no schematic $unit_path of the mirror unit"
+    set mirror_path [file join netlist mirror_unit.spice]
+    if {![file isfile $mirror_path]} {
+        ragbias::fail "$command: no schematic $mirror_path of the mirror unit"
     }
-    set handle [open $unit_path]
+    set handle [open $mirror_path]
     set unit [read $handle]
     close $handle
 
