@@ -91,10 +91,7 @@ proc deck {title on_source analysis} {
 
     # Drive on through two thick-oxide inverters, as logic would
     lappend lines $on_source
-    lappend lines "XNa inverted source 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5"
-    lappend lines "XPa inverted source vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=0.5"
-    lappend lines "XNb on inverted 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5"
-    lappend lines "XPb on inverted vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5"
+    lappend lines {*}[ragbias::driver::on_drivers]
     lappend lines "Xdriver vdd 0 on nbias anode cathode driver"
 
     # Array of kit units with the arm's loads. The kit's 6e-10 ohm series resistance is
@@ -103,7 +100,7 @@ proc deck {title on_source analysis} {
     for {set index 0} {$index < 38} {incr index} {
         lappend lines "Xunit$index array cathode $device area=$area perim=$perimeter rs_int=0"
     }
-    lappend lines "Cbypass cathode 0 2p" "Ccoupling anode port 1p" "Rport port 0 50"
+    lappend lines {*}[ragbias::driver::arm_loads]
     lappend lines .control "option numdgt=12" {*}$analysis
     return [concat $lines [ragbias::spice::finish]]
 }

@@ -68,8 +68,7 @@ namespace eval ragbias::driver {
     variable anode_coupling 1e-12
     variable port 50
 
-    # Mirror unit, the units of the reference's nbias device, and the tiled copy and tail
-    variable mirror_leaf mirror_unit
+    # Units of the reference's nbias device, and the tiled copy and tail
     variable input_units 2
     variable mirror_copy mirror_copy
     variable mirror_array mirror_array
@@ -338,11 +337,6 @@ proc ragbias::driver::resistor_line {figures first second} {
     return [list [expr {$r1 - 10.0 * $slope}] $slope]
 }
 
-# Round a width up to a step
-proc ragbias::driver::step_up {value step} {
-    return [expr {$step * ceil($value / $step - 1e-9)}]
-}
-
 # Driver netlist from the sizes
 proc ragbias::driver::netlist {sizes command} {
     variable nfet
@@ -425,6 +419,26 @@ proc ragbias::driver::netlist {sizes command} {
     return [join $lines \n]
 }
 
+# Two thick-oxide inverters from node source to on, as logic drives on in the tool's runs and the benches
+proc ragbias::driver::on_drivers {} {
+    variable nfet
+    variable pfet
+    variable switch_length
+    return [list \
+        [format "XNa inverted source 0 0 %s w=1 l=%g" $nfet $switch_length] \
+        [format "XPa inverted source vdd vdd %s w=2.5 l=%g" $pfet $switch_length] \
+        [format "XNb on inverted 0 0 %s w=2 l=%g" $nfet $switch_length] \
+        [format "XPb on inverted vdd vdd %s w=5 l=%g" $pfet $switch_length]]
+}
+
+# Loads of the arm on its pins
+proc ragbias::driver::arm_loads {} {
+    variable cathode_bypass
+    variable anode_coupling
+    variable port
+    return [list "Cbypass cathode 0 $cathode_bypass" "Ccoupling anode port $anode_coupling" "Rport port 0 $port"]
+}
+
 # Timing deck of the gate drivers with their loads, fed as the benches feed on
 proc ragbias::driver::gates_deck {includes temp vdd sizes text} {
     variable nfet
@@ -435,10 +449,7 @@ proc ragbias::driver::gates_deck {includes temp vdd sizes text} {
     lappend lines {*}[split $body \n]
     lappend lines "Vdd vdd 0 $vdd"
     lappend lines "Vsource source 0 pwl(0 0 20n 0 21n $vdd 60n $vdd 61n 0)"
-    lappend lines [format "XNa inverted source 0 0 %s w=1 l=%g" $nfet $switch_length]
-    lappend lines [format "XPa inverted source vdd vdd %s w=2.5 l=%g" $pfet $switch_length]
-    lappend lines [format "XNb on inverted 0 0 %s w=2 l=%g" $nfet $switch_length]
-    lappend lines [format "XPb on inverted vdd vdd %s w=5 l=%g" $pfet $switch_length]
+    lappend lines {*}[on_drivers]
     lappend lines "Xgates on en gsw pd vdd 0 driver_gates"
 
     # Gates that the drivers carry
@@ -707,6 +718,7 @@ proc ragbias::driver::main {arguments} {
     variable pullup_share
     variable least_width
     variable inverter
+    variable fanout
     variable cathode_bypass
     variable anode_coupling
     variable mirror_copy
@@ -856,11 +868,11 @@ proc ragbias::driver::main {arguments} {
     set cathode_cap [expr {$cathode_bypass + [dict get $record cj0_f]}]
     set anode_pulldown [expr {max($least_width, ceil($n_ron_um * $anode_cap / (0.1 * $tsw)))}]
     set cathode_pullup [expr {max($least_width, ceil($pu_ron_um * $cathode_cap / (0.25 * $tsw)))}]
-    set last [expr {max($least_width, round($ground_width / 16.0))}]
+    set last [expr {max($least_width, round($ground_width / double($fanout * $fanout)))}]
     lassign $inverter first_n first_p
     set ratio_p [expr {double($first_p) / $first_n}]
     set chain {}
-    foreach stage [list [expr {$last / 16.0}] [expr {$last / 4.0}] $last] {
+    foreach stage [list [expr {$last / double($fanout * $fanout)}] [expr {$last / double($fanout)}] $last] {
         set stage [expr {max($least_width, round($stage))}]
         lappend chain [list $stage [expr {$stage * $ratio_p}]]
     }
