@@ -21,7 +21,7 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all mag gds netlist records driver ringcheck test signoff setup clean
+.PHONY: all mag gds netlist records driver ringcheck attempts test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records driver
@@ -78,6 +78,21 @@ build/gds/mirror_array.gds: build/mag/mirror_array.mag mag/mirror_unit.mag
 ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
 	$(PYTHON) checks/guard_ring.py build/gds/diode_unit.gds
 	$(PYTHON) checks/guard_ring.py build/gds/diode_array.gds
+
+# Earlier ON-current attempts of the reference
+CORNERS = tt ss ff sf fs ss_rlow ff_rhigh
+
+attempts: build/bench/reference_held.spice build/netlist/reference_composite.spice
+	for corner in $(CORNERS); do signoff sim signoff/attempts.toml held --schematic --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim signoff/attempts.toml held --schematic --corner $$corner -D schematic=build/netlist/reference_composite.spice || exit 1; done
+
+build/bench/reference_held.spice: bench/reference.spice
+	@mkdir -p build/bench
+	sed -e 's/foreach b2 0 1/foreach b2 1/' -e 's/foreach b1 0 1/foreach b1 0/' -e 's/foreach b0 0 1/foreach b0 0/' $< > $@
+
+build/netlist/reference_composite.spice: netlist/reference.spice
+	@mkdir -p build/netlist
+	sed -E 's/^(XR[12]_[0-9]*[02468] .*) w=1.41 l=120$$/\1 w=5.73 l=487.7/' $< > $@
 
 test: setup all
 	bash tests/run

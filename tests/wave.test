@@ -240,4 +240,325 @@ test wave-3.13 {no vector names fail} -body {
     user_error {ragbias::wave::read [file join $cases single.txt] {}}
 } -result "[file join $cases single.txt]: no vector names to read"
 
+# Rises to 9 uA over a 10 us ramp toward 10 uA, entering the 5% band 0.99 us or 1.01 us after it
+set ramp_times {0 10e-6 10.98e-6 11e-6 11.5e-6 13e-6}
+set ramp_values {0 9e-6 9.4e-6 9.6e-6 10e-6 10e-6}
+set late_times {0 10e-6 11e-6 11.02e-6 11.5e-6 13e-6}
+
+test wave-4.1 {a wave entering the band 0.99 us after the ramp starts up in 0.99 us} -body {
+    set startup [ragbias::wave::startup $ramp_times $ramp_values 10e-6 0.05 10e-6]
+    list [near $startup 0.99e-6 1e-9] [expr {$startup < 1e-6}]
+} -result {1 1}
+
+test wave-4.2 {a wave entering the band 1.01 us after the ramp starts up just past 1 us} -body {
+    set startup [ragbias::wave::startup $late_times $ramp_values 10e-6 0.05 10e-6]
+    list [near $startup 1.01e-6 1e-9] [expr {$startup > 1e-6}]
+} -result {1 1}
+
+test wave-4.3 {the band is a fraction of the final value, as an absolute band for settle} -body {
+    set startup [ragbias::wave::startup $ramp_times $ramp_values 10e-6 0.05 10e-6]
+    set settle [ragbias::wave::settle $ramp_times $ramp_values 10e-6 0.5e-6 10e-6]
+    near $startup [expr {$settle - 10e-6}]
+} -result 1
+
+# Enters at 10.25 us, leaves above at 11.125 us after a peak of +8% at 11.5 us, and is back at 11.8 us
+set return_times {0 10e-6 10.5e-6 11.5e-6 12.1e-6 12.5e-6 13e-6}
+set return_values {0 9e-6 10e-6 10.8e-6 10.2e-6 10e-6 10e-6}
+
+test wave-4.4 {after an excursion above the band the last entry counts, not the first} -body {
+    near [ragbias::wave::startup $return_times $return_values 10e-6 0.05 10e-6] 1.8e-6
+} -result 1
+
+test wave-4.5 {after a dip below the band the entry from below counts} -body {
+    near [ragbias::wave::startup {0 10e-6 11e-6 12e-6 13e-6} {0 10e-6 10e-6 9e-6 10e-6} 10e-6 0.05 10e-6] 2.5e-6
+} -result 1
+
+# Two excursions above the band, the larger first or second, each back in the band in 0.2 us
+set twice_times {0 10e-6 10.5e-6 10.7e-6 11.5e-6 11.7e-6 13e-6}
+set larger_first {0 10e-6 12e-6 10e-6 11e-6 10e-6 10e-6}
+set larger_second {0 10e-6 11e-6 10e-6 12e-6 10e-6 10e-6}
+
+test wave-4.6 {of two excursions, the larger first, the return from the second counts} -body {
+    near [ragbias::wave::startup $twice_times $larger_first 10e-6 0.05 10e-6] [expr {11.6e-6 - 10e-6}]
+} -result 1
+
+test wave-4.7 {of two excursions, the larger second, the return from the second counts} -body {
+    near [ragbias::wave::startup $twice_times $larger_second 10e-6 0.05 10e-6] [expr {11.5e-6 + 0.2e-6 * 15 / 20 - 10e-6}]
+} -result 1
+
+test wave-4.8 {a wave settled before the ramp ends starts up in 0} -body {
+    ragbias::wave::startup {0 8e-6 13e-6} {0 10e-6 10e-6} 10e-6 0.05 10e-6
+} -result 0.0
+
+test wave-4.9 {a wave in the band at the ramp's end that leaves later counts from its return} -body {
+    near [ragbias::wave::startup {0 8e-6 11e-6 12e-6 13e-6} {0 10e-6 10e-6 11e-6 10e-6} 10e-6 0.05 10e-6] 2.5e-6
+} -result 1
+
+test wave-4.10 {a ramp end between samples outside the band counts to the entry later in that segment} -body {
+    near [ragbias::wave::startup {0 9e-6 12e-6 13e-6} {0 8.7e-6 9.9e-6 10e-6} 10e-6 0.05 10e-6] 1e-6
+} -result 1
+
+test wave-4.11 {a wave ending 4.99% above the final value settles} -body {
+    near [ragbias::wave::startup {0 10e-6 11e-6 13e-6} {0 9e-6 10.499e-6 10.499e-6} 10e-6 0.05 10e-6] [expr {0.5e-6 / 1.499e-6 * 1e-6}]
+} -result 1
+
+test wave-4.12 {a wave ending 5.01% above the final value never settles} -body {
+    user_error {ragbias::wave::startup {0 10e-6 11e-6 13e-6} {0 9e-6 10.501e-6 10.501e-6} 10e-6 0.05 10e-6}
+} -result {waveform ends at 1.0501e-05, 5.01% from 1e-05, outside the band of 5%}
+
+test wave-4.13 {a wave ending 4.99% below the final value settles} -body {
+    near [ragbias::wave::startup {0 10e-6 11e-6 13e-6} {0 9e-6 9.501e-6 9.501e-6} 10e-6 0.05 10e-6] [expr {0.5e-6 / 0.501e-6 * 1e-6}]
+} -result 1
+
+test wave-4.14 {a wave ending 5.01% below the final value never settles} -body {
+    user_error {ragbias::wave::startup {0 10e-6 11e-6 13e-6} {0 9e-6 9.499e-6 9.499e-6} 10e-6 0.05 10e-6}
+} -result {waveform ends at 9.499e-06, -5.01% from 1e-05, outside the band of 5%}
+
+test wave-4.15 {a negative final value takes a band around itself} -body {
+    set negative [lmap value $ramp_values {expr {-$value}}]
+    near [ragbias::wave::startup $ramp_times $negative -10e-6 0.05 10e-6] 0.99e-6 1e-9
+} -result 1
+
+test wave-4.16 {a wave of the other sign than the final value never settles} -body {
+    user_error {ragbias::wave::startup $ramp_times $ramp_values -10e-6 0.05 10e-6}
+} -result {waveform ends at 1e-05, 200% from -1e-05, outside the band of 5%}
+
+test wave-4.17 {a final value of zero fails} -body {
+    user_error {ragbias::wave::startup $ramp_times $ramp_values 0.0 0.05 10e-6}
+} -result {final must not be zero, as the band is a fraction of it}
+
+test wave-4.18 {a garbled final value fails} -body {
+    user_error {ragbias::wave::startup $ramp_times $ramp_values 10uA 0.05 10e-6}
+} -result {final must be a finite number, not '10uA'}
+
+test wave-4.19 {bands of 0, 1 and below 0 fail} -body {
+    lmap band {0 1 -0.05} {user_error {ragbias::wave::startup $ramp_times $ramp_values 10e-6 $band 10e-6}}
+} -result {{band must lie between 0 and 1, not 0} {band must lie between 0 and 1, not 1} {band must lie between 0 and 1, not -0.05}}
+
+test wave-4.20 {a negative ramp end fails} -body {
+    user_error {ragbias::wave::startup $ramp_times $ramp_values 10e-6 0.05 -1e-9}
+} -result {ramp_end must not be negative, not -1e-9}
+
+test wave-4.21 {a ramp end past the wave fails} -body {
+    user_error {ragbias::wave::startup $ramp_times $ramp_values 10e-6 0.05 14e-6}
+} -result {ramp_end 14e-6 lies outside the waveform's span of 0 to 13e-6}
+
+test wave-4.22 {empty vectors fail} -body {
+    user_error {ragbias::wave::startup {} {} 10e-6 0.05 10e-6}
+} -result {waveform needs at least 2 samples, not 0}
+
+test wave-4.23 {vectors of different lengths fail} -body {
+    user_error {ragbias::wave::startup [lrange $ramp_times 1 end] $ramp_values 10e-6 0.05 10e-6}
+} -result {waveform has 5 times but 6 values}
+
+# Two peaks over 10 uA, the larger first or second
+set peak_times {0 5e-6 8e-6 10e-6 11e-6 13e-6}
+set peak_first {0 25e-6 10e-6 12e-6 10e-6 10e-6}
+set peak_second {0 12e-6 10e-6 25e-6 10e-6 10e-6}
+
+test wave-5.1 {of two peaks, the larger first counts} -body {
+    near [ragbias::wave::overshoot $peak_times $peak_first 10e-6 0] 1.5
+} -result 1
+
+test wave-5.2 {of two peaks, the larger second counts} -body {
+    near [ragbias::wave::overshoot $peak_times $peak_second 10e-6 0] 1.5
+} -result 1
+
+test wave-5.3 {a peak before the after time does not count} -body {
+    near [ragbias::wave::overshoot $peak_times $peak_first 10e-6 8e-6] 0.2
+} -result 1
+
+test wave-5.4 {the value at an after time between samples counts} -body {
+    near [ragbias::wave::overshoot $peak_times $peak_first 10e-6 6e-6] [expr {(25e-6 - 15e-6 / 3) / 10e-6 - 1}]
+} -result 1
+
+test wave-5.5 {a wave that never reaches its final value undershoots} -body {
+    near [ragbias::wave::overshoot {0 10e-6 13e-6} {0 9.9e-6 9.9e-6} 10e-6 0] -0.01
+} -result 1
+
+test wave-5.6 {a negative final value peaks downward} -body {
+    set negative [lmap value $peak_second {expr {-$value}}]
+    near [ragbias::wave::overshoot $peak_times $negative -10e-6 0] 1.5
+} -result 1
+
+test wave-5.7 {a final value of zero fails} -body {
+    user_error {ragbias::wave::overshoot $peak_times $peak_first 0 0}
+} -result {final must not be zero, as the overshoot is a fraction of it}
+
+test wave-5.8 {a garbled after time fails} -body {
+    user_error {ragbias::wave::overshoot $peak_times $peak_first 10e-6 start}
+} -result {after must be a finite number, not 'start'}
+
+test wave-5.9 {an after time past the wave fails} -body {
+    user_error {ragbias::wave::overshoot $peak_times $peak_first 10e-6 14e-6}
+} -result {after 14e-6 lies outside the waveform's span of 0 to 13e-6}
+
+test wave-5.10 {vectors of different lengths fail} -body {
+    user_error {ragbias::wave::overshoot [lrange $peak_times 1 end] $peak_first 10e-6 0}
+} -result {waveform has 5 times but 6 values}
+
+# Run a startup case deck in a folder of its own
+proc startup_case {name} {
+    global root
+    set folder [makeDirectory startup-$name-[clock clicks]]
+    file copy [file join $root tests cases startup $name.sp] $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b -o $name.log $name.sp < /dev/null 2>@1} output]
+    cd $here
+    if {$status || ![file isfile [file join $folder startup.data]]} {
+        error "ngspice failed on $name, see [file join $folder $name.log]"
+    }
+    return $folder
+}
+
+# Run the post script on a folder, keeping its outputs apart
+proc startup_bench {folder} {
+    global root env
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh [file join $root bench reference_startup.tcl] \
+        > [file join $folder bench.out] 2> [file join $folder bench.err]}]
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+    set outputs [list $status]
+    foreach name {bench.out bench.err} {
+        set handle [open [file join $folder $name]]
+        lappend outputs [string trim [read $handle]]
+        close $handle
+    }
+    return $outputs
+}
+
+# Figures of a passing run, in their order
+proc startup_figures {folder} {
+    lassign [startup_bench $folder] status output errors
+    if {$status} {
+        error "the post script failed: $errors"
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> key value]} {
+            error "the post script printed '$line'"
+        }
+        dict set figures $key $value
+    }
+    if {[dict keys $figures] ne {tstart_us settled_us overshoot_pct}} {
+        error "the post script printed [dict keys $figures]"
+    }
+    return $figures
+}
+
+# Write a file into a case folder
+proc write_case {folder name text} {
+    set handle [open [file join $folder $name] w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+test wave-6.1 {ngspice: a copy current settling 0.99 us after the ramp gives tstart_us 0.99} -body {
+    set tstart [dict get [startup_figures [startup_case inside_limit]] tstart_us]
+    list [near $tstart 0.99 1e-4] [expr {$tstart < 1.0}]
+} -result {1 1}
+
+test wave-6.2 {ngspice: a copy current settling 1.01 us after the ramp gives tstart_us just past 1.0} -body {
+    set tstart [dict get [startup_figures [startup_case past_limit]] tstart_us]
+    list [near $tstart 1.01 1e-4] [expr {$tstart > 1.0}]
+} -result {1 1}
+
+test wave-6.3 {ngspice: after an overshoot to +8% the return at 11.8 us counts} -body {
+    set figures [startup_figures [startup_case reentry]]
+    list [near [dict get $figures tstart_us] 1.8 1e-4] [near [dict get $figures settled_us] 11.8 1e-4] [near [dict get $figures overshoot_pct] 8.0 1e-3]
+} -result {1 1 1}
+
+test wave-6.4 {ngspice: a copy current ending 7% high prints no figure and fails} -body {
+    set folder [startup_case unsettled]
+    lassign [startup_bench $folder] status output errors
+    list $status $output [llength [split $errors \n]] [string match "reference_startup: [file join $folder startup.data]: waveform ends at 1.07e-05, 7% from 1e-05, *" $errors]
+} -result {1 {} 1 1}
+
+test wave-6.5 {ngspice: a copy current settled before the ramp ends gives 0} -body {
+    expr {[dict get [startup_figures [startup_case early]] tstart_us] == 0}
+} -result 1
+
+test wave-6.6 {ngspice: a peak of 2.5 times the final value during the ramp gives 150%} -body {
+    set figures [startup_figures [startup_case peak]]
+    list [expr {abs([dict get $figures overshoot_pct] - 150) <= 0.5}] [dict get $figures tstart_us]
+} -result {1 0.000000}
+
+test wave-6.7 {a missing startup.data prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    file delete [file join $folder startup.data]
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.data]: no such file"}]
+} -result {1 {} 1}
+
+test wave-6.8 {a garbled line in startup.data prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    set path [file join $folder startup.data]
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    write_case $folder startup.data [join [lreplace $lines 4 4 " 4.00000000e-10  3.6000000Oe-10 "] \n]
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: $path line 5: '3.6000000Oe-10' is not a finite number"}]
+} -result {1 {} 1}
+
+test wave-6.9 {an empty startup.data prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.data ""
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.data]: no data rows"}]
+} -result {1 {} 1}
+
+test wave-6.10 {a startup.txt without final_a prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.txt "ramp_end_s = 1e-05\n"
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.txt] has no final_a"}]
+} -result {1 {} 1}
+
+test wave-6.11 {a final_a of zero prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.txt "final_a = 0.00000e+00\nramp_end_s = 1e-05\n"
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.txt]: final_a is zero, so the output current has no band to settle in"}]
+} -result {1 {} 1}
+
+test wave-6.12 {a final_a given twice prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.txt "final_a = 1e-05\nramp_end_s = 1e-05\nfinal_a = 2e-05\n"
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.txt] line 3: final_a is given twice"}]
+} -result {1 {} 1}
+
+test wave-6.13 {an unknown line in startup.txt prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.txt "final_a = 1e-05\nramp_end_s = 1e-05\nband = 0.05\n"
+    lassign [startup_bench $folder] status output errors
+    list $status $output [string match "reference_startup: [file join $folder startup.txt] line 3: 'band = 0.05' is neither *" $errors]
+} -result {1 {} 1}
+
+test wave-6.14 {a garbled final_a prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    write_case $folder startup.txt "final_a = 10u\nramp_end_s = 1e-05\n"
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.txt] line 1: final_a '10u' is not a finite number"}]
+} -result {1 {} 1}
+
+test wave-6.15 {a missing startup.txt prints no figure and fails} -body {
+    set folder [startup_case inside_limit]
+    file delete [file join $folder startup.txt]
+    lassign [startup_bench $folder] status output errors
+    list $status $output [expr {$errors eq "reference_startup: [file join $folder startup.txt]: no such file"}]
+} -result {1 {} 1}
+
+test wave-6.16 {the post script refuses to run outside sign-off} -body {
+    set saved [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    set status [catch {exec tclsh [file join $root bench reference_startup.tcl]} output]
+    array set env $saved
+    list $status $output
+} -result {1 {reference_startup: SIGNOFF_DIR is not set, so this bench runs only under signoff}}
+
 cleanupTests

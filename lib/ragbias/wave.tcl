@@ -205,3 +205,84 @@ proc ragbias::wave::settle {times values final band start} {
     }
     return $entry
 }
+
+# Check a final value and relative band
+proc ragbias::wave::target {final band} {
+    set middle [argument final $final]
+    set width [argument band $band]
+    if {$middle == 0} {
+        ragbias::fail "final must not be zero, as the band is a fraction of it"
+    }
+    if {$width <= 0 || $width >= 1} {
+        ragbias::fail "band must lie between 0 and 1, not $band"
+    }
+    return [list $middle $width]
+}
+
+# Time after a ramp of the last entry into a relative band
+proc ragbias::wave::startup {times values final band ramp_end} {
+    samples $times $values
+    lassign [target $final $band] middle width
+    set end [argument ramp_end $ramp_end]
+    if {$end < 0} {
+        ragbias::fail "ramp_end must not be negative, not $ramp_end"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$end < $first || $end > $last} {
+        ragbias::fail "ramp_end $ramp_end lies outside the waveform's span of $first to $last"
+    }
+
+    # Refuse a wave that ends outside the band
+    set half [expr {$width * abs($middle)}]
+    set ending [lindex $values end]
+    if {$ending < $middle - $half || $ending > $middle + $half} {
+        ragbias::fail [format "waveform ends at %g, %.3g%% from %g, outside the band of %g%%" \
+            $ending [expr {100.0 * ($ending - $middle) / abs($middle)}] $middle [expr {100.0 * $width}]]
+    }
+
+    # Take the last entry after the ramp's end
+    set entry [settle $times $values $middle $half $end]
+    if {$entry <= $end} {
+        return 0.0
+    }
+    return [expr {$entry - $end}]
+}
+
+# Peak over a final value, as a fraction
+proc ragbias::wave::overshoot {times values final after} {
+    samples $times $values
+    set middle [argument final $final]
+    set begin [argument after $after]
+    if {$middle == 0} {
+        ragbias::fail "final must not be zero, as the overshoot is a fraction of it"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$begin < $first || $begin > $last} {
+        ragbias::fail "after $after lies outside the waveform's span of $first to $last"
+    }
+
+    # Start from the value at the after time
+    set index [lsearch -bisect -real $times $begin]
+    set peak ""
+    if {[lindex $times $index] < $begin} {
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values $index+1]
+        set peak [expr {($v0 + ($begin - $t0) * ($v1 - $v0) / ($t1 - $t0)) / $middle}]
+    }
+
+    # Scale by the final value so that a negative final peaks downward
+    foreach time $times value $values {
+        if {$time < $begin} {
+            continue
+        }
+        set ratio [expr {$value / $middle}]
+        if {$peak eq "" || $ratio > $peak} {
+            set peak $ratio
+        }
+    }
+    return [expr {$peak - 1.0}]
+}
