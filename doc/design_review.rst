@@ -24,13 +24,13 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - 35 pF charged by the 10 uA branch took 2.17 us at ss, -40 C and 3.0 V, and 40 pF took up to 3.3 us.
      - misses startup
      - A start-up assist charges the gate node until the reference is up and then draws nothing. The capacitance goes to ``vdd``.
-     - Not built yet: ``arm_bias:spec:startup*``.
+     - The regulated driver holds no large node (finding 15), so the reference is the slow part. Its start-up acts on the PTAT gate, through a dc device that conducts only while the core is off and a capacitor kick during the ramp, and draws 8.3 pA or less once up. The reference bench's row ref_startup puts the output inside 5% before the ramp ends at all 28 points of the schematic (the reference guide). The block's row stays open: ``arm_bias:spec:startup*``.
    * - 3
      - The ON-current budget undercounts the resistor.
      - The current goes as 1/R, so a sheet 10% low gives +11.1%. The n+ diffusion width moves with the MOS corner, so at 1 um width ss MOS with low resistance gives +16.0%.
      - misses ion at the crossings
      - Resistors are 3 um wide or more. The crossings ss_rlow and ff_rhigh are corners of the specification. The attempts are made in order (untrimmed, composite resistor, 3-bit trim) and recorded.
-     - Not built yet: ``arm_bias:spec:ion*``.
+     - The reference uses res_high_po at 1.41 um, whose width moves with the MOS corner by 0.8% only. ``make attempts`` ran the untrimmed reference (8.70 to 11.92 uA) and the composite (8.75 to 11.94 uA), both missing ref_current, and the reference bench's trim search gives 9.83 to 10.28 uA at every corner of the schematic (the reference guide). The block's row stays open: ``arm_bias:spec:ion*``.
    * - 4
      - The MJ reference fails on pw2nd_05v5.
      - Against the capacitance-weighted mj of 0.377, a correct single-junction fit gives 0.324 to 0.330, because the sidewall is a nearly constant 14% of Cj0.
@@ -66,7 +66,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - At 3.6 V a good reference settles about 4 us before the ramp ends, so the figure is -3.99 us, which sign-off refuses against a maximum.
      - blocks startup
      - The bench prints zero when both currents settle before the ramp ends, and measures the slower of the two.
-     - Not built yet: ``arm_bias:spec:startup*``.
+     - The reference's own figure is made by bench/reference_startup.tcl, which prints zero before the ramp ends and no figure for a run that ends outside the band (tests wave-4.x and wave-6.x, on waveforms from PWL sources). The block's startup bench is not built yet: ``arm_bias:spec:startup*``.
    * - 10
      - Locked open rows are forced out early.
      - A check with nothing configured is not applicable, and an open row under which nothing fails is itself a failure.
@@ -84,7 +84,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - The kit's n+ diffusion resistor has no mismatch term.
      - weakens spread
      - The reference uses a resistor with a mismatch model, or its bench adds the mismatch from a cited value and the datasheet says so.
-     - Not built yet: ``arm_bias:spec:spread*``.
+     - The reference uses res_high_po, whose card carries a Pelgrom term. The row ref_spread holds the trimmed output with its copy to 1.31% to 1.65% sigma over 30 samples at each corner of the schematic. The block's row stays open: ``arm_bias:spec:spread*``.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - A self-biased reference has a second stable state at low current. If the start-up circuit lets go early at 3.0 V and -40 C and the ON current rests at 0.1 mA, a bench that measures against the waveform's own final value prints zero, and a dc operating point can still land on the 2 mA state.
      - passes a dead block
      - The startup bench takes both final values from the dc bench's 2 mA state at the same corner, supply and temperature, times the last exit from the 5% band around them, and fails a run that ends outside the band.
-     - Not built yet: ``arm_bias:spec:startup*``, whose reason states the rule.
+     - For the reference, the bench takes the final value from an operating point at the run's own supply and temperature, and its script fails a run that ends outside the band (test wave-6.4). The row ref_states compares supply sweeps from both ends, which a second stable state would split. The block's startup bench is not built yet: ``arm_bias:spec:startup*``, whose reason states the rule.
    * - S2
      - The settle_on row can take the disturbed current as its final value.
      - With a hold capacitor too small, the kick raises the current by 25% and decays in 300 ns. Against the current at the end of a 50 ns pulse the figure passes, while against 2.0 mA it is about 275 ns. A short OFF pulse before the ON edge also hides the fault.
@@ -139,10 +139,34 @@ No simulation was run for the second review's cases, because the startup and swi
      - A 10 uA output into a driver-side mirror input is drawn in OFF mode too, which took the untrimmed ss_rlow case at 3.6 V and 125 C to 41.6 uA.
      - misses ioff
      - The reference exports ``nbias``, and the driver copies it 1 to 1 into Rref, with no cascode bias branch.
-     - The driver's input is ``nbias`` and its mirror unit is a self-cascode with one gate, so it draws no bias branch. ``driver size`` predicts 10.0 uA of OFF supply current for the driver. The block's row stays open: ``arm_bias:spec:ioff*``.
+     - The driver's input is ``nbias`` and its mirror unit is a self-cascode with one gate, so it draws no bias branch. ``driver size`` predicts 10.0 uA of OFF supply current for the driver. The reference's ``nbias`` device is two mirror units in the reference's own output branch, and the row ref_supply holds the reference with its start-up to 12.91 to 13.79 uA at 3.6 V and 125 C on the schematic. The block's row stays open: ``arm_bias:spec:ioff*``.
    * - 18
      - The loop's DC error spans more than its budget line.
      - From -2.48% to +2.97% over corners, from 23 to 32 dB of loop gain and the systematic offset.
      - degrades ion
      - Counted as 3% in the ON-current budget, with longer loads for more gain.
      - The current-mirror OTA gives 37.3 dB of loop gain at tt in the prediction and 37.7 dB in the driver_proof bench's AC run, and 33.0 to 41.0 dB at ss_rlow and ff_rhigh. The bench puts the driver's ON current within 0.34% of the prediction at tt, and at 1.9994 and 2.0105 mA at ss_rlow and ff_rhigh from a fixed 10 uA. Row driver_ion on the driver's schematic. The block's row stays open: ``arm_bias:spec:ion*``.
+
+
+.. list-table:: The reference
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - The untrimmed reference misses the ON-current row.
+     - res_high_po moves about 14% with its corner, and the output goes as 1/R.
+     - misses ion
+     - The attempts go on to the trim, set at 27 C and 3.3 V in the same run that measures.
+     - ``make attempts`` (untrimmed 8.70 to 11.92 uA, composite 8.75 to 11.94 uA) and the row ref_current of the reference bench (9.83 to 10.28 uA with the trim, at every corner of the schematic).
+   * - 14
+     - A two-loop reference starts far too slowly.
+     - The output of a probe with PTAT and CTAT loops sat at half current for 10 us until the CTAT loop came up.
+     - misses startup
+     - The reference must be up within 1 us of the ramp's end, as a row of its own.
+     - The reference has no amplifier loop. The row ref_startup measures zero at all 28 points of the schematic, with the last entry into the band at 9.16 us of the 10 us ramp at the slowest point (sf, 3.0 V, -40 C).

@@ -1,0 +1,208 @@
+The current reference
+=====================
+
+The reference of arm_bias is a self-biased sum of a PTAT current and a CTAT current. Its output is the voltage ``nbias``, the gate of two diode-connected mirror units inside the cell that carry the reference current Iref of 10 uA. The driver copies ``nbias`` 1 to 1 into Rref and into the OTA's tail, so the reference draws no output branch of its own. A 3-bit code on ``trim0`` to ``trim2`` scales the output once per part. All MOS devices are g5v0d10v5, and the schematic is netlist/reference.spice.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - description
+   * - ``vdd``
+     - supply
+     - 3.0 to 3.6 V
+   * - ``vss``
+     - ground
+     - also the substrate and the collectors of the PNP pair
+   * - ``nbias``
+     - output
+     - gate of the NMOS device that carries Iref, made of two mirror units (``mirror_unit``, 4/8 um under 4/2 um on one gate)
+   * - ``trim0`` to ``trim2``
+     - input
+     - trim code, 3.3-V CMOS level, ``trim2`` the most significant bit; ``trim[2:0]`` of the block
+
+Operation
+---------
+
+The PTAT core is a beta multiplier closed through the PNP pair. Two PMOS devices on the gate ``gp`` feed equal currents into the diode-connected NMOS device M1, whose source is the emitter of the single PNP, and into M2, whose source drives R1 in series with the eight PNPs of the other side. M1 and M2 are the same size and carry the same current, so their gate-source voltages cancel and R1 carries the difference of the two base-emitter voltages, Ip = (kT/q) ln 8 / R1. The CTAT branch reuses the gate ``gn``: M3 puts the single PNP's base-emitter voltage, less the difference of two gate-source voltages, across R2, so Ic = Vbe / R2 flows through its own diode-connected PMOS on the gate ``gc``. The output legs are PMOS units on ``gp`` and on ``gc`` whose drains join at ``nbias``, so Iref is a weighted sum of Ip and Ic. R2/R1 is set so that the sum is flat over -40 to 125 C with the resistor's own temperature coefficient included.
+
+The design has no amplifier, so it has no amplifier offset to budget and no compensation. The mismatch that matters is the gate-source offset of M1 and M2, which adds directly to the 54 mV across R1, and they are 20/10 um each for that reason.
+
+.. list-table:: Devices
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - part
+     - size
+     - note
+   * - PMOS unit
+     - 1/10 um
+     - two in parallel for each core branch, every output leg built of units
+   * - M1, M2
+     - 20/10 um each
+     - matched pair, their offset goes straight into the PTAT voltage
+   * - M3
+     - 8/2 um
+     - CTAT follower
+   * - PNP pair
+     - 1 and 8 of ``pnp_05v5_W3p40L3p40``
+     - drawn by the project (cell ``pnp_pair``), the single device in the middle of a 3 x 3 array
+   * - R1
+     - 2 segments
+     - ``res_high_po``, 1.41 x 120 um a segment, 27.9 kohm at tt and 27 C
+   * - R2
+     - 25 segments
+     - the same segments, in one row with R1 (cell ``ref_resistors``)
+   * - trim switches
+     - 1/0.5 um NMOS
+     - in series with the drains of the switched units, out of the precision path
+   * - start-up
+     - see below
+     - draws leakage only once the reference is up
+
+Trim
+----
+
+Each output leg holds 8 always-on units plus switched groups of half a unit (two units in series), one unit and two units, and the code switches the same groups of both legs. The output therefore goes as 8 + code/2 units, from 0.82 to 1.18 of its value at the middle of the range, in steps of 5.1%. The code is set once per part at 27 C and 3.3 V to the value that brings the output nearest to 10 uA, and it is then held over supply and temperature.
+
+The trim scales the output mirror, not the resistors. A switch in series with a resistor adds its own on-resistance, with its own corner and temperature terms, to the quantity it trims, while a switch in the drain of a current-source unit carries the unit's current without changing it. Trimming the mirror keeps R2/R1, and with it the temperature balance, fixed at every code.
+
+Start-up
+--------
+
+The start-up has two parts, and neither draws current once the reference is up.
+
+- A PMOS device (0.42/8 um) from ``gp`` to ``vss`` with its gate on ``gn`` conducts whenever ``gp`` is more than a threshold above ``gn``. In the zero-current state ``gp`` sits near ``vdd`` and ``gn`` near ground, so this device pulls ``gp`` down and the core cannot rest at zero. Once the reference is up, ``gp`` stays at most 0.76 V above ``gn`` (ff_rhigh, 3.6 V, 125 C), and the device carries 8.3 pA or less, from an operating point of the schematic at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C.
+- A 0.5 pF MIM capacitor couples the supply ramp onto a node ``k``, which turns on an NMOS device (1/1 um) that pulls ``gp`` to ground. A weak NMOS device (0.42/8 um) on ``nbias`` discharges ``k`` as soon as the output flows. This part speeds the start during a ramp and is idle in dc.
+
+Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the output's level, which the CTAT leg alone could reach, and at -40 C the PTAT loop then crept up for over 10 us. The core devices were also made small (PMOS units of 10 um2, M3 of 16 um2) to keep the capacitance on ``gp`` and ``gn`` low.
+
+At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp. The slowest point is sf at 3.0 V and -40 C. There the output is zero until 4.6 us, when the supply passes 1.4 V, and the kick lifts it to 7.3 uA at 6 us. It dips to 5.2 uA at 7 us while the PTAT loop takes over, rises to a peak of 10.56 uA (5.9% over its dc value) at 8.9 us, and enters the 5% band for the last time at 9.16 us. The largest overshoot is 17.0%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --schematic --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot.
+
+A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner of the schematic.
+
+Benches and rows
+----------------
+
+The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searches the code at 27 C and 3.3 V, then measures at its own supply and temperature with that code held, in the same run. A Monte Carlo sample is therefore trimmed as a die would be. The output is the current of a copy made of two mirror units on ``nbias``, into a node held 0.75 V below ``vdd``. The bench prints the output (iref_ua), the supply current of the reference without the copy (isupply_ua), the code, and the resistance of one 1.41 x 120 um segment (rseg_kohm) so that each run shows its resistor corner. It then ramps the supply from zero in 10 us and writes the output current and its dc value. The script bench/reference_startup.tcl reads both and prints the start-up time, which is zero when the output settles before the ramp ends and is not printed at all when the run ends outside the band.
+
+.. list-table:: Rows of the reference
+   :header-rows: 1
+   :widths: 16 34 20 30
+
+   * - row
+     - figure
+     - limit
+     - points
+   * - ref_current
+     - reference.iref_ua
+     - 8.8 to 11.2 uA
+     - 3.0, 3.3, 3.6 V at -40, 27, 125 C
+   * - ref_startup
+     - reference.tstart_us
+     - 1.0 us at most
+     - 3.0, 3.6 V at -40, 125 C
+   * - ref_supply
+     - reference.isupply_ua
+     - 17 uA at most
+     - 3.6 V at 125 C
+   * - ref_spread
+     - sigma/mean of reference.iref_ua
+     - 0.02 at most (6% at 3 sigma)
+     - 30 samples
+   * - ref_states
+     - reference_sweep.gap_pct
+     - 1% at most
+     - -40, 27, 125 C
+
+Figures on the schematic, from ``signoff sim signoff/arm_bias.toml reference --schematic --corner C`` at each corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 18 18 16
+
+   * - corner
+     - output, uA
+     - code
+     - supply at 3.6 V and 125 C, uA
+     - spread, sigma/mean
+     - segment at 27 C, kohm
+   * - tt
+     - 9.92 to 10.15
+     - 4
+     - 13.25
+     - 1.38%
+     - 27.9
+   * - ss
+     - 10.03 to 10.28
+     - 7
+     - 12.99
+     - 1.35%
+     - 31.5
+   * - ff
+     - 9.83 to 10.06
+     - 1
+     - 13.70
+     - 1.65%
+     - 24.0
+   * - sf
+     - 9.97 to 10.21
+     - 4
+     - 13.31
+     - 1.51%
+     - 27.9
+   * - fs
+     - 9.85 to 10.09
+     - 4
+     - 13.19
+     - 1.31%
+     - 27.9
+   * - ss_rlow
+     - 9.87 to 10.11
+     - 1
+     - 13.79
+     - 1.43%
+     - 23.6
+   * - ff_rhigh
+     - 9.97 to 10.23
+     - 7
+     - 12.91
+     - 1.32%
+     - 32.0
+
+The start-up figure is zero at all 28 points. One run of the bench takes about 1.5 s of one core (ngspice, ss_rlow at 125 C and 3.0 V), and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+
+ON-current attempts
+-------------------
+
+The attempts were made in the architecture's order, and the first one to meet ref_current is the one built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 20 26
+
+   * - attempt
+     - what it is
+     - output over all corners
+     - verdict
+   * - 1, untrimmed
+     - the reference with its code held at 4, the code the typical corner takes
+     - 8.70 to 11.92 uA (-13.0% to +19.2%)
+     - misses at ss, ff, ss_rlow and ff_rhigh
+   * - 2, composite resistor
+     - as 1, with every other segment of R1 and R2 drawn 5.73 um wide and 487.7 um long for the same value
+     - 8.75 to 11.94 uA
+     - misses at the same four corners
+   * - 3, 3-bit trim
+     - the built design, the code searched at 27 C and 3.3 V and then held
+     - 9.83 to 10.28 uA
+     - met at every corner
+
+The sheet corner of res_high_po (277 to 370 ohm a square around 325) gives nearly all of the untrimmed spread. The resistor's width moves with the MOS corner by only 11 nm, which is 0.8% of a 1.41-um segment, and the two widths of the composite move the same way, so the composite has no width term to cancel and leaves the sheet term as it was. ``make attempts`` reruns the first two at every corner with ``signoff sim signoff/attempts.toml held``, the second through ``-D schematic=build/netlist/reference_composite.spice``. Both decks are made from the built ones by sed, so they cannot drift from them.
+
+Note that the combined model set that sign-off simulates moves res_xhigh_po by 15% with its corner, like res_high_po. The reference uses res_high_po only, and the trim range covers the whole corner of that resistor: the high-resistance corners take code 7 and the low ones code 1, at the ends of the range.

@@ -26,7 +26,7 @@ bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [
 
 `tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array).
 
-`diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. `driver size` sizes the regulated driver of the arm from the array record, writes its netlist to build/netlist/driver.spice and a prediction of its ON current, settling and OFF figures to build/records/driver.json, and `make driver` runs it for the block. Defaults come from ragbias.settings. The command `varactor fit` is not built yet. The user guide in doc/guide.rst describes the commands and cells.
+`diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. `driver size` sizes the regulated driver of the arm from the array record, writes its netlist to build/netlist/driver.spice and a prediction of its ON current, settling and OFF figures to build/records/driver.json, and `make driver` runs it for the block. Defaults come from ragbias.settings. The command `varactor fit` is not built yet. The user guide in doc/guide.rst describes the commands and cells, and doc/reference.rst the block's current reference, its benches and its ON-current attempts, which `make attempts` reruns.
 
 ## Repository
 
@@ -41,6 +41,6 @@ bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [
 | signoff/ | sign-off configuration, the locked specification and the open list |
 | ragbias.settings | the tool's defaults for this project |
 | tests/ | test suites, with inputs in cases/ and planted faults in faults/ |
-| doc/ | user guide and design review |
+| doc/ | user guide, the reference's guide and design review |
 
 Built views go to build/, which is never committed.
