@@ -29,7 +29,7 @@ all: mag gds netlist records driver
 setup:
 	bash .ci/setup
 
-mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag
+mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag
 
 netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice
 
@@ -44,6 +44,15 @@ build/mag/mirror_copy.mag build/netlist/mirror_copy.spice &: mag/mirror_unit.mag
 
 build/mag/mirror_array.mag build/netlist/mirror_array.spice &: mag/mirror_unit.mag $(DRIVER_RECORD) $(TOOL)
 	bin/ragbias tile -leaf mirror_unit -n $(call units,tail_units)
+
+# Reference, assembled from its drawn units
+REFERENCE_UNITS = mag/pnp_pair.mag mag/pnp_unit.mag mag/ref_resistors.mag mag/ref_segment.mag mag/mirror_unit.mag
+
+build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/reference.tcl $(REFERENCE_UNITS)
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) mag/reference.tcl < /dev/null > build/mag/reference.log 2>&1 || { tail -20 build/mag/reference.log; exit 1; }
+	@grep -q '^reference: 0 DRC errors in Magic' build/mag/reference.log || { echo "reference: Magic reported DRC errors, see build/mag/reference.log"; exit 1; }
+	@echo "mag: wrote build/mag/reference.mag"
 
 # Unit and array records from the tool
 records: $(ARM_RECORD)
@@ -89,10 +98,12 @@ attempts: build/bench/reference_held.spice build/netlist/reference_composite.spi
 build/bench/reference_held.spice: bench/reference.spice
 	@mkdir -p build/bench
 	sed -e 's/foreach b2 0 1/foreach b2 1/' -e 's/foreach b1 0 1/foreach b1 0/' -e 's/foreach b0 0 1/foreach b0 0/' $< > $@
+	@test "$$(grep -cE '^ *foreach b[012] [01]$$' $@)" = 3 || { echo "attempts: the code search of $< was not found to hold"; exit 1; }
 
 build/netlist/reference_composite.spice: netlist/reference.spice
 	@mkdir -p build/netlist
 	sed -E 's/^(XR[12]_[0-9]*[02468] .*) w=1.41 l=120$$/\1 w=5.73 l=487.7/' $< > $@
+	@test "$$(grep -c 'w=5.73 l=487.7$$' $@)" = 14 || { echo "attempts: expected 14 wide segments in $@"; exit 1; }
 
 test: setup all
 	bash tests/run

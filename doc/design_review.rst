@@ -24,13 +24,13 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - 35 pF charged by the 10 uA branch took 2.17 us at ss, -40 C and 3.0 V, and 40 pF took up to 3.3 us.
      - misses startup
      - A start-up assist charges the gate node until the reference is up and then draws nothing. The capacitance goes to ``vdd``.
-     - The regulated driver holds no large node (finding 15), so the reference is the slow part. Its start-up acts on the PTAT gate, through a dc device that conducts only while the core is off and a capacitor kick during the ramp, and draws 8.3 pA or less once up. The reference bench's row ref_startup puts the output inside 5% before the ramp ends at all 28 points of the schematic (the reference guide). The block's row stays open: ``arm_bias:spec:startup*``.
+     - The regulated driver holds no large node (finding 15), so the reference is the slow part. Its start-up acts on the PTAT gate, through a dc device that conducts only while the core is off and a capacitor kick during the ramp, and draws 8.3 pA or less once up. The reference bench's row ref_startup puts the output inside 5% before the ramp ends at all 28 points, after extraction, in the sign-off run of ``bash .ci/run`` (the reference guide). The block's row stays open: ``arm_bias:spec:startup*``.
    * - 3
      - The ON-current budget undercounts the resistor.
      - The current goes as 1/R, so a sheet 10% low gives +11.1%. The n+ diffusion width moves with the MOS corner, so at 1 um width ss MOS with low resistance gives +16.0%.
      - misses ion at the crossings
      - Resistors are 3 um wide or more. The crossings ss_rlow and ff_rhigh are corners of the specification. The attempts are made in order (untrimmed, composite resistor, 3-bit trim) and recorded.
-     - The reference uses res_high_po at 1.41 um, whose width moves with the MOS corner by 0.8% only. ``make attempts`` ran the untrimmed reference (8.70 to 11.92 uA) and the composite (8.75 to 11.94 uA), both missing ref_current, and the reference bench's trim search gives 9.83 to 10.28 uA at every corner of the schematic (the reference guide). The block's row stays open: ``arm_bias:spec:ion*``.
+     - The reference uses res_high_po at 1.41 um, whose width moves with the MOS corner by 0.8% only. ``make attempts`` ran the untrimmed reference (8.70 to 11.92 uA) and the composite (8.75 to 11.94 uA), both missing ref_current, and the reference bench's trim search gives 9.83 to 10.28 uA at every corner after extraction, in the sign-off run of ``bash .ci/run`` (the reference guide). The block's row stays open: ``arm_bias:spec:ion*``.
    * - 4
      - The MJ reference fails on pw2nd_05v5.
      - Against the capacitance-weighted mj of 0.377, a correct single-junction fit gives 0.324 to 0.330, because the sidewall is a nearly constant 14% of Cj0.
@@ -84,7 +84,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - The kit's n+ diffusion resistor has no mismatch term.
      - weakens spread
      - The reference uses a resistor with a mismatch model, or its bench adds the mismatch from a cited value and the datasheet says so.
-     - The reference uses res_high_po, whose card carries a Pelgrom term. The row ref_spread holds the trimmed output with its copy to 1.31% to 1.65% sigma over 30 samples at each corner of the schematic. The block's row stays open: ``arm_bias:spec:spread*``.
+     - The reference uses res_high_po, whose card carries a Pelgrom term. The row ref_spread holds the trimmed output with its copy to 1.60% sigma over 30 samples at tt after extraction in the sign-off run, and ``signoff sim`` gives 1.25% to 1.76% at the seven corners. The block's row stays open: ``arm_bias:spec:spread*``.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -139,7 +139,7 @@ No simulation was run for the second review's cases, because the startup and swi
      - A 10 uA output into a driver-side mirror input is drawn in OFF mode too, which took the untrimmed ss_rlow case at 3.6 V and 125 C to 41.6 uA.
      - misses ioff
      - The reference exports ``nbias``, and the driver copies it 1 to 1 into Rref, with no cascode bias branch.
-     - The driver's input is ``nbias`` and its mirror unit is a self-cascode with one gate, so it draws no bias branch. ``driver size`` predicts 10.0 uA of OFF supply current for the driver. The reference's ``nbias`` device is two mirror units in the reference's own output branch, and the row ref_supply holds the reference with its start-up to 12.91 to 13.79 uA at 3.6 V and 125 C on the schematic. The block's row stays open: ``arm_bias:spec:ioff*``.
+     - The driver's input is ``nbias`` and its mirror unit is a self-cascode with one gate, so it draws no bias branch. ``driver size`` predicts 10.0 uA of OFF supply current for the driver. The reference's ``nbias`` device is two mirror units in the reference's own output branch, and the row ref_supply holds the reference with its start-up to 12.92 to 13.80 uA at 3.6 V and 125 C after extraction. The block's row stays open: ``arm_bias:spec:ioff*``.
    * - 18
      - The loop's DC error spans more than its budget line.
      - From -2.48% to +2.97% over corners, from 23 to 32 dB of loop gain and the systematic offset.
@@ -163,10 +163,10 @@ No simulation was run for the second review's cases, because the startup and swi
      - res_high_po moves about 14% with its corner, and the output goes as 1/R.
      - misses ion
      - The attempts go on to the trim, set at 27 C and 3.3 V in the same run that measures.
-     - ``make attempts`` (untrimmed 8.70 to 11.92 uA, composite 8.75 to 11.94 uA) and the row ref_current of the reference bench (9.83 to 10.28 uA with the trim, at every corner of the schematic).
+     - ``make attempts`` (untrimmed 8.70 to 11.92 uA, composite 8.75 to 11.94 uA) and the row ref_current of the reference bench (9.83 to 10.28 uA with the trim, at every corner after extraction).
    * - 14
      - A two-loop reference starts far too slowly.
      - The output of a probe with PTAT and CTAT loops sat at half current for 10 us until the CTAT loop came up.
      - misses startup
      - The reference must be up within 1 us of the ramp's end, as a row of its own.
-     - The reference has no amplifier loop. The row ref_startup measures zero at all 28 points of the schematic, with the last entry into the band at 9.16 us of the 10 us ramp at the slowest point (sf, 3.0 V, -40 C).
+     - The reference has no amplifier loop. The row ref_startup measures zero at all 28 points after extraction, with the last entry into the band at 9.72 us of the 10 us ramp at the slowest point (ss, 3.0 V, -40 C).

@@ -82,7 +82,7 @@ The start-up has two parts, and neither draws current once the reference is up.
 
 Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the output's level, which the CTAT leg alone could reach, and at -40 C the PTAT loop then crept up for over 10 us. The core devices were also made small (PMOS units of 10 um2, M3 of 16 um2) to keep the capacitance on ``gp`` and ``gn`` low.
 
-At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp. The slowest point is sf at 3.0 V and -40 C. There the output is zero until 4.6 us, when the supply passes 1.4 V, and the kick lifts it to 7.3 uA at 6 us. It dips to 5.2 uA at 7 us while the PTAT loop takes over, rises to a peak of 10.56 uA (5.9% over its dc value) at 8.9 us, and enters the 5% band for the last time at 9.16 us. The largest overshoot is 17.0%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --schematic --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot.
+At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.5 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.7% over its dc value) at 9.0 us, is 4.4% high when the ramp ends, and enters the 5% band for the last time at 9.72 us. The largest overshoot is 21.9%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
 
 A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner of the schematic.
 
@@ -120,7 +120,7 @@ The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searc
      - 1% at most
      - -40, 27, 125 C
 
-Figures on the schematic, from ``signoff sim signoff/arm_bias.toml reference --schematic --corner C`` at each corner:
+Figures after extraction, from ``signoff sim signoff/arm_bias.toml reference --corner C`` at each corner. The supply current is at 3.6 V and 125 C, the code and the segment at 27 C and 3.3 V, and the spread is over 30 samples at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -129,53 +129,66 @@ Figures on the schematic, from ``signoff sim signoff/arm_bias.toml reference --s
    * - corner
      - output, uA
      - code
-     - supply at 3.6 V and 125 C, uA
+     - supply, uA
      - spread, sigma/mean
-     - segment at 27 C, kohm
+     - segment, kohm
    * - tt
-     - 9.92 to 10.15
+     - 9.92 to 10.16
      - 4
-     - 13.25
-     - 1.38%
+     - 13.26
+     - 1.60%
      - 27.9
    * - ss
-     - 10.03 to 10.28
+     - 10.04 to 10.28
      - 7
-     - 12.99
-     - 1.35%
+     - 13.00
+     - 1.25%
      - 31.5
    * - ff
      - 9.83 to 10.06
      - 1
      - 13.70
-     - 1.65%
+     - 1.76%
      - 24.0
    * - sf
      - 9.97 to 10.21
      - 4
-     - 13.31
-     - 1.51%
+     - 13.32
+     - 1.61%
      - 27.9
    * - fs
      - 9.85 to 10.09
      - 4
      - 13.19
-     - 1.31%
+     - 1.29%
      - 27.9
    * - ss_rlow
-     - 9.87 to 10.11
+     - 9.88 to 10.12
      - 1
-     - 13.79
-     - 1.43%
+     - 13.80
+     - 1.44%
      - 23.6
    * - ff_rhigh
-     - 9.97 to 10.23
+     - 9.98 to 10.23
      - 7
-     - 12.91
-     - 1.32%
+     - 12.92
+     - 1.35%
      - 32.0
 
-The start-up figure is zero at all 28 points. One run of the bench takes about 1.5 s of one core (ngspice, ss_rlow at 125 C and 3.0 V), and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.60%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 1.5 s of one core (ngspice, ss_rlow at 125 C and 3.0 V), and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+
+Layout
+------
+
+The cell is assembled by mag/reference.tcl, which ``make mag`` runs into build/mag, from the drawn units ``pnp_pair`` (mag/pnp_pair.tcl), ``ref_resistors`` (mag/ref_resistors.tcl) and two ``mirror_unit`` cells. The script draws the PMOS and NMOS groups itself as the cells ``ref_pmos`` and ``ref_nmos``.
+
+- The PNP pair is a 3 x 3 array with the single device in the middle, inside a p+ collector ring on ``vss``.
+- The 27 resistor segments lie in one row with R1's two segments near its middle and a dummy segment at each end, inside a p+ ring.
+- The PMOS units share one n-well with an n+ ring on ``vdd``, with gp and gc units interleaved and a dummy at each end of every row.
+- M1 and M2 are each split into two strips placed crosswise (M1 M2 over M2 M1), inside a p+ ring on ``vss``.
+- The MIM capacitor has ``k`` on its top plate.
+
+The cell is 102 x 217 um (22188 um2), with the ports on metal1 at the top edge. About 46 x 127 um beside the resistor row is empty, so a later floor plan can save about a quarter of the area. It is clean in drc, lvs and pex in ``signoff run``.
 
 ON-current attempts
 -------------------
