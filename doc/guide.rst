@@ -367,3 +367,6 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - half_width_mirror
      - gives the Rref copy one mirror unit instead of two, in the netlist and in mirror_copy
      - the spec row driver_ion on the driver's schematic
+   * - startup_removed
+     - draws the reference with both start-up devices held off
+     - the spec row ref_startup after extraction

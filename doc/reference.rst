@@ -84,7 +84,7 @@ Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the
 
 At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.5 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.7% over its dc value) at 9.0 us, is 4.4% high when the ramp ends, and enters the 5% band for the last time at 9.72 us. The largest overshoot is 21.9%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
 
-A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner of the schematic.
+A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient row ref_startup does: with both start-up devices held off (the planted fault startup_removed), the output stays under 10 nA through the ramp at every point, while the operating point still lands on the running state, and the bench fails every run.
 
 Benches and rows
 ----------------
