@@ -48,7 +48,7 @@ build/mag/mirror_array.mag build/netlist/mirror_array.spice &: mag/mirror_unit.m
 # Reference, assembled from its drawn units
 REFERENCE_UNITS = mag/pnp_pair.mag mag/pnp_unit.mag mag/ref_resistors.mag mag/ref_segment.mag mag/mirror_unit.mag
 
-build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/reference.tcl $(REFERENCE_UNITS)
+build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/reference.tcl mag/draw.tcl $(REFERENCE_UNITS)
 	@mkdir -p build/mag
 	MAG_OUT=build/mag $(MAGIC) mag/reference.tcl < /dev/null > build/mag/reference.log 2>&1 || { tail -20 build/mag/reference.log; exit 1; }
 	@grep -q '^reference: 0 DRC errors in Magic' build/mag/reference.log || { echo "reference: Magic reported DRC errors, see build/mag/reference.log"; exit 1; }

@@ -1,5 +1,7 @@
 # Draw pnp_pair
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Sizes, um
 # The emitter contact sits 0.08 in from the emitter edge, not 0.06, so that li
 # ending at the emitter edge still overlaps the contact by 0.08 (li.5).
@@ -23,77 +25,6 @@ set pair_parameters [dict create \
     via_enclosure 0.06 \
     pad 0.40]
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
-
-# Paint a square ring, its contact strip down the middle
-proc paint_ring {diffusion contact x1 y1 x2 y2 width contact_width} {
-    set inset [expr {($width - $contact_width) / 2}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        paint_box $diffusion $a1 $b1 $a2 $b2
-        paint_box locali $a1 $b1 $a2 $b2
-    }
-    set c1 [expr {$x1 + $inset}]
-    set d1 [expr {$y1 + $inset}]
-    set c2 [expr {$x2 - $inset}]
-    set d2 [expr {$y2 - $inset}]
-    foreach {a1 b1 a2 b2} [list $c1 $d1 $c2 [expr {$d1 + $contact_width}] \
-            $c1 [expr {$d2 - $contact_width}] $c2 $d2 \
-            $c1 $d1 [expr {$c1 + $contact_width}] $d2 \
-            [expr {$c2 - $contact_width}] $d1 $c2 $d2] {
-        paint_box $contact $a1 $b1 $a2 $b2
-    }
-}
-
-# Report Magic's DRC of the cell in the edit window
-proc drc_report {cell} {
-    select top cell
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "$cell: [drc list count total] DRC errors in Magic"
-    foreach {why boxes} [drc listall why] {
-        puts "$cell: [llength $boxes] x $why"
-    }
-}
-
-# Open a cell and clear what an earlier run left in it
-proc fresh_cell {cell} {
-    load $cell -silent
-    box values -100000 -100000 100000 100000
-    select area
-    delete
-    select clear
-}
-
-# Save a cell without its timestamps
-proc save_cell {cell} {
-    property generator mag/pnp_pair.tcl
-    save $cell
-
-    # Drop the timestamps so that a redraw leaves the file unchanged
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    regsub -all -line {^timestamp .*\n} $text "" text
-    set handle [open $cell.mag w]
-    puts -nonewline $handle $text
-    close $handle
-    puts "$cell: wrote mag/$cell.mag"
-}
-
 # Draw one pnp unit about the origin
 proc pnp_unit_draw {parameters} {
     dict with parameters {}
@@ -116,10 +47,10 @@ proc pnp_unit_draw {parameters} {
     paint_box metal1 -$contact -$contact $contact $contact
 
     # Draw the base ring
-    paint_ring nsd nsc -$ring_outer -$ring_outer $ring_outer $ring_outer $ring $ring_contact
+    paint_ring {nsd locali} nsc -$ring_outer -$ring_outer $ring_outer $ring_outer $ring $ring_contact
 
     drc_report pnp_unit
-    save_cell pnp_unit
+    save_cell pnp_unit mag/pnp_pair.tcl
     return [expr {2 * $well}]
 }
 
@@ -226,7 +157,7 @@ proc pnp_pair_draw {parameters unit_parameters} {
     port_label vss 3 metal1 0 [expr {$middle - $pad_half}] $ring [expr {$middle + $pad_half}]
 
     drc_report pnp_pair
-    save_cell pnp_pair
+    save_cell pnp_pair mag/pnp_pair.tcl
 }
 
 # Save from inside mag: a cell saved under a path takes the path as its name,

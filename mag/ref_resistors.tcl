@@ -1,5 +1,7 @@
 # Draw ref_resistors
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Sizes, um; row positions count from 1 at the left end
 set segment_parameters [dict create \
     w 1.41 \
@@ -19,79 +21,6 @@ set array_parameters [dict create \
     via_enclosure 0.06 \
     route 0.60 \
     pad 0.40]
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
-
-# Paint a rectangular ring, its contact strip down the middle
-proc paint_ring {x1 y1 x2 y2 width contact_width} {
-    set inset [expr {($width - $contact_width) / 2}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
-        paint_box psd $a1 $b1 $a2 $b2
-        paint_box locali $a1 $b1 $a2 $b2
-        paint_box metal1 $a1 $b1 $a2 $b2
-    }
-    set c1 [expr {$x1 + $inset}]
-    set d1 [expr {$y1 + $inset}]
-    set c2 [expr {$x2 - $inset}]
-    set d2 [expr {$y2 - $inset}]
-    foreach {a1 b1 a2 b2} [list $c1 $d1 $c2 [expr {$d1 + $contact_width}] \
-            $c1 [expr {$d2 - $contact_width}] $c2 $d2 \
-            $c1 $d1 [expr {$c1 + $contact_width}] $d2 \
-            [expr {$c2 - $contact_width}] $d1 $c2 $d2] {
-        paint_box psc $a1 $b1 $a2 $b2
-        paint_box viali $a1 $b1 $a2 $b2
-    }
-}
-
-# Report Magic's DRC of the cell in the edit window
-proc drc_report {cell} {
-    select top cell
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "$cell: [drc list count total] DRC errors in Magic"
-    foreach {why boxes} [drc listall why] {
-        puts "$cell: [llength $boxes] x $why"
-    }
-}
-
-# Open a cell and clear what an earlier run left in it
-proc fresh_cell {cell} {
-    load $cell -silent
-    box values -100000 -100000 100000 100000
-    select area
-    delete
-    select clear
-}
-
-# Save a cell without its timestamps
-proc save_cell {cell} {
-    property generator mag/ref_resistors.tcl
-    save $cell
-
-    # Drop the timestamps so that a redraw leaves the file unchanged
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    regsub -all -line {^timestamp .*\n} $text "" text
-    set handle [open $cell.mag w]
-    puts -nonewline $handle $text
-    close $handle
-    puts "$cell: wrote mag/$cell.mag"
-}
 
 # Draw one segment about the origin with the kit's generator, which reads
 # the box in internal units
@@ -119,7 +48,7 @@ proc ref_segment_draw {parameters} {
             pads [format %.3f $pad_bottom] to [format %.3f $pad_top] um from the centre"
 
     drc_report ref_segment
-    save_cell ref_segment
+    save_cell ref_segment mag/ref_resistors.tcl
     return $size
 }
 
@@ -244,7 +173,7 @@ proc ref_resistors_draw {parameters segment_parameters} {
     set r1_end $side
 
     # Draw the guard ring
-    paint_ring 0 0 $width $height $ring $ring_contact
+    paint_ring {psd locali metal1} {psc viali} 0 0 $width $height $ring $ring_contact
 
     # Tie both ends of the dummies to the sides of the ring
     foreach side [expr {$dummies > 0 ? {top bottom} : {}}] {
@@ -290,7 +219,7 @@ proc ref_resistors_draw {parameters segment_parameters} {
     puts "ref_resistors: port vss on metal1 at x [format %.3f $first_x] um, bottom edge"
 
     drc_report ref_resistors
-    save_cell ref_resistors
+    save_cell ref_resistors mag/ref_resistors.tcl
 }
 
 # Save from inside mag: a cell saved under a path takes the path as its name,

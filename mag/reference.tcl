@@ -1,5 +1,7 @@
 # Draw reference
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Sizes, um
 set mos_parameters [dict create \
     contact 0.17 \
@@ -70,17 +72,6 @@ set nmos_rows {
 set spine_nets {vdd vss nbias a k b c gn gp gc t0 t1 t2 trim0 trim1 trim2}
 set port_nets {vdd vss nbias trim0 trim1 trim2}
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name FreeSans 0.1um 0 0 0 c $layer
-    port make $index
-}
-
 # Paint a square pad about a point
 proc paint_pad {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -106,48 +97,6 @@ proc wire {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2.0}]
     paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Report Magic's DRC of the cell in the edit window
-proc drc_report {cell} {
-    select top cell
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "$cell: [drc list count total] DRC errors in Magic"
-    foreach {why boxes} [drc listall why] {
-        puts "$cell: [llength $boxes] x $why"
-    }
-    drc off
-}
-
-# Open a cell and clear what an earlier run left in it
-proc fresh_cell {cell} {
-    load $cell -silent
-    box values -1000000 -1000000 1000000 1000000
-    select area
-    delete
-    select clear
-}
-
-# Save a cell without its timestamps
-proc save_cell {cell} {
-    property generator mag/reference.tcl
-    save $cell
-
-    # Drop the timestamps so that a redraw leaves the file unchanged
-    set handle [open $cell.mag]
-    set text [read $handle]
-    close $handle
-    regsub -all -line {^timestamp .*\n} $text "" text
-
-    # Drop the folders of the subcells, which the reader's search path finds
-    regsub -all -line {^(use \S+ +\S+) +\S+$} $text {\1} text
-    set handle [open $cell.mag w]
-    puts -nonewline $handle $text
-    close $handle
-    puts "$cell: wrote [file join [pwd] $cell.mag]"
 }
 
 # Read the port labels of a saved cell, centres in um
@@ -395,7 +344,7 @@ proc mos_group_draw {cell type rows ring_net gap tap_rows bars mos band ring_par
     set size [list [expr {$x2 + $well}] [expr {$y2 + $well}]]
     puts "$cell: [llength $rows] rows, [llength $tracks] tracks, cell [format {%.3f x %.3f} {*}$size] um"
     drc_report $cell
-    save_cell $cell
+    save_cell $cell mag/reference.tcl
     return [list $size $tracks]
 }
 
@@ -667,7 +616,7 @@ proc reference_draw {parameters mos band ring pmos_rows nmos_rows spine_nets por
     puts "reference: cell [format {%.3f x %.3f} [expr {[lindex [box values] 2] - [lindex [box values] 0]}] [expr {[lindex [box values] 3] - [lindex [box values] 1]}]] um"
     units internal
     drc_report reference
-    save_cell reference
+    save_cell reference mag/reference.tcl
 }
 
 # Save from inside the output folder, build/mag unless MAG_OUT names another, so that the cells keep their names
