@@ -63,12 +63,24 @@ if {[catch {ragbias::wave::read $data_path i_copy} wave]} {
 set times [dict get $wave time]
 set currents [dict get $wave i_copy]
 
+# Report how far the wave ends from the dc value, in every run
+set ending [expr {100.0 * abs([lindex $currents end] / $final - 1.0)}]
+if {[catch {ragbias::wave::overshoot $times $currents $final [lindex $times 0]} overshoot]} {
+    stop "$data_path: $overshoot"
+}
+puts [format "end_error_pct = %.3f" $ending]
+puts [format "overshoot_pct = %.3f" [expr {$overshoot * 100.0}]]
+
+# Time the start-up only for a wave that ends inside the band
+if {$ending > 100.0 * $band} {
+    puts stderr [format "reference_startup: %s: the output ends %.3g%% from its dc value, outside the band of %g%%, so no start-up time is printed" \
+        $data_path $ending [expr {100.0 * $band}]]
+    exit 0
+}
+
 # Measure from the dc final value, never from the wave's end
 if {[catch {ragbias::wave::startup $times $currents $final $band $ramp_end} startup]} {
     stop "$data_path: $startup"
-}
-if {[catch {ragbias::wave::overshoot $times $currents $final [lindex $times 0]} overshoot]} {
-    stop "$data_path: $overshoot"
 }
 
 # Note the last entry into the band from the ramp's start
@@ -76,8 +88,5 @@ set half [expr {$band * abs($final)}]
 if {[catch {ragbias::wave::settle $times $currents $final $half [lindex $times 0]} entry]} {
     stop "$data_path: $entry"
 }
-
-# Report the figures
 puts [format "tstart_us = %.6f" [expr {$startup * 1e6}]]
 puts [format "settled_us = %.6f" [expr {$entry * 1e6}]]
-puts [format "overshoot_pct = %.3f" [expr {$overshoot * 100.0}]]

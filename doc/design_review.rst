@@ -101,7 +101,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - A self-biased reference has a second stable state at low current. If the start-up circuit lets go early at 3.0 V and -40 C and the ON current rests at 0.1 mA, a bench that measures against the waveform's own final value prints zero, and a dc operating point can still land on the 2 mA state.
      - passes a dead block
      - The startup bench takes both final values from the dc bench's 2 mA state at the same corner, supply and temperature, times the last exit from the 5% band around them, and fails a run that ends outside the band.
-     - For the reference, the bench takes the final value from an operating point at the run's own supply and temperature, and its script fails a run that ends outside the band (test wave-6.4). The row ref_states compares supply sweeps from both ends, which a second stable state would split. The block's startup bench is not built yet: ``arm_bias:spec:startup*``, whose reason states the rule.
+     - For the reference, the bench takes the final value from an operating point at the run's own supply and temperature, and its script prints no start-up time for a run that ends outside the band (test wave-6.4). The row ref_settled holds the end of the run to 5% of the dc value, and the planted fault startup_removed, a reference whose start-up is held off, misses it by 99.9% while its operating point still passes ref_current. The row ref_states compares supply sweeps from both ends, which a second stable state would split. The block's startup bench is not built yet: ``arm_bias:spec:startup*``, whose reason states the rule.
    * - S2
      - The settle_on row can take the disturbed current as its final value.
      - With a hold capacitor too small, the kick raises the current by 25% and decays in 300 ns. Against the current at the end of a 50 ns pulse the figure passes, while against 2.0 mA it is about 275 ns. A short OFF pulse before the ON edge also hides the fault.

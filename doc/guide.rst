@@ -369,4 +369,4 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
      - the spec row driver_ion on the driver's schematic
    * - startup_removed
      - draws the reference with both start-up devices held off
-     - the spec row ref_startup after extraction
+     - the spec row ref_settled after extraction

@@ -84,12 +84,12 @@ Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the
 
 At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.5 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.7% over its dc value) at 9.0 us, is 4.4% high when the ramp ends, and enters the 5% band for the last time at 9.72 us. The largest overshoot is 21.9%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
 
-A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient row ref_startup does: with both start-up devices held off (the planted fault startup_removed), the output stays under 10 nA through the ramp at every point, while the operating point still lands on the running state, and the bench fails every run.
+A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient rows do: with both start-up devices held off (the planted fault startup_removed), the output stays under 10 nA through the ramp at every point, while the operating point still lands on the running state and ref_current passes. ref_settled then misses by 99.9% and ref_startup has no figure at any point.
 
 Benches and rows
 ----------------
 
-The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searches the code at 27 C and 3.3 V, then measures at its own supply and temperature with that code held, in the same run. A Monte Carlo sample is therefore trimmed as a die would be. The output is the current of a copy made of two mirror units on ``nbias``, into a node held 0.75 V below ``vdd``. The bench prints the output (iref_ua), the supply current of the reference without the copy (isupply_ua), the code, and the resistance of one 1.41 x 120 um segment (rseg_kohm) so that each run shows its resistor corner. It then ramps the supply from zero in 10 us and writes the output current and its dc value. The script bench/reference_startup.tcl reads both and prints the start-up time, which is zero when the output settles before the ramp ends and is not printed at all when the run ends outside the band.
+The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searches the code at 27 C and 3.3 V, then measures at its own supply and temperature with that code held, in the same run. A Monte Carlo sample is therefore trimmed as a die would be. The output is the current of a copy made of two mirror units on ``nbias``, into a node held 0.75 V below ``vdd``. The bench prints the output (iref_ua), the supply current of the reference without the copy (isupply_ua), the code, and the resistance of one 1.41 x 120 um segment (rseg_kohm) so that each run shows its resistor corner. It then ramps the supply from zero in 10 us and writes the output current and its dc value. The script bench/reference_startup.tcl reads both and prints how far the output ends from its dc value 3 us after the ramp (end_error_pct), and the start-up time, which is zero when the output settles before the ramp ends. A run that ends outside the band gets no start-up time at all, so its ref_startup point fails as unmeasured, and ref_settled fails it with a figure.
 
 .. list-table:: Rows of the reference
    :header-rows: 1
@@ -106,6 +106,10 @@ The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searc
    * - ref_startup
      - reference.tstart_us
      - 1.0 us at most
+     - 3.0, 3.6 V at -40, 125 C
+   * - ref_settled
+     - reference.end_error_pct
+     - 5% at most
      - 3.0, 3.6 V at -40, 125 C
    * - ref_supply
      - reference.isupply_ua

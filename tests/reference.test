@@ -59,10 +59,6 @@ proc bench_figures {reference vdd temp} {
     return $figures
 }
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
-}
-
 test reference-1.1 {the search takes the nearer code when it lies above 10 uA} -body {
     set figures [bench_figures [stand_in_reference "8.6u + 0.5u * CODE"] 3.3 27]
     list [dict get $figures trim_code] [near [dict get $figures iref_ua] 10.1 1e-4]

@@ -443,7 +443,7 @@ proc startup_figures {folder} {
         }
         dict set figures $key $value
     }
-    if {[dict keys $figures] ne {tstart_us settled_us overshoot_pct}} {
+    if {[lsort [dict keys $figures]] ne {end_error_pct overshoot_pct settled_us tstart_us}} {
         error "the post script printed [dict keys $figures]"
     }
     return $figures
@@ -471,11 +471,27 @@ test wave-6.3 {ngspice: after an overshoot to +8% the return at 11.8 us counts} 
     list [near [dict get $figures tstart_us] 1.8 1e-4] [near [dict get $figures settled_us] 11.8 1e-4] [near [dict get $figures overshoot_pct] 8.0 1e-3]
 } -result {1 1 1}
 
-test wave-6.4 {ngspice: a copy current ending 7% high prints no figure and fails} -body {
+test wave-6.4 {ngspice: a copy current ending 7% high prints no start-up time, only its end error} -body {
     set folder [startup_case unsettled]
     lassign [startup_bench $folder] status output errors
-    list $status $output [llength [split $errors \n]] [string match "reference_startup: [file join $folder startup.data]: waveform ends at 1.07e-05, 7% from 1e-05, *" $errors]
-} -result {1 {} 1 1}
+    set figures {}
+    foreach line [split $output \n] {
+        regexp {^(\w+) = (\S+)$} $line -> key value
+        dict set figures $key $value
+    }
+    list $status [lsort [dict keys $figures]] [near [dict get $figures end_error_pct] 7.0 1e-3] \
+        [llength [split $errors \n]] [string match "reference_startup: [file join $folder startup.data]: the output ends 7% from its dc value, *" $errors]
+} -result {0 {end_error_pct overshoot_pct} 1 1 1}
+
+test wave-6.4.1 {ngspice: a copy current ending 4.99% high still gets a start-up time} -body {
+    set figures [startup_figures [startup_case ends_inside]]
+    list [near [dict get $figures end_error_pct] 4.99 1e-3] [near [dict get $figures tstart_us] [expr {0.5 / 1.499}] 1e-3]
+} -result {1 1}
+
+test wave-6.4.2 {ngspice: a copy current ending 5.01% high gets none} -body {
+    lassign [startup_bench [startup_case ends_outside]] status output errors
+    list $status [string match "*tstart_us*" $output] [string match "end_error_pct = 5.010*" $output]
+} -result {0 0 1}
 
 test wave-6.5 {ngspice: a copy current settled before the ramp ends gives 0} -body {
     expr {[dict get [startup_figures [startup_case early]] tstart_us] == 0}
