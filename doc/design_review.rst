@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. Severity says which row of the specification the finding endangers.
+The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Findings 13 and 14 come from probes of the reference's plan. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. Severity says which row of the specification the finding endangers.
 
 .. list-table:: First review
    :header-rows: 1

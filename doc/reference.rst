@@ -179,7 +179,7 @@ Figures after extraction, from ``signoff sim signoff/arm_bias.toml reference --c
      - 1.35%
      - 32.0
 
-The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.60%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 1.5 s of one core (ngspice, ss_rlow at 125 C and 3.0 V), and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.60%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 2.1 s (ngspice on the extracted netlist at ss_rlow, 125 C and 3.0 V, timed alone) and the start-up script 0.08 s, and a corner's 9 points and 30 samples take about 10 s on 8 cores.
 
 Layout
 ------
