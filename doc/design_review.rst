@@ -84,7 +84,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - The kit's n+ diffusion resistor has no mismatch term.
      - weakens spread
      - The reference uses a resistor with a mismatch model, or its bench adds the mismatch from a cited value and the datasheet says so.
-     - The reference uses res_high_po, whose card carries a Pelgrom term. The row ref_spread holds the trimmed output with its copy to 1.60% sigma over 30 samples at tt after extraction in the sign-off run, and ``signoff sim`` gives 1.25% to 1.76% at the seven corners. The block's row stays open: ``arm_bias:spec:spread*``.
+     - The reference uses res_high_po, whose card carries a Pelgrom term. The row ref_spread holds the trimmed output with its copy to 1.56% sigma over 30 samples at tt after extraction in the sign-off run, and ``signoff sim`` gives 1.21% to 1.68% at the seven corners. The block's row stays open: ``arm_bias:spec:spread*``.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -169,4 +169,4 @@ No simulation was run for the second review's cases, because the startup and swi
      - The output of a probe with PTAT and CTAT loops sat at half current for 10 us until the CTAT loop came up.
      - misses startup
      - The reference must be up within 1 us of the ramp's end, as a row of its own.
-     - The reference has no amplifier loop. The row ref_startup measures zero at all 28 points after extraction, with the last entry into the band at 9.72 us of the 10 us ramp at the slowest point (ss, 3.0 V, -40 C).
+     - The reference has no amplifier loop. The row ref_startup measures zero at all 28 points after extraction, with the last entry into the band at 9.77 us of the 10 us ramp at the slowest point (ss, 3.0 V, -40 C).

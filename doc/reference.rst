@@ -82,7 +82,7 @@ The start-up has two parts, and neither draws current once the reference is up.
 
 Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the output's level, which the CTAT leg alone could reach, and at -40 C the PTAT loop then crept up for over 10 us. The core devices were also made small (PMOS units of 10 um2, M3 of 16 um2) to keep the capacitance on ``gp`` and ``gn`` low.
 
-At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.5 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.7% over its dc value) at 9.0 us, is 4.4% high when the ramp ends, and enters the 5% band for the last time at 9.72 us. The largest overshoot is 21.9%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
+At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.4 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.6% over its dc value) at 9.0 us, is 4.6% high when the ramp ends, and enters the 5% band for the last time at 9.77 us. The largest overshoot is 21.0%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
 
 A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient rows do: with both start-up devices held off (the planted fault startup_removed), the output stays under 10 nA through the ramp at every point, while the operating point still lands on the running state and ref_current passes. ref_settled then misses by 99.9% and ref_startup has no figure at any point.
 
@@ -140,46 +140,46 @@ Figures after extraction, from ``signoff sim signoff/arm_bias.toml reference --c
      - 9.92 to 10.16
      - 4
      - 13.26
-     - 1.60%
+     - 1.56%
      - 27.9
    * - ss
      - 10.04 to 10.28
      - 7
      - 13.00
-     - 1.25%
+     - 1.27%
      - 31.5
    * - ff
      - 9.83 to 10.06
      - 1
      - 13.70
-     - 1.76%
+     - 1.57%
      - 24.0
    * - sf
      - 9.97 to 10.21
      - 4
      - 13.32
-     - 1.61%
+     - 1.68%
      - 27.9
    * - fs
      - 9.85 to 10.09
      - 4
      - 13.19
-     - 1.29%
+     - 1.46%
      - 27.9
    * - ss_rlow
      - 9.88 to 10.12
      - 1
      - 13.80
-     - 1.44%
+     - 1.47%
      - 23.6
    * - ff_rhigh
      - 9.98 to 10.23
      - 7
      - 12.92
-     - 1.35%
+     - 1.21%
      - 32.0
 
-The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.60%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 2.1 s (ngspice on the extracted netlist at ss_rlow, 125 C and 3.0 V, timed alone) and the start-up script 0.08 s, and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.56%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 2.1 s (ngspice on the extracted netlist at ss_rlow, 125 C and 3.0 V, timed alone) and the start-up script 0.08 s, and a corner's 9 points and 30 samples take about 10 s on 8 cores.
 
 Layout
 ------
@@ -191,8 +191,9 @@ The cell is assembled by mag/reference.tcl, which ``make mag`` runs into build/m
 - The PMOS units share one n-well with an n+ ring on ``vdd``, with gp and gc units interleaved and a dummy at each end of every row.
 - M1 and M2 are each split into two strips placed crosswise (M1 M2 over M2 M1), inside a p+ ring on ``vss``.
 - The MIM capacitor has ``k`` on its top plate.
+- The resistor row lies along the bottom, turned so that its ports face the routing channel, with the NMOS group, PNP pair and MIM in one column above it and the mirror units and PMOS group in the other.
 
-The cell is 102 x 217 um (22188 um2), with the ports on metal1 at the top edge. About 46 x 127 um beside the resistor row is empty, so a later floor plan can save about a quarter of the area. It is clean in drc, lvs and pex in ``signoff run``.
+The cell is 127.4 x 112.8 um (14406 um2 in ``signoff run``), with the ports on metal1 at the top edge. It is clean in drc, lvs and pex in ``signoff run``. A first floor plan that stacked the blocks over the resistor row took 22188 um2.
 
 ON-current attempts
 -------------------

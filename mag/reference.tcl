@@ -33,16 +33,19 @@ set ring_parameters [dict create \
 set top_parameters [dict create \
     pmos_gap 0.80 \
     nmos_gap 1.40 \
-    spine_pitch 0.80 \
+    spine_pitch 0.70 \
     spine 0.32 \
-    channel_margin 0.80 \
+    channel_margin 0.40 \
     line 0.50 \
     line_space 1.00 \
-    block_gap 3.00 \
-    mirror_gap 1.00 \
-    column_gap 3.00 \
-    band_pitch 1.00 \
-    band_margin 1.50 \
+    block_gap 2.00 \
+    unit_gap 1.00 \
+    resistor_gap 1.00 \
+    band_reach 1.00 \
+    join_pitch 0.62 \
+    port_inset 0.60 \
+    strap 1.00 \
+    port_reach 0.30 \
     mim 16.0 \
     mim_surround 0.20 \
     mim_contact_surround 0.20 \
@@ -68,8 +71,11 @@ set nmos_rows {
         {1 0.5 {t0 nbias t1} {trim0 trim1}} {1 0.5 {nbias t2} {trim2}}}
 }
 
-# Spines in the channel, left to right
-set spine_nets {vdd vss nbias a k b c gn gp gc t0 t1 t2 trim0 trim1 trim2}
+# Spines in the channel, left to right: the NMOS side, then the PMOS side.
+# Keep b left of c with a spine between them, so that their metal3 runs up from the
+# resistor array neither cross nor crowd each other.
+set nmos_spines {a b k c trim0 trim1 trim2 vss gp gc gn nbias t0 t1 t2}
+set pmos_spines {vdd vss gp gc gn t0 t1 t2 nbias}
 set port_nets {vdd vss nbias trim0 trim1 trim2}
 
 # Paint a square pad about a point
@@ -121,13 +127,13 @@ proc cell_ports {cell} {
     return $ports
 }
 
-# Place a cell with its lower left corner at a point; return its box in um
-proc place_cell {cell name x y {flip 0}} {
+# Place a cell with its origin at a point, then turn it in place; return its box in um
+proc place_cell {cell name x y {turns {}}} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $cell child 0 0
     identify $name
-    if {$flip} {
-        upsidedown
+    foreach turn $turns {
+        $turn
     }
     units microns
     set bounds [box values]
@@ -390,17 +396,17 @@ proc mim_draw {parameters x y} {
 }
 
 # Pick a free height for a metal3 line that lands on a spine
-proc free_y {net target low high spacing} {
-    global spine_x leaf_tracks line_ys
+proc free_y {net x target low high spacing} {
+    global claims line_ys
     for {set step 0} {$step < 400} {incr step} {
         set y [expr {$target + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 0.05}]
         if {$y < $low || $y > $high} {
             continue
         }
         set clear 1
-        foreach track $leaf_tracks {
-            lassign $track name track_y
-            if {$name ne $net && [dict get $spine_x $name] < [dict get $spine_x $net] && abs($y - $track_y) < 0.65} {
+        foreach claim $claims {
+            lassign $claim name claim_y x1 x2
+            if {$name ne $net && $x > $x1 - 0.5 && $x < $x2 + 0.5 && abs($y - $claim_y) < 0.65} {
                 set clear 0
                 break
             }
@@ -419,12 +425,12 @@ proc free_y {net target low high spacing} {
     error "no free height for $net between $low and $high"
 }
 
-# Run a metal3 line from a block to its spine, with a jog to a free height
-proc column_line {parameters net x y low high jog_x} {
+# Run a metal3 line from a block to a spine, with a jog to a free height
+proc column_line {parameters net side x y low high jog_x} {
     global spine_x spine_ys
     set line [dict get $parameters line]
-    set free [free_y $net $y $low $high [dict get $parameters line_space]]
-    set spine [dict get $spine_x $net]
+    set spine [dict get $spine_x "$side $net"]
+    set free [free_y $net $spine $y $low $high [dict get $parameters line_space]]
     if {abs($free - $y) > 0.001} {
         wire metal3 $line $x $y $jog_x $y
         wire metal3 $line $jog_x $y $jog_x $free
@@ -433,12 +439,12 @@ proc column_line {parameters net x y low high jog_x} {
     wire metal3 $line $x $free $spine $free
     via1_at $spine $free
     via2_at $spine $free
-    dict lappend spine_ys $net $free
+    dict lappend spine_ys "$side $net" $free
 }
 
 # Assemble the reference cell
-proc reference_draw {parameters mos band ring pmos_rows nmos_rows spine_nets port_nets} {
-    global spine_x spine_ys leaf_tracks line_ys
+proc reference_draw {parameters mos band ring pmos_rows nmos_rows nmos_spines pmos_spines port_nets} {
+    global spine_x spine_ys claims line_ys
     dict with parameters {}
 
     # Draw the MOS groups
@@ -451,92 +457,139 @@ proc reference_draw {parameters mos band ring pmos_rows nmos_rows spine_nets por
     lassign [mos_group_draw ref_nmos n $nmos_rows vss $nmos_gap 2 {} $mos $band $ring] nmos_size nmos_tracks
     fresh_cell reference
 
-    # Size the blocks
+    # Read the unit ports
     set resistor_ports [cell_ports ref_resistors]
     set pnp_ports [cell_ports pnp_pair]
     set mirror_ports [cell_ports mirror_unit]
-    set resistors [place_cell ref_resistors XR 0 0]
+    set track [dict get $band track]
+
+    # Lay the resistor array along the bottom with its ports on the left edge.
+    # Turning it clockwise and then flipping it transposes it, so a port at (x, y) lands at (y, x).
+    set resistors [place_cell ref_resistors XR 0 0 {clockwise upsidedown}]
     set resistor_top [lindex $resistors 3]
-
-    # Turn the resistor array so that its ports face the blocks above
-    set low 0
     dict for {net port} $resistor_ports {
-        if {[lindex $port 2] < $resistor_top / 2} {
-            incr low
-        }
+        lassign $port layer x y
+        dict set resistor_ports $net [list $layer [expr {[lindex $resistors 0] + $y}] [expr {[lindex $resistors 1] + $x}]]
     }
-    if {$low > [dict size $resistor_ports] / 2} {
-        fresh_cell reference
-        set resistors [place_cell ref_resistors XR 0 0 1]
-        dict for {net port} $resistor_ports {
-            lassign $port layer x y
-            dict set resistor_ports $net [list $layer $x [expr {[lindex $resistors 1] + [lindex $resistors 3] - $y}]]
-        }
-        puts "reference: resistor array turned upside down"
-    }
-    set band_nets {e8 b c vss}
-    set band_y [expr {$resistor_top + $band_margin}]
-    set base [expr {$band_y + ([llength $band_nets] - 1) * $band_pitch + $band_margin}]
-    set column_width [expr {$mim + 2 * $mim_surround + $mim_tab + 1.0}]
-    set channel [expr {$column_width + $column_gap}]
-    set spine_x [dict create]
-    set spine_ys [dict create]
-    set index 0
-    foreach net $spine_nets {
-        dict set spine_x $net [expr {$channel + $channel_margin + $index * $spine_pitch}]
-        incr index
-    }
-    set leaf_x [expr {$channel + 2 * $channel_margin + ($index - 1) * $spine_pitch}]
-    puts "reference: channel of [llength $spine_nets] spines at x [format %.3f $channel], groups at x [format %.3f $leaf_x]"
+    puts "reference: resistor array turned on its side, [format {%.3f x %.3f} [lindex $resistors 2] $resistor_top] um"
 
-    # Place the MOS groups to the right of the channel
-    place_cell ref_nmos XN $leaf_x $base
-    set pmos_y [expr {$base + [lindex $nmos_size 1] + $block_gap}]
-    place_cell ref_pmos XP $leaf_x $pmos_y
-    set leaf_tracks {}
-    set line_ys {}
-    foreach {tracks y0} [list $nmos_tracks $base $pmos_tracks $pmos_y] {
-        foreach track $tracks {
-            lassign $track net y
-            set y [expr {$y0 + $y}]
-            lappend leaf_tracks [list $net $y]
-            set spine_at [dict get $spine_x $net]
-            wire metal2 [dict get $band track] $spine_at $y [expr {$leaf_x + 0.2}] $y
-            via1_at $spine_at $y
-            dict lappend spine_ys $net $y
-        }
-    }
-
-    # Stack the pnp pair, the mirror units and the MIM left of the channel
-    set pnp_y $base
+    # Stack the pnp pair with the MIM beside it, and the NMOS group above them.
+    # The NMOS group goes in mirrored, so that its tracks leave on the right towards the channel.
+    set pnp_y [expr {$resistor_top + $resistor_gap}]
     set pnp [place_cell pnp_pair XQ 0 $pnp_y]
     set pnp_top [lindex $pnp 3]
-    set mirror_y [expr {$pnp_top + $block_gap}]
-    set mirror0 [place_cell mirror_unit Xn0 0 $mirror_y]
-    set mirror_height [expr {[lindex $mirror0 3] - [lindex $mirror0 1]}]
-    set mirror1 [place_cell mirror_unit Xn1 0 [expr {$mirror_y + $mirror_height + $mirror_gap}]]
-    set mirror_top [lindex $mirror1 3]
-    set mim_y [expr {$mirror_top + $block_gap + $mim_surround}]
-    lassign [mim_draw $parameters $mim_surround $mim_y] tab_x tab_y1 tab_y2 plate_x plate_y1 plate_y2
-    set jog [expr {$column_width + 0.8}]
+    set mim_x [expr {[lindex $pnp 2] + $unit_gap + $mim_surround}]
+    lassign [mim_draw $parameters $mim_x [expr {$pnp_y + $mim_surround}]] tab_x tab_y1 tab_y2 plate_x plate_y1 plate_y2
+    set nmos_y [expr {$pnp_top + $block_gap}]
+    set nmos_x [expr {$track / 2}]
+    set nmos [place_cell ref_nmos XN $nmos_x $nmos_y {sideways}]
+    set nmos_edge [expr {[lindex $nmos 0] + [lindex $nmos 2] - $nmos_x}]
+    set jog [expr {$tab_x + 0.8}]
 
-    # Wire the pnp pair
+    # Set out the spines clear of the NMOS group and the jogs, a shared net on either side
+    set channel [expr {max([lindex $nmos 2], $jog + 2.0 + $line)}]
+    set spine_x [dict create]
+    set spine_ys [dict create]
+    set x [expr {$channel + $channel_margin}]
+    foreach side {n p} nets [list $nmos_spines $pmos_spines] {
+        foreach net $nets {
+            dict set spine_x "$side $net" $x
+            set x [expr {$x + $spine_pitch}]
+        }
+    }
+    set leaf_x [expr {$x - $spine_pitch + $channel_margin}]
+    puts "reference: channel of [dict size $spine_x] spines at x [format %.3f $channel], PMOS group at x [format %.3f $leaf_x]"
+
+    # Put the mirror units side by side on the right with the PMOS group above them
+    set mirror_y [expr {$resistor_top + $resistor_gap}]
+    set mirror0 [place_cell mirror_unit Xn0 [expr {$leaf_x + $unit_gap}] $mirror_y]
+    set mirror1 [place_cell mirror_unit Xn1 [expr {[lindex $mirror0 2] + $unit_gap}] $mirror_y]
+    set pmos_y [expr {[lindex $mirror0 3] + $block_gap}]
+    set pmos [place_cell ref_pmos XP $leaf_x $pmos_y]
+
+    # Take the group tracks out to their spines
+    set claims {}
+    set line_ys {}
+    foreach {side tracks y0 edge reach} [list n $nmos_tracks $nmos_y $nmos_edge -0.2 p $pmos_tracks $pmos_y $leaf_x 0.2] {
+        foreach entry $tracks {
+            lassign $entry net y
+            set y [expr {$y0 + $y}]
+            set spine_at [dict get $spine_x "$side $net"]
+            wire metal2 $track $spine_at $y [expr {$edge + $reach}] $y
+            via1_at $spine_at $y
+            dict lappend spine_ys "$side $net" $y
+            lappend claims [list $net $y [expr {min($spine_at, $edge)}] [expr {max($spine_at, $edge)}]]
+        }
+    }
+
+    # Join the two spines of each shared net on metal2 under the PMOS group
+    set band_y [expr {$resistor_top + $band_reach}]
+    set index 0
+    foreach net $pmos_spines {
+        if {![dict exists $spine_x "n $net"]} {
+            continue
+        }
+        set y [expr {$band_y + $index * $join_pitch}]
+        set x1 [dict get $spine_x "n $net"]
+        set x2 [dict get $spine_x "p $net"]
+        wire metal2 $track $x1 $y $x2 $y
+        via1_at $x1 $y
+        via1_at $x2 $y
+        dict lappend spine_ys "n $net" $y
+        dict lappend spine_ys "p $net" $y
+        lappend claims [list $net $y $x1 $x2]
+        incr index
+    }
+
+    # Carry b and c over the array on metal3 and up to their spines
+    foreach net {b c} {
+        lassign [dict get $resistor_ports $net] layer x y
+        set x [expr {$x + $port_inset}]
+        set spine_at [dict get $spine_x "n $net"]
+        via2_at $x $y
+        wire metal3 $line $x $y $spine_at $y
+        wire metal3 $line $spine_at $y $spine_at $band_y
+        via2_at $spine_at $band_y
+        via1_at $spine_at $band_y
+        dict lappend spine_ys "n $net" $band_y
+    }
+    lappend line_ys $band_y
+
+    # Carry e8 over the array to the pnp pair
+    lassign [dict get $resistor_ports e8] layer x y
+    set x [expr {$x + $port_inset}]
+    set e8_x [expr {[lindex [dict get $pnp_ports e8] 1] + [lindex $pnp 0]}]
+    set e8_y [expr {$pnp_y + $port_inset}]
+    via2_at $x $y
+    wire metal3 $line $x $y $e8_x $y
+    wire metal3 $line $e8_x $y $e8_x $e8_y
+    via2_at $e8_x $e8_y
+
+    # Strap the rings of the pnp pair and the mirror units to the array's ring, which the vss spine meets
+    set ring_width [dict get $ring ring]
+    set strap_y1 [expr {$resistor_top - $ring_width}]
+    set strap_y2 [expr {$pnp_y + $ring_width}]
+    paint_box metal1 [lindex $pnp 0] $strap_y1 [expr {[lindex $pnp 0] + $strap}] $strap_y2
+    foreach unit [list $mirror0 $mirror1] {
+        set x [expr {[lindex [dict get $mirror_ports vss] 1] + [lindex $unit 0]}]
+        paint_box metal1 [expr {$x - $strap / 2}] $strap_y1 [expr {$x + $strap / 2}] [expr {[lindex $unit 1] + $ring_width}]
+    }
+    dict lappend spine_ys "n vss" [expr {$resistor_top - $ring_width / 2}]
+
+    # Wire the pnp pair's e1 to a
     lassign [dict get $pnp_ports e1] layer x y
     set x [expr {$x + [lindex $pnp 0]}]
-    set line_low [expr {$pnp_top + 1.0}]
-    wire metal2 0.6 $x [expr {$pnp_top - 0.3}] $x [expr {$line_low + 0.3}]
-    via2_at $x [expr {$line_low + 0.3}]
-    column_line $parameters a $x [expr {$line_low + 0.3}] $line_low [expr {$mirror_y - 1.0}] $jog
-    set e8_x [expr {[lindex [dict get $pnp_ports e8] 1] + [lindex $pnp 0]}]
-    set ring_x [expr {[lindex $pnp 2] - [dict get $ring ring] / 2}]
-    set y [expr {$pnp_y + 3.0}]
-    via1_at $ring_x $y
-    via2_at $ring_x $y
-    column_line $parameters vss $ring_x $y [expr {$pnp_y + 1.0}] [expr {$pnp_top - 1.0}] [expr {$jog + 1.0}]
+    set y [expr {($pnp_top + $nmos_y) / 2}]
+    wire metal2 0.6 $x [expr {$pnp_top - 0.3}] $x $y
+    via2_at $x $y
+    column_line $parameters a n $x $y [expr {$pnp_top + 0.5}] [expr {$nmos_y - 0.5}] $jog
 
-    # Wire each mirror unit's gate to its drain and both to nbias
-    set ring_x [expr {[lindex $mirror0 2] - [dict get $ring ring] / 2}]
-    set jog_index 2
+    # Wire the MIM plates
+    column_line $parameters k n $tab_x [expr {($tab_y1 + $tab_y2) / 2}] [expr {$tab_y1 + 0.3}] [expr {$tab_y2 - 0.3}] [expr {$jog + 1.0}]
+    column_line $parameters vdd p $plate_x [expr {$plate_y1 + 2.0}] [expr {$plate_y1 + 0.5}] $plate_y2 [expr {$jog + 2.0}]
+
+    # Tie each mirror unit's gate to its drain
+    set drains {}
     foreach unit [list $mirror0 $mirror1] {
         lassign [dict get $mirror_ports d] layer dx dy
         lassign [dict get $mirror_ports g] layer gx gy
@@ -549,65 +602,30 @@ proc reference_draw {parameters mos band ring pmos_rows nmos_rows spine_nets por
         wire metal2 0.32 $gx $gy $dx $gy
         wire metal2 0.32 $dx $gy $dx $dy
         via2_at $dx $dy
-        column_line $parameters nbias $dx $dy [expr {$dy - 1.5}] [expr {$dy + 1.5}] [expr {$jog + $jog_index}]
-        incr jog_index
-    }
-    set ring_half [expr {[dict get $ring ring] / 2}]
-    wire metal1 [dict get $ring ring] $ring_x [expr {$mirror_y + $mirror_height - $ring_half}] $ring_x [expr {[lindex $mirror1 1] + $ring_half}]
-    set y [expr {$mirror_y + 0.8}]
-    via1_at $ring_x $y
-    via2_at $ring_x $y
-    column_line $parameters vss $ring_x $y [expr {$mirror_y + 0.5}] [expr {$mirror_y + 1.2}] [expr {$jog + $jog_index}]
-
-    # Wire the MIM plates
-    column_line $parameters k $tab_x [expr {($tab_y1 + $tab_y2) / 2}] [expr {$tab_y1 + 0.3}] [expr {$tab_y2 - 0.3}] $jog
-    column_line $parameters vdd $plate_x [expr {$plate_y1 + 2.0}] [expr {$plate_y1 + 0.5}] $plate_y2 $jog
-
-    # Join the resistor ports and the pnp's e8 on metal3 tracks under the blocks
-    set band_points [dict create]
-    foreach net $band_nets {
-        lassign [dict get $resistor_ports $net] layer x y
-        dict lappend band_points $net [list [expr {$x + [lindex $resistors 0]}] [expr {$y + [lindex $resistors 1]}] $layer]
-    }
-    dict lappend band_points e8 [list $e8_x [expr {$pnp_y + 0.3}] metal2]
-    set index 0
-    foreach net $band_nets {
-        set y [expr {$band_y + $index * $band_pitch}]
-        set xs {}
-        foreach point [dict get $band_points $net] {
-            lassign $point x pin_y layer
-            if {$layer eq "metal1"} {
-                via1_at $x $pin_y
-            }
-            wire metal2 0.32 $x $pin_y $x $y
-            via2_at $x $y
-            lappend xs $x
-        }
-        if {[dict exists $spine_x $net]} {
-            set spine_at [dict get $spine_x $net]
-            via1_at $spine_at $y
-            via2_at $spine_at $y
-            dict lappend spine_ys $net $y
-            lappend xs $spine_at
-        }
-        wire metal3 $line [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-        incr index
+        lappend drains [list $dx $dy]
     }
 
-    # Run the spines and bring the ports out at the top edge
-    set top [expr {max($pmos_y + [lindex $pmos_size 1], $mim_y + $mim + $mim_surround) + 1.0}]
-    set index 1
-    foreach net $spine_nets {
-        set x [dict get $spine_x $net]
-        set ys [dict get $spine_ys $net]
+    # Run nbias from the far drain across the near one, so that any jog comes after both
+    lassign [lindex $drains end] dx dy
+    column_line $parameters nbias p $dx $dy [expr {$dy - 1.5}] [expr {$dy + 1.5}] [expr {$leaf_x + $unit_gap / 2}]
+
+    # Run the spines and bring the ports out at the top edge.
+    # End them a little past the groups, since the GDS grows the high-voltage marker beyond the taps.
+    set top [expr {max([lindex $nmos 3], [lindex $pmos 3]) + $port_reach - $spine / 2}]
+    set port_x [dict create]
+    dict for {key x} $spine_x {
+        lassign $key side net
+        set ys [dict get $spine_ys $key]
         set high [tcl::mathfunc::max {*}$ys]
-        if {$net in $port_nets} {
+        if {$net in $port_nets && ($side eq "n" || ![dict exists $spine_x "n $net"])} {
             set high $top
+            dict set port_x $net $x
         }
         wire metal1 $spine $x [tcl::mathfunc::min {*}$ys] $x $high
     }
+    set index 1
     foreach net $port_nets {
-        set x [dict get $spine_x $net]
+        set x [dict get $port_x $net]
         port_label $net $index metal1 [expr {$x - $spine / 2}] [expr {$top - 0.5}] [expr {$x + $spine / 2}] [expr {$top + $spine / 2}]
         incr index
     }
@@ -631,5 +649,5 @@ addpath $source
 units internal
 snap internal
 drc off
-reference_draw $top_parameters $mos_parameters $band_parameters $ring_parameters $pmos_rows $nmos_rows $spine_nets $port_nets
+reference_draw $top_parameters $mos_parameters $band_parameters $ring_parameters $pmos_rows $nmos_rows $nmos_spines $pmos_spines $port_nets
 quit -noprompt
