@@ -11,25 +11,24 @@ proc port_label {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# List the four sides of a rectangular ring as boxes
+proc ring_sides {x1 y1 x2 y2 width} {
+    list $x1 $y1 $x2 [expr {$y1 + $width}] \
+        $x1 [expr {$y2 - $width}] $x2 $y2 \
+        $x1 $y1 [expr {$x1 + $width}] $y2 \
+        [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
 # Paint a rectangular ring, its contacts in a strip down the middle
 proc paint_ring {layers contacts x1 y1 x2 y2 width contact_width} {
-    set inset [expr {($width - $contact_width) / 2}]
-    foreach {a1 b1 a2 b2} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-            $x1 [expr {$y2 - $width}] $x2 $y2 \
-            $x1 $y1 [expr {$x1 + $width}] $y2 \
-            [expr {$x2 - $width}] $y1 $x2 $y2] {
+    foreach {a1 b1 a2 b2} [ring_sides $x1 $y1 $x2 $y2 $width] {
         foreach layer $layers {
             paint_box $layer $a1 $b1 $a2 $b2
         }
     }
-    set c1 [expr {$x1 + $inset}]
-    set d1 [expr {$y1 + $inset}]
-    set c2 [expr {$x2 - $inset}]
-    set d2 [expr {$y2 - $inset}]
-    foreach {a1 b1 a2 b2} [list $c1 $d1 $c2 [expr {$d1 + $contact_width}] \
-            $c1 [expr {$d2 - $contact_width}] $c2 $d2 \
-            $c1 $d1 [expr {$c1 + $contact_width}] $d2 \
-            [expr {$c2 - $contact_width}] $d1 $c2 $d2] {
+    set inset [expr {($width - $contact_width) / 2}]
+    set sides [ring_sides [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}] $contact_width]
+    foreach {a1 b1 a2 b2} $sides {
         foreach layer $contacts {
             paint_box $layer $a1 $b1 $a2 $b2
         }
