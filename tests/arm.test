@@ -123,4 +123,16 @@ foreach {name arguments message} {
     } -result [list 1 $message]
 }
 
+test arm-2.1 {a record with every key passes the key check} -body {
+    ragbias::record::require {device d cells 38} records/a.json {device cells} "arm size"
+} -result {}
+
+test arm-2.2 {a record without its last key names that key and the command} -body {
+    user_error {ragbias::record::require {device d} records/a.json {device cells} "arm size"}
+} -result {arm size: records/a.json has no cells}
+
+test arm-2.3 {a key check without a command names only the path} -body {
+    user_error {ragbias::record::require {cells 38} records/a.json {device cells}}
+} -result {records/a.json has no device}
+
 cleanupTests

@@ -155,11 +155,7 @@ proc ragbias::arm::main {arguments} {
     }
     set path [lindex $paths 0]
     set record [ragbias::record::load $path]
-    foreach key {device rs_ohm cj0_f temp_c} {
-        if {![dict exists $record $key]} {
-            ragbias::fail "$command: $path has no $key"
-        }
-    }
+    ragbias::record::require $record $path {device rs_ohm cj0_f temp_c} $command
     set device [dict get $record device]
 
     # Check the leaf against the record

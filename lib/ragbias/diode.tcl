@@ -238,11 +238,7 @@ proc ragbias::diode::main {arguments} {
     set temporary [ragbias::record::write $record_path $text]
     file rename -force $network_path.tmp $network_path
     file rename -force $temporary $record_path
-    if {$keep} {
-        ragbias::say $command "kept the runs in $job"
-    } else {
-        file delete -force $job
-    }
+    ragbias::spice::release $command $job $keep
     ragbias::say $command "wrote $record_path"
 
     set total [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -104,11 +104,7 @@ proc ragbias::driver::arrays {folder corner device cells} {
         if {![dict exists $record kind] || [dict get $record kind] ne "array"} {
             continue
         }
-        foreach key {device unit corner cells rs_ohm cj0_f unit_record} {
-            if {![dict exists $record $key]} {
-                ragbias::fail "driver size: $path has no $key"
-            }
-        }
+        ragbias::record::require $record $path {device unit corner cells rs_ohm cj0_f unit_record} "driver size"
         if {[dict get $record corner] ne $corner} {
             continue
         }
@@ -749,11 +745,7 @@ proc ragbias::driver::main {arguments} {
     set device [dict get $record device]
     set unit_path [file join $folder [dict get $record unit_record]]
     set unit_record [ragbias::record::load $unit_path]
-    foreach key {is_a n width_um length_um} {
-        if {![dict exists $unit_record $key]} {
-            ragbias::fail "$command: $unit_path has no $key"
-        }
-    }
+    ragbias::record::require $unit_record $unit_path {is_a n width_um length_um} $command
     set width [dict get $unit_record width_um]
     set length [dict get $unit_record length_um]
     set array [dict create device $device cells [dict get $record cells] area [expr {$width * $length}] perimeter [expr {2 * ($width + $length)}]]
@@ -1027,11 +1019,7 @@ proc ragbias::driver::main {arguments} {
             ton_s $ton toff_s $toff slew_s $slew vrev_v $vrev rgnd_ohm $rgnd rgnd_slow_ohm $rgnd_slow ioff_a $ioff]]]]]
     file rename -force $netlist_path.tmp $netlist_path
     file rename -force $temporary $record_path
-    if {$keep} {
-        ragbias::say $command "kept the runs in $job"
-    } else {
-        file delete -force $job
-    }
+    ragbias::spice::release $command $job $keep
     ragbias::say $command "wrote $netlist_path and $record_path"
     ragbias::say $command [format "%d ngspice runs took %.2f s of %.2f s" $ragbias::spice::runs $ragbias::spice::seconds \
         [expr {([clock milliseconds] - $started) / 1000.0}]]

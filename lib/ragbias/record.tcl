@@ -97,16 +97,22 @@ proc ragbias::record::load {path} {
     return $object
 }
 
+# Stop unless a record holds every key
+proc ragbias::record::require {record path keys {command ""}} {
+    set prefix [expr {$command eq "" ? "" : "$command: "}]
+    foreach key $keys {
+        if {![dict exists $record $key]} {
+            ragbias::fail "$prefix$path has no $key"
+        }
+    }
+}
+
 # Unit records that match a unit, corner and, if given, a device
 proc ragbias::record::find {folder unit corner device} {
     set found {}
     foreach path [lsort [glob -nocomplain -directory $folder *-$unit-$corner.json]] {
         set record [load $path]
-        foreach key {kind device unit corner} {
-            if {![dict exists $record $key]} {
-                ragbias::fail "$path has no $key"
-            }
-        }
+        require $record $path {kind device unit corner}
         if {[dict get $record kind] ne "unit" || [dict get $record unit] ne $unit || [dict get $record corner] ne $corner} {
             continue
         }

@@ -11,6 +11,15 @@ proc ragbias::spice::finish {} {
     return [list "echo $marker" quit .endc .end]
 }
 
+# Keep a command's run folder when asked, or delete it
+proc ragbias::spice::release {command job keep} {
+    if {$keep} {
+        ragbias::say $command "kept the runs in $job"
+    } else {
+        file delete -force $job
+    }
+}
+
 # Run one deck in its own folder, single-threaded
 proc ragbias::spice::run {command folder name lines outputs} {
     variable marker
