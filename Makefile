@@ -5,6 +5,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON = $(or $(PYTHON_EXE),python3)
 TOOL = bin/ragbias $(wildcard lib/ragbias/*.tcl)
 CELLS = diode_unit diode_array mirror_unit mirror_copy mirror_array
+CORES = $(shell nproc)
 
 # Diode records of the block
 DIODE = sky130_fd_pr__diode_pd2nw_05v5
@@ -21,7 +22,7 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all mag gds netlist records driver ringcheck attempts test signoff setup clean
+.PHONY: all mag gds netlist records driver ringcheck attempts mc crossings test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records driver
@@ -91,11 +92,20 @@ ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
 # Earlier ON-current attempts of the reference
 CORNERS = tt ss ff sf fs ss_rlow ff_rhigh
 
-attempts: build/bench/reference_held.spice build/netlist/reference_composite.spice
-	for corner in $(CORNERS); do signoff sim signoff/attempts.toml held --schematic --corner $$corner || exit 1; done
-	for corner in $(CORNERS); do signoff sim signoff/attempts.toml held --schematic --corner $$corner -D schematic=build/netlist/reference_composite.spice || exit 1; done
+# Run one attempt at every corner; an attempt may miss its row, but every point must be measured
+attempt = signoff sim signoff/attempts.toml $(1) --schematic -j $(CORES) --out build/signoff/attempts_$(2) $(3) > build/signoff/attempts_$(2).txt; \
+	status=$$?; cat build/signoff/attempts_$(2).txt; \
+	grep -qE '^row [a-z_]+, (met|missed) ' build/signoff/attempts_$(2).txt && ! grep -q 'not measured' build/signoff/attempts_$(2).txt || \
+	{ echo "attempts: $(2) was not measured at every point (signoff sim exited with $$status)"; exit 1; }
 
-build/bench/reference_held.spice: bench/reference.spice
+attempts: all build/bench/reference_held.spice build/bench/dc_held.spice build/netlist/reference_composite.spice
+	@mkdir -p build/signoff
+	$(call attempt,held,reference_untrimmed,)
+	$(call attempt,held,reference_composite,-D schematic=build/netlist/reference_composite.spice)
+	$(call attempt,held_dc,block_untrimmed,)
+	$(call attempt,held_dc,block_composite,-D schematic=build/netlist/reference_composite.spice)
+
+build/bench/%_held.spice: bench/%.spice
 	@mkdir -p build/bench
 	sed -e 's/foreach b2 0 1/foreach b2 1/' -e 's/foreach b1 0 1/foreach b1 0/' -e 's/foreach b0 0 1/foreach b0 0/' $< > $@
 	@test "$$(grep -cE '^ *foreach b[012] [01]$$' $@)" = 3 || { echo "attempts: the code search of $< was not found to hold"; exit 1; }
@@ -104,6 +114,20 @@ build/netlist/reference_composite.spice: netlist/reference.spice
 	@mkdir -p build/netlist
 	sed -E 's/^(XR[12]_[0-9]*[02468] .*) w=1.41 l=120$$/\1 w=5.73 l=487.7/' $< > $@
 	@test "$$(grep -c 'w=5.73 l=487.7$$' $@)" = 14 || { echo "attempts: expected 14 wide segments in $@"; exit 1; }
+
+# More Monte Carlo samples of every row that has them, on a fresh draw
+SAMPLES = 30
+SEED = 1
+
+mc: setup all
+	signoff sim signoff/arm_bias.toml reference driver_mc mirror_pair --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(CORES) --out build/signoff/mc_cells
+	signoff sim signoff/arm_bias.toml dc $$(test -f build/gds/arm_bias.gds || echo --schematic) --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(CORES) --out build/signoff/mc_block
+
+# Dc and switch benches at the crossings of MOS, resistor and capacitor corners that the specification does not lock
+CROSSINGS = $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)
+
+crossings: setup all
+	signoff sim signoff/crossings.toml dc switch --schematic --samples 0 --corner $(shell echo $(CROSSINGS) | tr ' ' ,) -j $(CORES) --out build/signoff/crossings
 
 test: setup all
 	bash tests/run

@@ -182,21 +182,8 @@ if {[catch {ragbias::spice::run driver_proof $work switch $lines {switch.txt}} m
 progress [format "the switching run took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 if {[catch {
     set wave [ragbias::wave::read [file join $work switch.txt] {current on}]
-    set times [dict get $wave time]
-    set currents [dict get $wave current]
-    set rise [ragbias::wave::crossing $times [dict get $wave on] [expr {$vdd / 2}] rise]
-    set fall [ragbias::wave::crossing $times [dict get $wave on] [expr {$vdd / 2}] fall $rise]
-    set band [expr {0.1 * $ion}]
-    set on_times {}
-    set on_currents {}
-    foreach time $times current $currents {
-        if {$time <= $fall} {
-            lappend on_times $time
-            lappend on_currents $current
-        }
-    }
-    set ton [expr {[ragbias::wave::settle $on_times $on_currents $ion $band $rise] - $rise}]
-    set toff [expr {[ragbias::wave::settle $times $currents 0.0 $band $fall] - $fall}]
+    lassign [ragbias::wave::switching [dict get $wave time] [dict get $wave current] [dict get $wave on] \
+        [expr {$vdd / 2}] $ion 0.0 0.1] ton toff
 } message]} {
     stop "switching waveform: $message"
 }

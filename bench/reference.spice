@@ -11,8 +11,9 @@ Et2 trim2 0 vdd 0 0
 
 Xref vdd 0 nbias trim0 trim1 trim2 reference
 
-* one-to-one copy of the output into a node 0.75 V below the supply
-Vcopy vdd drain 0.75
+* one-to-one copy of the output into a node 0.75 V below the supply, never below ground
+Bcopy copy 0 v = max(v(vdd) - 0.75, 0)
+Vcopy copy drain 0
 Xcopy0 drain nbias 0 mirror_unit
 Xcopy1 drain nbias 0 mirror_unit
 
@@ -63,7 +64,7 @@ op
 let iref = i(vcopy)
 set final = $&iref
 let iref_ua = iref * 1e6
-let isupply_ua = (-i(vdd) - i(vcopy)) * 1e6
+let isupply_ua = -i(vdd) * 1e6
 let trim_code = 4 * $best2 + 2 * $best1 + $best0
 echo iref_ua = $&iref_ua
 echo isupply_ua = $&isupply_ua

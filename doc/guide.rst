@@ -296,6 +296,15 @@ The ON current's spread is 0.932% sigma over the mean in the 30 samples of drive
 
 The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. With the switching run at 7 to 8 s, the architecture's 300 runs come to about 5 minutes on 8 cores, well within the CI budget of 60 minutes. The whole CI run of this commit took 148 s.
 
+The block benches
+~~~~~~~~~~~~~~~~~
+
+The dc, switch and startup benches of arm_bias are decks in bench/ that signoff runs through ``tclsh bench/block.tcl dc|switch|startup``, on the block's schematic now and on its extracted netlist once the top cell is laid out. The block guide gives what each bench does and its figures.
+
+The command rewrites the netlist that signoff gives it before any run. It sets ``rs_int=0`` on every instance of a kit diode whose subcircuit has that parameter, as the kit's own ESD wrappers do (lib/ragbias/netlist.tcl). Left unset, the pd2nw_05v5 subcircuit puts a series resistance of 0.6 nohm inside each unit, and that internal node stalls every transient of the array in ngspice: a current step into the 38 units stopped with "timestep too small", whatever the solver and options. The resistance is nil for the unit, so the dc figures do not depend on it, and the dc bench runs on the same rewritten netlist as the transient benches. A kit diode whose subcircuit has no ``rs_int``, such as pd2nw_05v5_lvt, cannot be mended this way, and the bench stops before any run with one line that names the instance.
+
+The array sits inside the block, so no source of a bench can sense its current. The command walks the netlist's hierarchy from arm_bias, finds the kit diodes whose two nodes are the block's ``anode`` and ``cathode``, and hands the decks the sum of their currents as ``$array_current``, with the list of vectors to save as ``$array_saves``.
+
 Project settings
 ----------------
 
@@ -367,6 +376,12 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - half_width_mirror
      - gives the Rref copy one mirror unit instead of two, in the netlist and in mirror_copy
      - the spec row driver_ion on the driver's schematic
+   * - half_width_mirror_ion
+     - the same patch as half_width_mirror
+     - the spec row ion on the block's schematic
+   * - block_startup_held
+     - holds both start-up devices of the reference's schematic off
+     - the spec row startup on the block's schematic, whose run ends outside its band and prints no figure
    * - startup_removed
      - draws the reference with both start-up devices held off
      - the spec row ref_settled after extraction

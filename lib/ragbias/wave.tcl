@@ -286,3 +286,82 @@ proc ragbias::wave::overshoot {times values final after} {
     }
     return [expr {$peak - 1.0}]
 }
+
+# Settling of both edges of a switched current, from the 50% points of the control wave
+proc ragbias::wave::switching {times currents controls level on_final off_final share} {
+    samples $times $currents
+    samples $times $controls
+    set high [argument on_final $on_final]
+    set low [argument off_final $off_final]
+    set fraction [argument share $share]
+    if {$fraction <= 0 || $fraction >= 1} {
+        ragbias::fail "share must lie between 0 and 1, not $share"
+    }
+    set step [expr {abs($high - $low)}]
+    if {$step == 0} {
+        ragbias::fail "the ON and OFF currents are equal, so the step has no band"
+    }
+    set band [expr {$fraction * $step}]
+    set rise [crossing $times $controls $level rise]
+    if {[catch {crossing $times $controls $level fall $rise} fall]} {
+        ragbias::fail "the control wave does not fall through $level after its rise at $rise"
+    }
+
+    # Time the ON edge within the ON window only
+    set on_times {}
+    set on_currents {}
+    foreach time $times current $currents {
+        if {$time <= $fall} {
+            lappend on_times $time
+            lappend on_currents $current
+        }
+    }
+    if {[catch {settle $on_times $on_currents $high $band $rise} on_entry]} {
+        ragbias::fail "OFF to ON: $on_entry"
+    }
+    if {[catch {settle $times $currents $low $band $fall} off_entry]} {
+        ragbias::fail "ON to OFF: $off_entry"
+    }
+    return [list [expr {$on_entry - $rise}] [expr {$off_entry - $fall}]]
+}
+
+# Start-up of several waves after one ramp, the slowest counting
+proc ragbias::wave::slowest_startup {times signals band ramp_end} {
+    if {![llength $signals]} {
+        ragbias::fail "no waves to time"
+    }
+    set ends {}
+    set outside {}
+    foreach signal $signals {
+        if {[llength $signal] != 3} {
+            ragbias::fail "a wave is a name, its values and its final value, not '$signal'"
+        }
+        lassign $signal name values final
+        samples $times $values
+        lassign [target $final $band] middle width
+        set error [expr {100.0 * abs([lindex $values end] / $middle - 1.0)}]
+        dict set ends $name $error
+        if {abs([lindex $values end] - $middle) > $width * abs($middle)} {
+            lappend outside $name
+        }
+    }
+    set result [dict create ends $ends]
+    if {[llength $outside]} {
+        dict set result outside $outside
+        return $result
+    }
+
+    # Keep the latest start-up, and the first wave to take it
+    set latest ""
+    foreach signal $signals {
+        lassign $signal name values final
+        set time [startup $times $values $final $band $ramp_end]
+        if {$latest eq "" || $time > $latest} {
+            set latest $time
+            set slowest $name
+        }
+    }
+    dict set result tstart $latest
+    dict set result slowest $slowest
+    return $result
+}

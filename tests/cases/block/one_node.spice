@@ -1,0 +1,4 @@
+* kit diode with one node
+.subckt diode_unit anode cathode vss
+XD1 anode sky130_fd_pr__diode_pd2nw_05v5 area=0.4096 perim=2.56
+.ends

@@ -1,0 +1,14 @@
+* switching case: the ON current enters its band 20.1 ns after the rising 50% point
+Iarray 0 array pwl(0 0 10n 0 30n 1.6m 30.2n 2m 60n 2m 64n 0.4m 64.4n 0 80n 0)
+Varray array load 0
+Rload load 0 1
+Von on 0 pwl(0 0 9.9n 0 10.1n 3.3 59.9n 3.3 60.1n 0 80n 0)
+Ron on 0 1k
+.tran 0.1n 80n
+
+.control
+run
+wrdata switch.data i(varray) v(on)
+quit
+.endc
+.end

@@ -26,7 +26,15 @@ bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [
 
 `tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array).
 
-`diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. `driver size` sizes the regulated driver of the arm from the array record, writes its netlist to build/netlist/driver.spice and a prediction of its ON current, settling and OFF figures to build/records/driver.json, and `make driver` runs it for the block. Defaults come from ragbias.settings. The command `varactor fit` is not built yet. The user guide in doc/guide.rst describes the commands and cells, and doc/reference.rst the block's current reference, its benches and its ON-current attempts, which `make attempts` reruns.
+`diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. `driver size` sizes the regulated driver of the arm from the array record, writes its netlist to build/netlist/driver.spice and a prediction of its ON current, settling and OFF figures to build/records/driver.json, and `make driver` runs it for the block. Defaults come from ragbias.settings. The command `varactor fit` is not built yet. The user guide in doc/guide.rst describes the commands and cells, doc/reference.rst the block's current reference, and doc/block.rst the whole block, its dc, switch and startup benches and its figures. The block is assembled in netlist/arm_bias.spice and held to every binding row on its schematic until its top cell is laid out.
+
+Three more targets run studies outside the sign-off, each with `signoff sim` on all cores:
+
+| command | what it does |
+| --- | --- |
+| `make mc SAMPLES=N SEED=S` | N Monte Carlo samples of every bench that has a Monte Carlo row, on the draw S (30 and 1 by default) |
+| `make crossings` | the dc and switch benches at the crossings of MOS, resistor and capacitor corners that the specification does not lock (signoff/crossings.toml, recorded in doc/crossings.rst) |
+| `make attempts` | the earlier ON-current attempts, untrimmed and with the composite resistor, of the reference and of the block |
 
 ## Repository
 
@@ -41,6 +49,6 @@ bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [
 | signoff/ | sign-off configuration, the locked specification and the open list |
 | ragbias.settings | the tool's defaults for this project |
 | tests/ | test suites, with inputs in cases/ and planted faults in faults/ |
-| doc/ | user guide, the reference's guide and design review |
+| doc/ | user guide, the guides of the reference and the block, the crossings study and the design review |
 
 Built views go to build/, which is never committed.
