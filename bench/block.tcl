@@ -51,7 +51,7 @@ set cells [file join $folder zeroed.spice]
 set handle [open $cells w]
 puts $handle $text
 close $handle
-progress "set rs_int=0 on $count kit diode instances of $env(SIGNOFF_NETLIST)"
+progress "set rs_int=0 on $count kit diode instance lines of $env(SIGNOFF_NETLIST)"
 
 # Probe the array between anode and cathode
 if {[catch {ragbias::netlist::probes $text $ragbias::block::top $ragbias::block::instance anode cathode} probes]} {

@@ -326,16 +326,16 @@ test block-9.4 {a deck without the final .end fails} -body {
 } -result "[file join $cases deck_no_end.sp] must end with .endc and .end"
 
 test block-9.5 {figures are read from name = number lines only} -body {
-    ragbias::block::figures [file join $cases figures_good.log]
+    ragbias::block::figures [file join $cases figures_good.txt]
 } -result {ion_ma 2.001 ioff_ua -0.0015 trim_code 5.0}
 
 test block-9.6 {a garbled figure fails} -body {
-    user_error {ragbias::block::figures [file join $cases figures_garbled.log]}
-} -result "[file join $cases figures_garbled.log]: ioff_ua = -1.5e-3O is not a finite number"
+    user_error {ragbias::block::figures [file join $cases figures_garbled.txt]}
+} -result "[file join $cases figures_garbled.txt]: ioff_ua = -1.5e-3O is not a finite number"
 
 test block-9.7 {a figure printed twice fails} -body {
-    user_error {ragbias::block::figures [file join $cases figures_twice.log]}
-} -result "[file join $cases figures_twice.log]: ion_ma is printed twice"
+    user_error {ragbias::block::figures [file join $cases figures_twice.txt]}
+} -result "[file join $cases figures_twice.txt]: ion_ma is printed twice"
 
 test block-9.8 {a missing log fails} -body {
     user_error {ragbias::block::figures [file join $cases absent.log]}
