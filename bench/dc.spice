@@ -8,6 +8,8 @@ Et0 trim0 0 vdd 0 0
 Et1 trim1 0 vdd 0 0
 Et2 trim2 0 vdd 0 0
 
+* The kit's MOS, poly resistor and pnp cards carry mismatch terms, and its diode cards carry none.
+* The loop forces the array's current, so the Monte Carlo samples miss nothing that moves it.
 Xdut vdd 0 on anode cathode trim0 trim1 trim2 arm_bias
 
 * arm loads, with a current step into the cathode for the ground path
