@@ -69,7 +69,7 @@ The switch bench steps at 0.05 ns at most. At ff_rhigh, 3.6 V and 125 C the ON c
 Results on the schematic
 ------------------------
 
-``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. It took 3 min 31 s on 8 cores. The figures below are from that run at this commit.
+``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. It took 3 min 31 s on 8 cores. The sign-off run of ``bash .ci/run`` on a fresh clone gave the same 246 values, figure for figure, and the tables below hold them.
 
 .. list-table::
    :header-rows: 1

@@ -384,7 +384,7 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
      - the spec row startup on the block's schematic, whose run ends outside its band and prints no figure
    * - tail_isolation_removed
      - feeds the OTA tail's gate from ``nbias`` directly, without the 1 Mohm isolation resistor
-     - the spec row settle_on on the block's schematic
+     - the switch bench at ss_rlow, 3.0 V and 125 C, which misses the spec row settle_on on the block's schematic
    * - startup_removed
      - draws the reference with both start-up devices held off
      - the spec row ref_settled after extraction
