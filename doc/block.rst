@@ -182,6 +182,11 @@ The samples hold the kit's mismatch terms of every device in the DC path of the 
 
 The pnp terms are active in the samples: a probe of two single pnp_05v5_W3p40L3p40 devices at 10 uA gave base-emitter differences of -108 to +143 uV over five seeds. The diodes carry no mismatch term, and the ON current does not depend on them. The dc deck at tt, 3.3 V and 27 C with the area and perimeter of every unit scaled by 0.9 and by 1.1 moved the ON current from 2.01624 mA to 2.01624 mA and 2.01625 mA, under 0.001%, so their contribution adds nothing to the 4.47%. The kit has no mismatch term for gradients across the die, which the common-centroid pnp pair, the centred R1 and the interleaved resistor units are drawn against, and none is added here.
 
+Run time
+--------
+
+The block's benches set the time of CI. In the ``bash .ci/run`` of the commit that brought them, on a fresh clone with 8 cores, the tests took about 1 min, the spec check 264 s for every row of the project (the block's 63 dc points, 30 samples, 28 switch and 28 start-up runs among them), and the planted faults 137 s, for 457 s in all against the limit of 60 minutes. The planted fault tail_isolation_removed is caught by one switch run at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core, and the row's 28 switch runs took 21 minutes that way.
+
 ON-current attempts
 -------------------
 

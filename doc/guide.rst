@@ -294,7 +294,7 @@ The unity-gain frequency is the prediction's weakest figure: the tool's gate cap
 
 The ON current's spread is 0.932% sigma over the mean in the 30 samples of driver_mc, so the driver takes 2.8% of the block's 10% at 3 sigma, within its 4% share. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
 
-The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. With the switching run at 7 to 8 s, the architecture's 300 runs come to about 5 minutes on 8 cores, well within the CI budget of 60 minutes. The whole CI run of this commit took 148 s.
+The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. The block's own switch bench, which holds OFF for 1 us and ON for 1 us, takes about 46 s a run, and the block guide gives the CI time that its benches set.
 
 The block benches
 ~~~~~~~~~~~~~~~~~
