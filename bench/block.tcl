@@ -80,8 +80,9 @@ proc run {name path parameters outputs} {
 # Operating points and the trim code
 set work [run dc $dc_deck {} {}]
 if {[catch {
-    set dc [ragbias::block::figures [file join $work dc.log]]
-    ragbias::block::require $dc {ion_ma ioff_ua vrev_v rgnd_ohm iref_ua iarray_off_ua trim_code} "the dc run"
+    set log [file join $work dc.log]
+    set dc [ragbias::block::figures $log]
+    ragbias::record::require $dc $log {ion_ma ioff_ua vrev_v rgnd_ohm iref_ua iarray_off_ua trim_code}
 } message]} {
     stop $message
 }

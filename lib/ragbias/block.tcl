@@ -1,5 +1,5 @@
 # ragbias block benches
-foreach part {spice wave netlist} {
+foreach part {spice wave netlist record} {
     source [file join $::ragbias::library $part.tcl]
 }
 
@@ -63,15 +63,6 @@ proc ragbias::block::figures {log} {
         dict set result $name [expr {double($value)}]
     }
     return $result
-}
-
-# Check that a run gave the named figures
-proc ragbias::block::require {figures names source} {
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            ragbias::fail "$source gave no $name"
-        }
-    }
 }
 
 # Settling of both edges of a switching run against the dc currents

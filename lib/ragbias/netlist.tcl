@@ -109,15 +109,20 @@ proc ragbias::netlist::parse {text} {
     return $cells
 }
 
+# Read the kit's model cards once
+proc ragbias::netlist::kit {} {
+    variable kit
+    if {$kit eq ""} {
+        set kit [ragbias::card::load tt]
+    }
+    return $kit
+}
+
 # Tell whether a kit diode's subcircuit has the parameter rs_int
 proc ragbias::netlist::declares_rs {device} {
-    variable kit
     variable declares
     if {![info exists declares($device)]} {
-        if {$kit eq ""} {
-            set kit [ragbias::card::load tt]
-        }
-        set found [ragbias::card::Device $kit $device]
+        set found [ragbias::card::Device [kit] $device]
         set declares($device) [dict exists [dict get $found parameters] rs_int]
     }
     return $declares($device)
@@ -230,16 +235,12 @@ proc ragbias::netlist::Walk {cells cell path nets trail} {
 
 # Current vectors of the kit diodes between two nets of a cell
 proc ragbias::netlist::probes {text top instance anode cathode} {
-    variable kit
     set result {}
     foreach diode [diodes $text $top $instance] {
         if {[dict get $diode anode] ne $anode || [dict get $diode cathode] ne $cathode} {
             continue
         }
-        if {$kit eq ""} {
-            set kit [ragbias::card::load tt]
-        }
-        set elements [dict get [ragbias::card::Device $kit [dict get $diode device]] diodes]
+        set elements [dict get [ragbias::card::Device [kit] [dict get $diode device]] diodes]
         if {[llength $elements] != 1} {
             ragbias::fail "[dict get $diode path]: [dict get $diode device] holds [llength $elements] diode elements, so its current has no single probe"
         }
