@@ -22,15 +22,15 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all mag gds netlist records driver ringcheck attempts mc crossings test signoff setup clean
+.PHONY: all lef mag gds netlist records driver ringcheck attempts mc crossings test signoff setup clean
 .DELETE_ON_ERROR:
 
-all: mag gds netlist records driver
+all: mag gds netlist records driver lef
 
 setup:
 	bash .ci/setup
 
-mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag
+mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag
 
 netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice
 
@@ -54,6 +54,34 @@ build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/ref
 	MAG_OUT=build/mag $(MAGIC) mag/reference.tcl < /dev/null > build/mag/reference.log 2>&1 || { tail -20 build/mag/reference.log; exit 1; }
 	@grep -q '^reference: 0 DRC errors in Magic' build/mag/reference.log || { echo "reference: Magic reported DRC errors, see build/mag/reference.log"; exit 1; }
 	@echo "mag: wrote build/mag/reference.mag"
+
+# Driver, drawn from its record
+DRIVER_CELLS = mag/driver.tcl mag/driver_resistors.tcl mag/draw.tcl mag/mirror_unit.mag \
+	build/mag/mirror_copy.mag build/mag/mirror_array.mag build/netlist/mirror_copy.spice build/netlist/mirror_array.spice
+
+build/mag/driver.mag: $(DRIVER_CELLS) $(DRIVER_RECORD)
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) mag/driver.tcl < /dev/null > build/mag/driver.log 2>&1 || { tail -20 build/mag/driver.log; exit 1; }
+	@! grep -E '^(Error|[a-z_]+: [1-9][0-9]* DRC errors)' build/mag/driver.log || { echo "driver: Magic failed or reported DRC errors, see build/mag/driver.log"; exit 1; }
+	@grep -q '^driver: 0 DRC errors in Magic' build/mag/driver.log || { echo "driver: Magic did not finish the driver, see build/mag/driver.log"; exit 1; }
+	@echo "mag: wrote build/mag/driver.mag"
+
+# Top cell, assembled from the built cells
+build/mag/arm_bias.mag: mag/arm_bias.tcl mag/draw.tcl build/mag/reference.mag build/mag/driver.mag build/mag/diode_array.mag netlist/arm_bias.spice
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) mag/arm_bias.tcl < /dev/null > build/mag/arm_bias.log 2>&1 || { tail -20 build/mag/arm_bias.log; exit 1; }
+	@grep -q '^arm_bias: 0 DRC errors in Magic' build/mag/arm_bias.log || { echo "arm_bias: Magic reported DRC errors, see build/mag/arm_bias.log"; exit 1; }
+	@echo "mag: wrote build/mag/arm_bias.mag"
+
+# Abstract of the top cell
+lef: build/lef/arm_bias.lef
+
+build/lef/arm_bias.lef: mag/lef.tcl build/mag/arm_bias.mag
+	@mkdir -p build/lef
+	rm -f $@
+	$(MAGIC) mag/lef.tcl < /dev/null > build/lef/arm_bias.log 2>&1 || { tail -20 build/lef/arm_bias.log; exit 1; }
+	@test -s $@ || { echo "lef: Magic wrote no $@, see build/lef/arm_bias.log"; exit 1; }
+	@grep '^lef:' build/lef/arm_bias.log
 
 # Unit and array records from the tool
 records: $(ARM_RECORD)
@@ -121,7 +149,7 @@ SEED = 1
 
 mc: setup all
 	signoff sim signoff/arm_bias.toml reference driver_mc mirror_pair --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(CORES) --out build/signoff/mc_cells
-	signoff sim signoff/arm_bias.toml dc $$(test -f build/gds/arm_bias.gds || echo --schematic) --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(CORES) --out build/signoff/mc_block
+	signoff sim signoff/arm_bias.toml dc --corner tt --samples $(SAMPLES) --seed $(SEED) -j $(CORES) --out build/signoff/mc_block
 
 # Dc and switch benches at the crossings of MOS, resistor and capacitor corners that the specification does not lock
 CROSSINGS = $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.toml)

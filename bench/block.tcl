@@ -41,6 +41,7 @@ if {[catch {
     close $handle
     lassign [ragbias::netlist::zero_rs $text] text count
     set left [ragbias::netlist::unzeroed $text]
+    set text [ragbias::netlist::with_cell $text mirror_unit [file join $root netlist mirror_unit.spice]]
 } message]} {
     stop "$env(SIGNOFF_NETLIST): $message"
 }
@@ -87,6 +88,12 @@ if {[catch {
     stop $message
 }
 if {$bench eq "dc"} {
+    if {[catch {ragbias::block::ground_wiring $text [file join $root build mag arm_bias.rgnd]} wiring]} {
+        stop $wiring
+    }
+    lassign $wiring ohm reason
+    progress "rgnd: $reason"
+    dict set dc rgnd_ohm [expr {[dict get $dc rgnd_ohm] + $ohm}]
     dict for {name value} $dc {
         puts "$name = $value"
     }

@@ -1,7 +1,7 @@
 The arm_bias block
 ==================
 
-arm_bias is the bias cell of a shunt-diode T/R arm. It holds three cells: the current reference (netlist/reference.spice), the regulated driver that ``driver size`` writes (build/netlist/driver.spice, with its mirror arrays) and the tiled array of 38 p+/n-well diode units (diode_array). The reference's output ``nbias`` feeds the driver, and the driver forces 2 mA through the array between ``anode`` and ``cathode`` in ON mode and reverse-biases it in OFF mode. The block's schematic is netlist/arm_bias.spice, and it holds no ideal element.
+arm_bias is the bias cell of a shunt-diode T/R arm. It holds three cells: the current reference (netlist/reference.spice), the regulated driver that ``driver size`` writes (build/netlist/driver.spice, with its mirror arrays) and the tiled array of 38 p+/n-well diode units (diode_array). The reference's output ``nbias`` feeds the driver, and the driver forces 2 mA through the array between ``anode`` and ``cathode`` in ON mode and reverse-biases it in OFF mode. The block's schematic is netlist/arm_bias.spice, and it holds no ideal element. Its layout, build/mag/arm_bias.mag, is assembled from source by ``make mag``, and sign-off holds every row to its extracted netlist.
 
 Pins
 ----
@@ -39,6 +39,15 @@ The reference is always on, so the driver sees a settled ``nbias`` at every mode
 
 The trim code is chosen once per part at 27 C and 3.3 V as the code whose ON current lies nearest 2 mA, and it is then held over supply and temperature. The dc bench makes that search in every run, so each corner, and each Monte Carlo sample, is trimmed as a part would be. The code is 4 at tt, sf and fs, 7 at ss and ff_rhigh, and 1 at ff and ss_rlow, as the table of results shows.
 
+Layout
+------
+
+mag/arm_bias.tcl places the three cells and draws their wiring. The driver sits at the origin, the reference to its right with their bottoms in line, and the array above the reference, turned so that its cathode spine faces the driver's ports. A routing channel runs above the cells. Every net has one horizontal trunk at its own height, and every pin rises to it on a metal3 riser from its cell's top edge, so risers and trunks never meet on one layer. The trunks of ``vdd``, ``vss``, ``anode`` and ``cathode`` are metal4, 3 um wide (6 um for ``cathode``), and the others metal2. The reference's pins are 0.32-um metal1 spines, which rise through via stacks. The array's ``vss`` is tapped from the top of its ring.
+
+The pins are labelled as ports on their risers in the top cell: ``vdd``, ``vss``, ``on`` and the trims at the top edge, and ``anode`` and ``cathode`` on the array's risers. ``nbias`` is labelled on its trunk, because the benches probe ``xdut.nbias``. ``make lef`` writes the abstract, build/lef/arm_bias.lef, with Magic's ``lef write -hide``: every pin on its own metal3 and all other metal under obstructions. lef/arm_bias.lef is the committed copy, which sign-off compares with the one it builds.
+
+The user guide describes the driver's layout. The reference guide describes the reference's.
+
 Benches
 -------
 
@@ -64,12 +73,14 @@ The three benches of the block are ngspice decks in bench/ that signoff runs thr
      - runs the dc deck at the same point, then ramps ``vdd`` from 0 over 10 us with ``on`` tied to ``vdd`` and runs 4 us on. The ON current and the bench copy of ``nbias`` must both end within 5% of their dc values. The figure is the time after the ramp of the later last entry into those bands, zero when both are inside before the ramp ends, and no figure is printed for a run that ends outside a band.
      - tstart_us, current_end_pct, reference_end_pct, current_peak_pct
 
-The switch bench steps at 0.05 ns at most. At ff_rhigh, 3.6 V and 125 C the ON current overshoots to 1.0989 times its final value, 0.1% under the band's edge, so a coarser step moves the figure: 0.1 ns steps gave 4.85 ns against 3.78 ns, while 0.025 ns steps gave 3.7783 ns against 3.7778 ns. A switch run takes about 46 s, a dc run 2 s and a start-up run 2 to 5 s.
+The switch bench steps at 0.05 ns at most. At ff_rhigh, 3.6 V and 125 C the ON current overshoots to 1.0989 times its final value, 0.1% under the band's edge, so a coarser step moves the figure: 0.1 ns steps gave 4.85 ns against 3.78 ns, while 0.025 ns steps gave 3.7783 ns against 3.7778 ns. A switch run takes about 46 s on the schematic, a dc run 2 s and a start-up run 2 to 5 s.
+
+A flat extraction of the block holds no ``mirror_unit`` subcircuit, so the bench appends the schematic's (netlist/mirror_unit.spice) for its own copy of ``nbias``, which is test equipment and not part of the block. Magic's resistance extraction fails on the top cell (``parasitics = "rc"`` gave a third pnp device and an extra net), so the block is extracted with capacitance only and its netlist holds no wiring resistance. The dc bench then adds the ground path's wiring to ``rgnd_ohm`` from the calculation that ``make mag`` writes to build/mag/arm_bias.rgnd, and says so in its log. The driver proof bench measures the driver alone and adds nothing.
 
 Results on the schematic
 ------------------------
 
-``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. It took 3 min 31 s on 8 cores. The sign-off run of ``bash .ci/run`` on a fresh clone gave the same 246 values, figure for figure, and the tables below hold them.
+``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. It took 3 min 31 s on 8 cores. Before the top cell was laid out, the sign-off run of ``bash .ci/run`` on a fresh clone gave the same 246 values, figure for figure, and the tables below hold them. The same command at this commit gives the same worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -153,10 +164,324 @@ The start-up runs end within 0.15% of the dc ON current and 0.23% of the dc refe
 
 Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The ground path of 1.0225 ohm agrees with the driver_proof bench's 1.0224 ohm, measured there with a single step of 0.1 mA on the driver alone. The OFF supply current of 23.09 uA agrees within 0.2% with the sum of the reference's own supply current after extraction (13.02 uA, reference bench) and the driver's OFF current from a fixed 10 uA (10.03 uA, driver_proof bench). The array current that the benches sum is checked against a forcing source in test block-6.5.
 
+Results after extraction
+------------------------
+
+``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. The run of this commit took 28 min 39 s on 8 cores, of which the spec check took 1355 s and the planted faults 360 s. Every binding row of the block is met at the seven corners, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes 269 to 339 s against about 46 s on the schematic, 8269 s for the 28 runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 30 24
+
+   * - row
+     - limit
+     - worst
+     - where
+     - range
+   * - ion
+     - 1.7 to 2.3 mA
+     - 2.0579 mA
+     - ss, 3.6 V, 27 C
+     - 1.9653 to 2.0579 mA
+   * - vrev
+     - at least 2.8 V
+     - 2.9964 V
+     - sf, 3.0 V, 125 C
+     - 2.9964 to 3.0000 V
+   * - settle_on
+     - at most 20 ns
+     - 9.10 ns
+     - ss_rlow, 3.0 V, 125 C
+     - 5.67 to 9.10 ns
+   * - settle_off
+     - at most 20 ns
+     - 4.29 ns
+     - ss, 3.0 V, 125 C
+     - 1.29 to 4.29 ns
+   * - startup
+     - at most 2 us
+     - 0
+     - every point
+     - 0
+   * - ioff
+     - at most 40 uA
+     - 24.82 uA
+     - sf, 3.6 V, 125 C
+     - 22.36 to 24.82 uA
+   * - spread
+     - 3 sigma within 10%
+     - 1.25% sigma, 3.75% at 3 sigma
+     - tt, 30 samples
+     -
+   * - spread_driver
+     - 3 sigma within 4%
+     - 1.00% sigma, 3.01% at 3 sigma
+     - tt, 30 samples
+     -
+   * - rgnd (stretch)
+     - at most 2 ohm
+     - 4.148 ohm, missed
+     - fs, 3.0 V, 125 C
+     - 3.426 to 4.148 ohm, with 2.593 ohm of calculated wiring
+   * - area (stretch)
+     - at most 20000 um2
+     - 81352 um2, missed
+     - the top cell's bounding box
+     -
+
+The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its worst point and settle_off from 3.07 to 4.29 ns, both within the row's 20 ns. The dc figures move by under 0.2%, because capacitance does not change the operating points. The tables below give each figure by corner, schematic against extracted, over the row's supplies and temperatures. ``tclsh doc/corner_table.tcl SCHEMATIC EXTRACTED`` printed them from the spec folders of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` and of the sign-off run above.
+
+.. list-table:: ion, mA, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 1.9755 to 2.0392
+     - 1.9768 to 2.0400
+   * - ss
+     - 1.9921 to 2.0590
+     - 1.9909 to 2.0579
+   * - ff
+     - 1.9618 to 2.0267
+     - 1.9656 to 2.0297
+   * - sf
+     - 1.9819 to 2.0468
+     - 1.9844 to 2.0492
+   * - fs
+     - 1.9657 to 2.0297
+     - 1.9653 to 2.0286
+   * - ss_rlow
+     - 1.9685 to 2.0353
+     - 1.9679 to 2.0336
+   * - ff_rhigh
+     - 1.9856 to 2.0503
+     - 1.9884 to 2.0526
+
+.. list-table:: ioff, uA, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 22.55 to 23.61
+     - 22.56 to 23.63
+   * - ss
+     - 22.45 to 23.32
+     - 22.46 to 23.34
+   * - ff
+     - 22.83 to 24.28
+     - 22.84 to 24.30
+   * - sf
+     - 22.66 to 24.77
+     - 22.68 to 24.82
+   * - fs
+     - 22.40 to 23.26
+     - 22.41 to 23.28
+   * - ss_rlow
+     - 22.95 to 23.97
+     - 22.96 to 23.99
+   * - ff_rhigh
+     - 22.35 to 23.64
+     - 22.36 to 23.67
+
+.. list-table:: vrev at 3.0 V, V, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 2.9992 to 3.0000
+     - 2.9992 to 3.0000
+   * - ss
+     - 2.9996 to 3.0000
+     - 2.9996 to 3.0000
+   * - ff
+     - 2.9986 to 3.0000
+     - 2.9986 to 3.0000
+   * - sf
+     - 2.9964 to 3.0000
+     - 2.9964 to 3.0000
+   * - fs
+     - 2.9998 to 3.0000
+     - 2.9998 to 3.0000
+   * - ss_rlow
+     - 2.9996 to 3.0000
+     - 2.9996 to 3.0000
+   * - ff_rhigh
+     - 2.9986 to 3.0000
+     - 2.9986 to 3.0000
+
+.. list-table:: settle_on, ns, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 3.68 to 5.45
+     - 6.28 to 8.23
+   * - ss
+     - 3.88 to 5.74
+     - 5.95 to 8.23
+   * - ff
+     - 3.57 to 5.27
+     - 6.18 to 8.16
+   * - sf
+     - 4.27 to 6.56
+     - 6.83 to 8.53
+   * - fs
+     - 3.39 to 4.83
+     - 5.92 to 8.59
+   * - ss_rlow
+     - 4.39 to 6.95
+     - 7.07 to 9.10
+   * - ff_rhigh
+     - 3.64 to 4.45
+     - 5.67 to 8.19
+
+.. list-table:: settle_off, ns, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 0.90 to 2.54
+     - 1.49 to 3.60
+   * - ss
+     - 1.11 to 3.07
+     - 1.74 to 4.29
+   * - ff
+     - 0.73 to 2.09
+     - 1.29 to 3.02
+   * - sf
+     - 0.92 to 2.64
+     - 1.53 to 3.73
+   * - fs
+     - 0.88 to 2.47
+     - 1.46 to 3.50
+   * - ss_rlow
+     - 0.97 to 2.73
+     - 1.60 to 3.86
+   * - ff_rhigh
+     - 0.84 to 2.34
+     - 1.38 to 3.33
+
+.. list-table:: startup, us, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 0.0
+     - 0.0
+   * - ss
+     - 0.0
+     - 0.0
+   * - ff
+     - 0.0
+     - 0.0
+   * - sf
+     - 0.0
+     - 0.0
+   * - fs
+     - 0.0
+     - 0.0
+   * - ss_rlow
+     - 0.0
+     - 0.0
+   * - ff_rhigh
+     - 0.0
+     - 0.0
+
+.. list-table:: rgnd at 3.0 V, ohm, over the row's supplies and temperatures
+   :header-rows: 1
+
+   * - corner
+     - schematic
+     - extracted
+   * - tt
+     - 0.865 to 1.479
+     - 3.459 to 4.073
+   * - ss
+     - 0.898 to 1.542
+     - 3.493 to 4.139
+   * - ff
+     - 0.834 to 1.418
+     - 3.427 to 4.010
+   * - sf
+     - 0.832 to 1.412
+     - 3.426 to 4.006
+   * - fs
+     - 0.901 to 1.552
+     - 3.496 to 4.148
+   * - ss_rlow
+     - 0.898 to 1.542
+     - 3.493 to 4.139
+   * - ff_rhigh
+     - 0.834 to 1.418
+     - 3.427 to 4.011
+
+Ground path
+~~~~~~~~~~~
+
+Magic's resistance extraction fails on the top cell, so the dc bench adds the ground path's wiring from the calculation in build/mag/arm_bias.rgnd, 2.593 ohm in this commit: 0.793 ohm in the top cell (the cathode's risers, its 6-um metal4 trunk and via3 arrays, and the driver's ``vss`` riser) and 1.800 ohm in the driver (0.973 ohm for ``cathode`` and 0.809 ohm for ``vss``, from the spines through the tracks and contacts of the ground switch's rows, as the user guide describes). The calculation takes the kit's sheet and contact resistances of the ngspice style in its Magic tech file at 27 C. With it the stretch row rgnd is 3.43 to 4.15 ohm, twice its 2 ohm. The switch alone gives 0.83 to 1.55 ohm, which leaves 0.45 ohm for the wiring at fs, 3.0 V and 125 C, and the wiring is spread over the top cell's trunks and risers, the driver's spines and tracks, and the contacts of the switch's fingers.
+
+The calculation of the driver was compared once with a second simulation. Magic's resistance extraction of the driver alone works (``parasitics = "rc"``, 23,532 resistors). On it the driver proof bench's ground path at tt, 3.3 V and 27 C is 2.959 ohm, against 1.023 ohm on the capacitance-only extraction, so the driver's wiring is 1.935 ohm, and the calculation gives 1.782 ohm, 8% less. The driver stays on capacitance-only extraction in sign-off, because the resistance extraction splits the pass device's nets and the proof bench can no longer open the loop at its fingers.
+
+Area
+~~~~
+
+The top cell is 297.6 x 273.0 um in Magic and 81352 um2 in sign-off's GDS bounding box, four times the stretch row's 20000 um2. The driver takes the most, 41653 um2, then the reference, 14406 um2, of which its resistor array is 7209 um2. The array is 651 um2. The rest is the routing channel above the cells and the space above the reference beside the tall driver. In the driver, the column of MOS groups (249 um tall, set by the ground switch's 114 um) and the channel of 21 spines take more area than the devices.
+
+Proof rows after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tool's proof rows compare the driver proof bench with the prediction in the driver record at tt. On the extracted driver, the ON current holds (0.34%), but both edges are slower than predicted and miss the 20% of driver_ton and driver_toff. The layout was redrawn twice against them, each time measured with the driver proof bench on the extracted driver at tt, 3.3 V and 27 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - drawing of the driver
+     - OFF to ON
+     - error
+     - ON to OFF
+     - error
+   * - first: the gate drivers and the OTA in one NMOS and one PMOS group, every track from the group's edge, spines in alphabetical order
+     - 9.16 ns
+     - 108.8%
+     - 2.52 ns
+     - 89.0%
+   * - second: six groups, tracks from their first pin, the gate drivers apart from the OTA
+     - 8.24 ns
+     - 87.9%
+     - 2.16 ns
+     - 62.4%
+   * - third (this commit): groups in line at the channel, ``sr`` and ``nbias`` spaced from swinging spines
+     - 7.60 ns
+     - 73.1%
+     - 2.20 ns
+     - 65.5%
+   * - prediction
+     - 4.39 ns
+     -
+     - 1.33 ns
+     -
+
+With every wiring capacitor taken out of the first extraction, the same bench gave 4.46 ns and 1.53 ns, 1.6% and 14.9% off the prediction, and with only the capacitors between two signal nets taken out of the second, 4.93 ns and 1.73 ns. The largest of those are intrinsic to a finger layout: 89 fF from the ground switch's gate to its drain contacts and 33 fF from the pass device's drain to its source (``anode`` to ``sa``). No drawing of the same devices removes them, so the rows stay listed as missed with these figures, and the repair belongs in the prediction, which must count the layout's capacitance.
+
+The second and third drawings also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 6.18 ns (``signoff sim signoff/arm_bias.toml switch --corner ff --at vdd=3.6 --at temp=-40`` on the extracted block).
+
 Monte Carlo
 -----------
 
-The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.49% sigma over the mean, 4.47% at 3 sigma against the row's 10%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
+The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.25% sigma over the mean on the extracted block, 3.75% at 3 sigma against the row's 10%, and 1.49% (4.47%) on the schematic. The extracted netlist names and orders its devices otherwise, so the same seed need not deal the same samples, and 30 samples estimate a sigma only to about 13%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
 
 The samples hold the kit's mismatch terms of every device in the DC path of the ON current:
 

@@ -231,6 +231,53 @@ The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of
 
 On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), or two array records that could serve.
 
+The driver layout
+~~~~~~~~~~~~~~~~~
+
+``make mag`` draws the driver with mag/driver.tcl from the record that ``driver size`` writes, so a new size rebuilds the layout without redrawing. The record lists every device of the netlist with its part (``driver`` or the gate drivers' ``driver_gates``), model, nets, W and L. The script draws the MOS devices itself and the resistors with the kit's Magic generators, and reads no layout cell of the kit.
+
+Parallel devices of one part are merged and cut into fingers of at most 10 um, or 20 um for the pass device and the ground switch, in strips on shared diffusion. The strips are packed into rows of at most 60 um, and the ground switch's into rows of 22 um, so that no diffusion lies more than 15 um from a substrate tap (rule LU.2). The devices form six groups, each in its own tap ring: the gate drivers' PMOS and NMOS, the OTA's and switches' PMOS and NMOS, the pass device in an n-well of its own tied to ``sa`` (its bulk), and the ground switch. Source and drain contacts drop to metal2 tracks below each row and gates rise to tracks above it. The tracks of the pass device and the ground switch are 2 um wide, and every track starts at its first pin to keep its coupling short.
+
+The groups are stacked on the left with their right edges in line. A channel of one metal3 spine a net runs beside them: 6 um for ``vss`` and ``cathode``, 3 um for ``anode``, ``sa`` and ``vdd``, and 0.5 um for the rest. ``sr`` (the hold node of Rref) and ``nbias`` run between quiet spines with 3 um of space on each side, because a kick on either moves the ON current for tens of ns. Group tracks reach their spines on metal2 through via2 arrays. The passive cells are stacked on the right of the channel, and their ports rise to metal4 and run over the spines to theirs. The driver's ports are the spines' ends at the top edge, on metal3.
+
+.. list-table:: Cells of the driver, from ``make mag`` at this commit
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - size
+   * - drv_ground
+     - the ground switch, 105 fingers of 20 um in 4 rows
+     - 24.3 x 114.2 um
+   * - drv_pass
+     - the pass device, 12 fingers of 20 um
+     - 12.6 x 30.5 um
+   * - drv_nmos, drv_pmos
+     - the OTA, the tail switch, the pull-up of ``pg`` and the anode and cathode switches
+     - 23.3 x 22.5 and 22.4 x 20.9 um
+   * - drv_gates_nmos, drv_gates_pmos
+     - the gate drivers
+     - 28.7 x 20.2 and 39.8 x 21.7 um
+   * - drv_resistors
+     - Rsense and Rref as one row of 30 res_high_po_1p41 units and a dummy at each end, in a guard ring
+     - 62.0 x 28.2 um
+   * - drv_isolation
+     - the tail's res_xhigh_po, 17 segments of 7.98 um (135.66 um against 135.59 um)
+     - 15.7 x 16.5 um
+   * - drv_cap_sr, drv_cap_pg
+     - the hold and compensation MIM capacitors (cap_mim_m3_1, 22.03 and 13.03 um square)
+     -
+   * - mirror_copy, mirror_array
+     - the arrays of mirror units from ``ragbias tile``
+     -
+   * - driver
+     - all of the above and the channel
+     - 167.2 x 249.0 um
+
+Rsense and Rref are built from one unit, so their ratio holds over the resistor corners. The Rsense units sit in slots 1, 4, 7 and so on up to 28 of the 30, mirrored about the row's centre, so both resistors share the row's gradients. The top ends of every Rsense unit and of Rref's first unit join at one ``vdd`` tap in the middle of the row, so the 2 mA of Rsense flows in no wire that Rref's end shares, and no wiring drop of it lands in the sensed voltage. The straps of Rsense are 2.5 um wide.
+
+The script also writes build/mag/driver.rgnd, a hand calculation of the ground path's wiring inside the driver, from the kit's sheet and contact resistances in its Magic tech file. Each row of the ground switch is a branch of its contact columns in parallel (diffusion contacts, the column's metal1, its stub and via1), its metal2 track collecting the current along its length (a third of the track's resistance), the track's run to the spine and a via2 array. The branches hang off the 6 um metal3 spine, worked up from the farthest (ragbias::wiring::ladder, tests wiring-3.x). The block guide gives the figures.
+
 The driver proof benches
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -290,7 +337,7 @@ bench/driver_proof.tcl simulates the generated driver under signoff's models wit
      - 7.6 s
      - 7.3 s
 
-The unity-gain frequency is the prediction's weakest figure: the tool's gate capacitance leaves out the junctions of the output devices and the MIM capacitor's bottom plate, so it predicts 21% high. The rows driver_ion, driver_ton and driver_toff hold the first three errors within 20% in every CI run.
+The unity-gain frequency is the prediction's weakest figure: the tool's gate capacitance leaves out the junctions of the output devices and the MIM capacitor's bottom plate, so it predicts 21% high. On the schematic the first three errors lie within the 20% of the rows driver_ion, driver_ton and driver_toff. Sign-off now holds the rows to the extracted driver, where the two edges miss, because the prediction holds no layout capacitance. The block guide records the figures and the attempts.
 
 The ON current's spread is 0.932% sigma over the mean in the 30 samples of driver_mc, so the driver takes 2.8% of the block's 10% at 3 sigma, within its 4% share. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
 

@@ -27,24 +27,10 @@ set array_parameters [dict create \
 proc ref_segment_draw {parameters} {
     fresh_cell ref_segment
 
-    # Draw the bare resistor, no guard ring of its own
-    set kit [dict merge [sky130::sky130_fd_pr__res_high_po_1p41_defaults] \
-            [dict create guard 0 nx 1 m 1] $parameters]
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__res_high_po_1p41_draw $kit
-
-    # Measure the outline and the metal1 pad of the top end
-    units microns
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    box values 0um 0um [expr {$x2 + 1}]um [expr {$y2 + 1}]um
-    select area metal1
-    lassign [select bbox] a1 pad_bottom pad_half pad_top
-    select clear
-    units internal
-    set size [dict create half_width $x2 half_height $y2 \
-            pad_half $pad_half pad_bottom $pad_bottom pad_top $pad_top]
-    puts "ref_segment: [format {%.3f x %.3f} [expr {2 * $x2}] [expr {2 * $y2}]] um,\
+    # Draw the bare resistor, no guard ring of its own, and measure it
+    set size [resistor_unit_paint sky130_fd_pr__res_high_po_1p41 [dict get $parameters w] [dict get $parameters l]]
+    dict with size {}
+    puts "ref_segment: [format {%.3f x %.3f} [expr {2 * $half_width}] [expr {2 * $half_height}]] um,\
             pads [format %.3f $pad_bottom] to [format %.3f $pad_top] um from the centre"
 
     drc_report ref_segment

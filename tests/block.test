@@ -371,4 +371,36 @@ test block-10.4 {a garbled start-up file fails} -body {
     string match "$path line 3: '*O-*' is not a finite number" [user_error {ragbias::block::startup $path 10e-6 2e-3 10e-6}]
 } -result 1
 
+# Ground-path wiring added to rgnd
+set extracted "* The cells of bench dc\n* arm_bias, extracted by Magic\n.subckt arm_bias vdd vss on anode cathode trim0 trim1 trim2\nX0 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5\nC0 a b 1f\n.ends"
+
+proc rgnd_file {text} {
+    set path [file join [makeDirectory rgnd] arm_bias.rgnd]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test block-7.1 {a capacitance-only extraction takes the hand calculation of the wiring} -body {
+    lindex [ragbias::block::ground_wiring $extracted [rgnd_file "# calculated\ntop_ohm = 0.8\nwiring_ohm = 2.0512\n"]] 0
+} -result 2.0512
+
+test block-7.2 {an extraction with its own wiring resistance takes nothing} -body {
+    lindex [ragbias::block::ground_wiring "$extracted\nR0 a b 0.5" [rgnd_file "wiring_ohm = 2.0512\n"]] 0
+} -result 0.0
+
+test block-7.3 {a schematic takes nothing} -body {
+    lindex [ragbias::block::ground_wiring "* arm_bias schematic\n.subckt arm_bias vdd vss" [rgnd_file "wiring_ohm = 2.0512\n"]] 0
+} -result 0.0
+
+test block-7.4 {a missing hand calculation fails} -body {
+    user_error {ragbias::block::ground_wiring $extracted /nonexistent/arm_bias.rgnd}
+} -result {no hand calculation /nonexistent/arm_bias.rgnd of the ground path, which make mag writes with arm_bias}
+
+test block-7.5 {a garbled hand calculation fails} -body {
+    set path [rgnd_file "wiring_ohm = two\n"]
+    string equal [user_error {ragbias::block::ground_wiring $extracted $path}] "$path holds no wiring_ohm figure"
+} -result 1
+
 cleanupTests

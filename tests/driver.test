@@ -145,10 +145,43 @@ test driver-6.1 {every pass finger is driven from the loop source and copied as 
 
 test driver-6.2 {a driver without pass fingers cannot have its loop opened} -body {
     user_error {ragbias::driver::open_loop ".subckt driver a b\nXPu pg en vdd vdd pfet\n.ends driver" 1 1 1}
-} -result {the driver has no XPass fingers on anode, pg and sa to open the loop at}
+} -result {the driver has no pass fingers on anode, pg and sa to open the loop at}
+
+test driver-6.4 {an extracted driver's fingers are found by their nets and model, not their names} -body {
+    set extracted "* driver, extracted by Magic\n.subckt driver vdd vss on nbias anode cathode\nX3 anode pg sa sa sky130_fd_pr__pfet_g5v0d10v5 ad=1 w=20 l=0.5\nX4 anode pg sa sa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\nX9 anode pg sa sa sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5\n.ends"
+    set opened [split [ragbias::driver::open_loop $extracted 1.2 0.86 2.55] \n]
+    list [llength [lsearch -all $opened {* anode loop sa sa *}]] [lsearch -all -inline $opened {X4 *}]
+} -result {2 {{X4 anode pg sa sa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5}}}
+
+test driver-6.5 {a finger extracted with its source first is opened with its terminals kept in order} -body {
+    set extracted ".subckt driver vdd vss on nbias anode cathode\nX5 sa pg anode sa sky130_fd_pr__pfet_g5v0d10v5 ad=2 as=1 w=20 l=0.5\n.ends"
+    lrange [split [ragbias::driver::open_loop $extracted 1.2 0.86 2.55] \n] 1 2
+} -result {{X5 sa loop anode sa sky130_fd_pr__pfet_g5v0d10v5 ad=2 as=1 w=20 l=0.5} {X5load loadsource pg loaddrain loadsource sky130_fd_pr__pfet_g5v0d10v5 ad=2 as=1 w=20 l=0.5}}
 
 test driver-6.3 {a netlist without the driver fails} -body {
     user_error {ragbias::driver::open_loop "* nothing here" 1 1 1}
 } -result {the netlist has no subcircuit driver to open the loop of}
+
+# Device list of the layout
+set gated ".subckt driver_gates on en vdd vss\nXN1 en on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5\n.ends driver_gates\n.subckt driver vdd vss on nbias anode cathode\nXgates on enable vdd vss driver_gates\nXCb sr vdd sky130_fd_pr__cap_mim_m3_1 w=22.03 l=22.03\nXcopy sr nbias vss mirror_copy\n.ends driver"
+
+test driver-7.1 {the layout's device list opens the gate drivers with their nets renamed, and keeps cells whole} -body {
+    set devices [json::json2dict [ragbias::driver::layout_devices $gated]]
+    lmap device $devices {dict get $device nets}
+} -result {{enable on vss vss} {sr vdd} {sr nbias vss}}
+
+test driver-7.2 {each device keeps its model and sizes} -body {
+    set devices [json::json2dict [ragbias::driver::layout_devices $gated]]
+    list [dict get [lindex $devices 1] model] [dict get [lindex $devices 1] w] [dict get [lindex $devices 0] l] [dict get [lindex $devices 2] cell] \
+        [dict get [lindex $devices 0] part] [dict get [lindex $devices 1] part]
+} -result {sky130_fd_pr__cap_mim_m3_1 22.03 0.5 mirror_copy driver_gates driver}
+
+test driver-7.3 {a device line with no length cannot be laid out} -body {
+    user_error {ragbias::driver::layout_devices ".subckt driver a b\nXM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2\n.ends driver"}
+} -result {driver size: cannot lay out 'XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2', which names no kit model with w and l}
+
+test driver-7.4 {a netlist without the driver has nothing to lay out} -body {
+    user_error {ragbias::driver::layout_devices ".subckt other a b\n.ends other"}
+} -result {driver size: the netlist holds no driver subcircuit to lay out}
 
 cleanupTests

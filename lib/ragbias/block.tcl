@@ -84,3 +84,24 @@ proc ragbias::block::startup {path ramp_end on_current reference_current} {
         [list reference [dict get $wave reference] $reference_current]]
     return [ragbias::wave::slowest_startup $times $signals $startup_band $ramp_end]
 }
+
+# Ground-path wiring to add to a measured rgnd: the hand calculation of the layout scripts where
+# the block's netlist is a Magic extraction without wiring resistance, nothing otherwise
+proc ragbias::block::ground_wiring {text path} {
+    if {![regexp -line {^\*\s*arm_bias, extracted by Magic} $text]} {
+        return [list 0.0 "the netlist is no extraction of arm_bias"]
+    }
+    if {[regexp -line {^R\S*\s} $text]} {
+        return [list 0.0 "the extraction holds its own wiring resistance"]
+    }
+    if {![file isfile $path]} {
+        ragbias::fail "no hand calculation $path of the ground path, which make mag writes with arm_bias"
+    }
+    set handle [open $path]
+    set lines [read $handle]
+    close $handle
+    if {![regexp -line {^wiring_ohm = (\S+)$} $lines -> ohm] || ![string is double -strict $ohm] || $ohm < 0} {
+        ragbias::fail "$path holds no wiring_ohm figure"
+    }
+    return [list $ohm "added [format %.4f $ohm] ohm of ground-path wiring from the hand calculation in $path, as the extraction holds capacitance only"]
+}

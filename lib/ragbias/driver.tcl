@@ -415,6 +415,75 @@ proc ragbias::driver::netlist {sizes command} {
     return [join $lines \n]
 }
 
+# List the driver's devices for its layout, with the gate drivers' subcircuit opened in place
+proc ragbias::driver::layout_devices {text} {
+    set subcircuits [dict create]
+    set body {}
+    set current ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set current [lindex $words 1]
+                dict set subcircuits $current [dict create ports [lrange $words 2 end] lines {}]
+            }
+            .ends {
+                set current ""
+            }
+            X* {
+                dict with subcircuits $current {
+                    lappend lines $words
+                }
+            }
+        }
+    }
+    if {![dict exists $subcircuits driver]} {
+        ragbias::fail "driver size: the netlist holds no driver subcircuit to lay out"
+    }
+    set devices {}
+    foreach words [dict get $subcircuits driver lines] {
+        set name [lindex $words 0]
+        set last [lindex $words end]
+        if {[string match *=* $last]} {
+            lappend devices [layout_device $name $words {} driver]
+        } elseif {[dict exists $subcircuits $last]} {
+            set map [dict create]
+            foreach port [dict get $subcircuits $last ports] net [lrange $words 1 end-1] {
+                dict set map $port $net
+            }
+            foreach inner [dict get $subcircuits $last lines] {
+                lappend devices [layout_device [lindex $inner 0] $inner $map $last]
+            }
+        } else {
+            lappend devices [json::write object name [json::write string $name] cell [json::write string $last] \
+                nets [json::write array {*}[lmap net [lrange $words 1 end-1] {json::write string $net}]]]
+        }
+    }
+    return [json::write array {*}$devices]
+}
+
+# Encode one device line of a part of the driver, its nets renamed through a subcircuit's port map
+proc ragbias::driver::layout_device {name words map part} {
+    set nets {}
+    set parameters [dict create]
+    set model ""
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+            dict set parameters $key $value
+        } elseif {[string match sky130_* $word]} {
+            set model $word
+        } else {
+            lappend nets [expr {[dict exists $map $word] ? [dict get $map $word] : $word}]
+        }
+    }
+    if {$model eq "" || ![dict exists $parameters w] || ![dict exists $parameters l]} {
+        ragbias::fail "driver size: cannot lay out '[join $words]', which names no kit model with w and l"
+    }
+    return [json::write object name [json::write string $name] part [json::write string $part] model [json::write string $model] \
+        nets [json::write array {*}[lmap net $nets {json::write string $net}]] \
+        w [ragbias::record::number [dict get $parameters w]] l [ragbias::record::number [dict get $parameters l]]]
+}
+
 # Two thick-oxide inverters from node source to on, as logic drives on in the tool's runs and the benches
 proc ragbias::driver::on_drivers {} {
     variable nfet
@@ -660,14 +729,21 @@ proc ragbias::driver::open_loop {netlist gate anode sense} {
         if {[regexp {^\.subckt\s+driver\s} $line]} {
             set inside 1
         }
-        if {$inside && [regexp {^(XPass\d+) anode pg sa sa (.*)$} $line -> name rest]} {
+        if {$inside && [regexp {^(X\S+) anode pg sa sa (\S*pfet\S*.*)$} $line -> name rest]} {
             lappend opened "$name anode loop sa sa $rest" "${name}load loaddrain pg loadsource loadsource $rest"
+            incr fingers
+            continue
+        }
+
+        # Keep the terminal order of a finger that the extraction turned round
+        if {$inside && [regexp {^(X\S+) sa pg anode sa (\S*pfet\S*.*)$} $line -> name rest]} {
+            lappend opened "$name sa loop anode sa $rest" "${name}load loadsource pg loaddrain loadsource $rest"
             incr fingers
             continue
         }
         if {$inside && [regexp {^\.ends\M} $line]} {
             if {!$fingers} {
-                ragbias::fail "the driver has no XPass fingers on anode, pg and sa to open the loop at"
+                ragbias::fail "the driver has no pass fingers on anode, pg and sa to open the loop at"
             }
             lappend opened [format "Vloop loop 0 dc %.9g ac 1" $gate]
             lappend opened [format "Vloaddrain loaddrain 0 %.9g" $anode]
@@ -1016,7 +1092,8 @@ proc ragbias::driver::main {arguments} {
             gate_f $gate_cap gate_on_v $gate_on tail_kick_a $tail_kick cathode_kick_v [dict get $timing cathode_kick] mirror_gain $mirror_gain loop_gain $loop unity_hz $unity]] \
         prediction [json::write object {*}[ragbias::record::figures [list ion_a $ion_predicted loop_error [expr {$offset / $drop}] \
             copy_ratio $copy_ratio offset_v $offset \
-            ton_s $ton toff_s $toff slew_s $slew vrev_v $vrev rgnd_ohm $rgnd rgnd_slow_ohm $rgnd_slow ioff_a $ioff]]]]]
+            ton_s $ton toff_s $toff slew_s $slew vrev_v $vrev rgnd_ohm $rgnd rgnd_slow_ohm $rgnd_slow ioff_a $ioff]]] \
+        devices [layout_devices $text]]]
     file rename -force $netlist_path.tmp $netlist_path
     file rename -force $temporary $record_path
     ragbias::spice::release $command $job $keep

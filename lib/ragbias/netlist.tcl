@@ -248,3 +248,21 @@ proc ragbias::netlist::probes {text top instance anode cathode} {
     }
     return $result
 }
+
+# Append a cell's schematic to a netlist that does not define it, as a flat extraction
+# of the block leaves out the cells that the benches place around it
+proc ragbias::netlist::with_cell {text cell path} {
+    if {[regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $text]} {
+        return $text
+    }
+    if {![file isfile $path]} {
+        ragbias::fail "no schematic $path for the bench's $cell"
+    }
+    set handle [open $path]
+    set schematic [read $handle]
+    close $handle
+    if {![regexp -line -nocase "^\\s*\\.subckt\\s+$cell\\s" $schematic]} {
+        ragbias::fail "$path does not define $cell"
+    }
+    return "$text\n$schematic"
+}
