@@ -510,7 +510,7 @@ The pnp terms are active in the samples: a probe of two single pnp_05v5_W3p40L3p
 Run time
 --------
 
-The block's benches set the time of CI. In the ``bash .ci/run`` of the commit that brought them, on a fresh clone with 8 cores, the tests took about 1 min, the spec check 264 s for every row of the project (the block's 63 dc points, 30 samples, 28 switch and 28 start-up runs among them), and the planted faults 137 s, for 457 s in all against the limit of 60 minutes. The planted fault tail_isolation_removed is caught by one switch run at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core, and the row's 28 switch runs took 21 minutes that way.
+The block's benches set the time of CI. In the ``bash .ci/run`` of commit 043c9e6, on a fresh clone with 8 cores, CI=true and an empty HOME, the whole job took 2185 s against the limit of 60 minutes. Sign-off printed 1582 s for the spec check and 522 s for the planted faults, and 46, 10 and 9 s for drc, lvs and pex. The switch bench on the extracted block takes most of the spec check, at 269 to 339 s a run. Before the layout, on the schematic, the same job took 457 s. The planted fault tail_isolation_removed is caught by one switch run on the schematic at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core, and the row's 28 switch runs took 21 minutes that way.
 
 ON-current attempts
 -------------------
