@@ -165,7 +165,7 @@ proc pack_rows {strips mos row_length gap} {
 }
 
 # Sort the MOS devices into groups of one well and one band size
-proc mos_groups {devices parameters power_nets} {
+proc mos_groups {devices parameters} {
     dict with parameters {}
     set groups [dict create]
     foreach device [merged_mos $devices] {
@@ -360,7 +360,7 @@ proc driver_draw {record parameters mos band power_band ring power_nets port_net
     dict with parameters {}
 
     # Draw the MOS groups, the power ones last so that they sit next to the ports
-    set groups [mos_groups $devices $parameters $power_nets]
+    set groups [mos_groups $devices $parameters]
     set column {}
     foreach group {drv_gates_pmos drv_gates_nmos drv_pmos drv_nmos drv_pass drv_ground} {
         if {![dict exists $groups $group]} {
