@@ -167,7 +167,7 @@ Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The 
 Results after extraction
 ------------------------
 
-``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. The run of this commit took 28 min 39 s on 8 cores, of which the spec check took 1355 s and the planted faults 360 s. Every binding row of the block is met at the seven corners, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes 269 to 339 s against about 46 s on the schematic, 8269 s for the 28 runs.
+``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. Its run on the tree of commit 043c9e6 took 28 min 39 s on 8 cores, of which the spec check took 1355 s and the planted faults 360 s. Every binding row of the block is met at the seven corners, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes 269 to 339 s against about 46 s on the schematic, 8269 s for the 28 runs.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +430,7 @@ The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its wor
 Ground path
 ~~~~~~~~~~~
 
-Magic's resistance extraction fails on the top cell, so the dc bench adds the ground path's wiring from the calculation in build/mag/arm_bias.rgnd, 2.593 ohm in this commit: 0.793 ohm in the top cell (the cathode's risers, its 6-um metal4 trunk and via3 arrays, and the driver's ``vss`` riser) and 1.800 ohm in the driver (0.973 ohm for ``cathode`` and 0.809 ohm for ``vss``, from the spines through the tracks and contacts of the ground switch's rows, as the user guide describes). The calculation takes the kit's sheet and contact resistances of the ngspice style in its Magic tech file at 27 C. With it the stretch row rgnd is 3.43 to 4.15 ohm, twice its 2 ohm. The switch alone gives 0.83 to 1.55 ohm, which leaves 0.45 ohm for the wiring at fs, 3.0 V and 125 C, and the wiring is spread over the top cell's trunks and risers, the driver's spines and tracks, and the contacts of the switch's fingers.
+Magic's resistance extraction fails on the top cell, so the dc bench adds the ground path's wiring from the calculation in build/mag/arm_bias.rgnd, 2.593 ohm in this commit: 0.811 ohm in the top cell (the cathode's risers, its 6-um metal4 trunk and via3 arrays, and the driver's ``vss`` riser) and 1.782 ohm in the driver (0.973 ohm for ``cathode`` and 0.809 ohm for ``vss``, from the spines through the tracks and contacts of the ground switch's rows, as the user guide describes). The calculation takes the kit's sheet and contact resistances of the ngspice style in its Magic tech file at 27 C. With it the stretch row rgnd is 3.43 to 4.15 ohm, twice its 2 ohm. The switch alone gives 0.83 to 1.55 ohm, which leaves 0.45 ohm for the wiring at fs, 3.0 V and 125 C, and the wiring is spread over the top cell's trunks and risers, the driver's spines and tracks, and the contacts of the switch's fingers.
 
 The calculation of the driver was compared once with a second simulation. Magic's resistance extraction of the driver alone works (``parasitics = "rc"``, 23,532 resistors). On it the driver proof bench's ground path at tt, 3.3 V and 27 C is 2.959 ohm, against 1.023 ohm on the capacitance-only extraction, so the driver's wiring is 1.935 ohm, and the calculation gives 1.782 ohm, 8% less. The driver stays on capacitance-only extraction in sign-off, because the resistance extraction splits the pass device's nets and the proof bench can no longer open the loop at its fingers.
 
@@ -476,7 +476,7 @@ The tool's proof rows compare the driver proof bench with the prediction in the 
 
 With every wiring capacitor taken out of the first extraction, the same bench gave 4.46 ns and 1.53 ns, 1.6% and 14.9% off the prediction, and with only the capacitors between two signal nets taken out of the second, 4.93 ns and 1.73 ns. The largest of those are intrinsic to a finger layout: 89 fF from the ground switch's gate to its drain contacts and 33 fF from the pass device's drain to its source (``anode`` to ``sa``). No drawing of the same devices removes them, so the rows stay listed as missed with these figures, and the repair belongs in the prediction, which must count the layout's capacitance.
 
-The second and third drawings also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 6.18 ns (``signoff sim signoff/arm_bias.toml switch --corner ff --at vdd=3.6 --at temp=-40`` on the extracted block).
+The third drawing also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 6.18 ns (``signoff sim signoff/arm_bias.toml switch --corner ff --at vdd=3.6 --at temp=-40`` on the extracted block).
 
 Monte Carlo
 -----------

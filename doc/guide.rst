@@ -236,7 +236,7 @@ The driver layout
 
 ``make mag`` draws the driver with mag/driver.tcl from the record that ``driver size`` writes, so a new size rebuilds the layout without redrawing. The record lists every device of the netlist with its part (``driver`` or the gate drivers' ``driver_gates``), model, nets, W and L. The script draws the MOS devices itself and the resistors with the kit's Magic generators, and reads no layout cell of the kit.
 
-Parallel devices of one part are merged and cut into fingers of at most 10 um, or 20 um for the pass device and the ground switch, in strips on shared diffusion. The strips are packed into rows of at most 60 um, and the ground switch's into rows of 22 um, so that no diffusion lies more than 15 um from a substrate tap (rule LU.2). The devices form six groups, each in its own tap ring: the gate drivers' PMOS and NMOS, the OTA's and switches' PMOS and NMOS, the pass device in an n-well of its own tied to ``sa`` (its bulk), and the ground switch. Source and drain contacts drop to metal2 tracks below each row and gates rise to tracks above it. The tracks of the pass device and the ground switch are 2 um wide, and every track starts at its first pin to keep its coupling short.
+Parallel devices of one part are merged and cut into fingers of at most 10 um, or 20 um for the pass device and the ground switch, in strips on shared diffusion. The strips are packed into rows of at most 60 um, and those of the pass device and the ground switch into rows of 22 um, so that no diffusion lies more than 15 um from a substrate tap (rule LU.2). The devices form six groups, each in its own tap ring: the gate drivers' PMOS and NMOS, the OTA's and switches' PMOS and NMOS, the pass device in an n-well of its own tied to ``sa`` (its bulk), and the ground switch. Source and drain contacts drop to metal2 tracks below each row and gates rise to tracks above it. The tracks of the pass device and the ground switch are 2 um wide, and every track starts at its first pin to keep its coupling short.
 
 The groups are stacked on the left with their right edges in line. A channel of one metal3 spine a net runs beside them: 6 um for ``vss`` and ``cathode``, 3 um for ``anode``, ``sa`` and ``vdd``, and 0.5 um for the rest. ``sr`` (the hold node of Rref) and ``nbias`` run between quiet spines with 3 um of space on each side, because a kick on either moves the ON current for tens of ns. Group tracks reach their spines on metal2 through via2 arrays. The passive cells are stacked on the right of the channel, and their ports rise to metal4 and run over the spines to theirs. The driver's ports are the spines' ends at the top edge, on metal3.
 
