@@ -56,7 +56,7 @@ build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/ref
 	@echo "mag: wrote build/mag/reference.mag"
 
 # Driver, drawn from its record
-DRIVER_CELLS = mag/driver.tcl mag/driver_resistors.tcl mag/draw.tcl mag/mirror_unit.mag \
+DRIVER_CELLS = mag/driver.tcl mag/driver_resistors.tcl mag/draw.tcl lib/ragbias/wiring.tcl mag/mirror_unit.mag \
 	build/mag/mirror_copy.mag build/mag/mirror_array.mag build/netlist/mirror_copy.spice build/netlist/mirror_array.spice
 
 build/mag/driver.mag: $(DRIVER_CELLS) $(DRIVER_RECORD)
@@ -67,7 +67,7 @@ build/mag/driver.mag: $(DRIVER_CELLS) $(DRIVER_RECORD)
 	@echo "mag: wrote build/mag/driver.mag"
 
 # Top cell, assembled from the built cells
-build/mag/arm_bias.mag: mag/arm_bias.tcl mag/draw.tcl build/mag/reference.mag build/mag/driver.mag build/mag/diode_array.mag netlist/arm_bias.spice
+build/mag/arm_bias.mag: mag/arm_bias.tcl mag/draw.tcl lib/ragbias/wiring.tcl build/mag/reference.mag build/mag/driver.mag build/mag/diode_array.mag netlist/arm_bias.spice
 	@mkdir -p build/mag
 	MAG_OUT=build/mag $(MAGIC) mag/arm_bias.tcl < /dev/null > build/mag/arm_bias.log 2>&1 || { tail -20 build/mag/arm_bias.log; exit 1; }
 	@grep -q '^arm_bias: 0 DRC errors in Magic' build/mag/arm_bias.log || { echo "arm_bias: Magic reported DRC errors, see build/mag/arm_bias.log"; exit 1; }

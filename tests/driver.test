@@ -176,6 +176,10 @@ test driver-7.2 {each device keeps its model and sizes} -body {
         [dict get [lindex $devices 0] part] [dict get [lindex $devices 1] part]
 } -result {sky130_fd_pr__cap_mim_m3_1 22.03 0.5 mirror_copy driver_gates driver}
 
+test driver-7.5 {a device line outside every subcircuit is left out} -body {
+    llength [json::json2dict [ragbias::driver::layout_devices "XM9 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.subckt driver a b\n.ends driver"]]
+} -result 0
+
 test driver-7.3 {a device line with no length cannot be laid out} -body {
     user_error {ragbias::driver::layout_devices ".subckt driver a b\nXM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2\n.ends driver"}
 } -result {driver size: cannot lay out 'XM1 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=2', which names no kit model with w and l}

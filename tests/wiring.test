@@ -81,4 +81,9 @@ test wiring-4.4 {a missing tech file fails} -body {
     set message
 } -result {wiring: no tech file /nonexistent/nokit.tech}
 
+test wiring-4.5 {a missing tech file fails for a cut grid too} -body {
+    catch {ragbias::wiring::tech_grid /nonexistent/nokit.tech VIA2} message
+    set message
+} -result {wiring: no tech file /nonexistent/nokit.tech}
+
 cleanupTests

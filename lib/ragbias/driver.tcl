@@ -418,7 +418,6 @@ proc ragbias::driver::netlist {sizes command} {
 # List the driver's devices for its layout, with the gate drivers' subcircuit opened in place
 proc ragbias::driver::layout_devices {text} {
     set subcircuits [dict create]
-    set body {}
     set current ""
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -431,8 +430,10 @@ proc ragbias::driver::layout_devices {text} {
                 set current ""
             }
             X* {
-                dict with subcircuits $current {
-                    lappend lines $words
+                if {$current ne ""} {
+                    dict with subcircuits $current {
+                        lappend lines $words
+                    }
                 }
             }
         }

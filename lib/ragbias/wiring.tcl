@@ -60,14 +60,20 @@ proc ragbias::wiring::ladder {sheet width taps} {
     return [expr {$equivalent + [strip $sheet $last $width]}]
 }
 
-# Read a sheet or contact resistance of the ngspice extraction style from a Magic tech file, ohm
-proc ragbias::wiring::tech_value {tech_file kind type} {
+# Read a Magic tech file
+proc ragbias::wiring::tech_text {tech_file} {
     if {![file isfile $tech_file]} {
         error "wiring: no tech file $tech_file"
     }
     set handle [open $tech_file]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Read a sheet or contact resistance of the ngspice extraction style from a Magic tech file, ohm
+proc ragbias::wiring::tech_value {tech_file kind type} {
+    set text [tech_text $tech_file]
     set start [string first "style ngspice" $text]
     set pattern [format {(?n)^\s*%s\s+%s\s+(\d+)} $kind [string map {( \\( ) \\) * \\* , \\,} $type]]
     if {$start < 0 || ![regexp -start $start $pattern $text -> milliohm]} {
@@ -78,9 +84,7 @@ proc ragbias::wiring::tech_value {tech_file kind type} {
 
 # Read the squares-grid of a contact's GDS layer from a Magic tech file, um
 proc ragbias::wiring::tech_grid {tech_file layer} {
-    set handle [open $tech_file]
-    set text [read $handle]
-    close $handle
+    set text [tech_text $tech_file]
     if {![regexp "(?n)^\\s*layer\\s+$layer\\s.*\\n(?:.*\\n)?\\s*squares-grid\\s+(\\d+)\\s+(\\d+)\\s+(\\d+)" $text -> border size spacing]} {
         error "wiring: no squares-grid for $layer in $tech_file"
     }
