@@ -22,7 +22,7 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records driver ringcheck attempts mc crossings test signoff setup clean
+.PHONY: all lef mag gds netlist records driver ringcheck attempts mc crossings proof-sweep test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records driver lef
@@ -156,6 +156,18 @@ CROSSINGS = $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.
 
 crossings: setup all
 	signoff sim signoff/crossings.toml dc switch --schematic --samples 0 --corner $(shell echo $(CROSSINGS) | tr ' ' ,) -j $(CORES) --out build/signoff/crossings
+
+# Proof sweep of the driver's prediction over ON currents, each point sized and simulated in its own copy
+SWEEP = 0.5m 1.5m 2m 3m 5m
+SWEEP_HOLD = 4
+
+proof-sweep: setup records
+	rm -rf build/sweep
+	$(MAKE) -j $(CORES) $(SWEEP:%=build/sweep/%/proof.txt)
+	tclsh checks/proof_sweep.tcl -hold $(SWEEP_HOLD) $(SWEEP:%=build/sweep/%)
+
+build/sweep/%/proof.txt: $(UNIT_RECORD) $(ARM_RECORD) checks/sweep_point.sh
+	SWEEP_VDD=$(VDD) SWEEP_TSW=$(TSW) SWEEP_DEVICE=$(DIODE) bash checks/sweep_point.sh $* $(UNIT_RECORD) $(ARM_RECORD)
 
 test: setup all
 	bash tests/run

@@ -80,7 +80,7 @@ A flat extraction of the block holds no ``mirror_unit`` subcircuit, so the bench
 Results on the schematic
 ------------------------
 
-``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. It took 3 min 31 s on 8 cores. Before the top cell was laid out, the sign-off run of ``bash .ci/run`` on a fresh clone gave the same 246 values, figure for figure, and the tables below hold them. The same command at this commit gives the same worst figures.
+``signoff sim signoff/arm_bias.toml dc switch startup --schematic`` runs every row of the block at the seven corners: dc at 63 points and 30 Monte Carlo samples, switch and startup at 28 points each. The tables below hold the figures of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` at this commit, and the spread of its 30 fixed-seed samples at tt (``--corner tt --samples 30``).
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +93,9 @@ Results on the schematic
      - range
    * - ion
      - 1.7 to 2.3 mA
-     - 2.0590 mA
+     - 2.0570 mA
      - ss, 3.6 V, 27 C
-     - 1.9618 to 2.0590 mA
+     - 1.9596 to 2.0570 mA
    * - vrev
      - at least 2.8 V
      - 2.9964 V
@@ -103,14 +103,14 @@ Results on the schematic
      - 2.9964 to 3.0000 V
    * - settle_on
      - at most 20 ns
-     - 6.95 ns
+     - 6.78 ns
      - ss_rlow, 3.0 V, 125 C
-     - 3.39 to 6.95 ns
+     - 3.13 to 6.78 ns
    * - settle_off
      - at most 20 ns
-     - 3.07 ns
+     - 2.64 ns
      - ss, 3.0 V, 125 C
-     - 0.73 to 3.07 ns
+     - 0.66 to 2.64 ns
    * - startup
      - at most 2 us
      - 0
@@ -123,7 +123,7 @@ Results on the schematic
      - 22.35 to 24.77 uA
    * - spread
      - 3 sigma within 10%
-     - 1.49% sigma, 4.47% at 3 sigma
+     - 1.57% sigma, 4.72% at 3 sigma
      - tt, 30 samples
      -
    * - rgnd (stretch)
@@ -140,34 +140,34 @@ Results on the schematic
      - ON current over 3.0 to 3.6 V and -40 to 125 C
    * - tt
      - 4
-     - 1.9755 to 2.0392 mA
+     - 1.9715 to 2.0376 mA
    * - ss
      - 7
-     - 1.9921 to 2.0590 mA
+     - 1.9871 to 2.0570 mA
    * - ff
      - 1
-     - 1.9618 to 2.0267 mA
+     - 1.9596 to 2.0258 mA
    * - sf
      - 4
-     - 1.9819 to 2.0468 mA
+     - 1.9772 to 2.0452 mA
    * - fs
      - 4
-     - 1.9657 to 2.0297 mA
+     - 1.9631 to 2.0281 mA
    * - ss_rlow
      - 1
-     - 1.9685 to 2.0353 mA
+     - 1.9654 to 2.0334 mA
    * - ff_rhigh
      - 7
-     - 1.9856 to 2.0503 mA
+     - 1.9816 to 2.0490 mA
 
-The start-up runs end within 0.15% of the dc ON current and 0.23% of the dc reference output at every point. The ON current's peak during the ramp is at most 5.8% over its final value (ss, -40 C), so the block holds the reference's own overshoot of up to 21% without a current spike in the array.
+The start-up runs end within 0.30% of the dc ON current and 0.46% of the dc reference output at every point. The ON current's peak during the ramp is at most 11.7% over its final value (ff_rhigh, 3.6 V, -40 C), so the block holds the reference's own overshoot of up to 21% without a larger spike in the array.
 
 Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The ground path of 1.0225 ohm agrees with the driver_proof bench's 1.0224 ohm, measured there with a single step of 0.1 mA on the driver alone. The OFF supply current of 23.09 uA agrees within 0.2% with the sum of the reference's own supply current after extraction (13.02 uA, reference bench) and the driver's OFF current from a fixed 10 uA (10.03 uA, driver_proof bench). The array current that the benches sum is checked against a forcing source in test block-6.5.
 
 Results after extraction
 ------------------------
 
-``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. Its run on the tree of commit 043c9e6 took 28 min 39 s on 8 cores, of which the spec check took 1355 s and the planted faults 360 s. Every binding row of the block is met at the seven corners, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes 269 to 339 s against about 46 s on the schematic, 8269 s for the 28 runs.
+``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. Every binding row of the block is met at the seven corners in the sign-off run of ``bash .ci/run`` at this commit, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes about 5 minutes against about 46 s on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +180,9 @@ Results after extraction
      - range
    * - ion
      - 1.7 to 2.3 mA
-     - 2.0579 mA
+     - 2.0544 mA
      - ss, 3.6 V, 27 C
-     - 1.9653 to 2.0579 mA
+     - 1.9589 to 2.0544 mA
    * - vrev
      - at least 2.8 V
      - 2.9964 V
@@ -190,14 +190,14 @@ Results after extraction
      - 2.9964 to 3.0000 V
    * - settle_on
      - at most 20 ns
-     - 9.10 ns
+     - 8.75 ns
      - ss_rlow, 3.0 V, 125 C
-     - 5.67 to 9.10 ns
+     - 5.34 to 8.75 ns
    * - settle_off
      - at most 20 ns
-     - 4.29 ns
+     - 3.72 ns
      - ss, 3.0 V, 125 C
-     - 1.29 to 4.29 ns
+     - 1.22 to 3.72 ns
    * - startup
      - at most 2 us
      - 0
@@ -210,12 +210,12 @@ Results after extraction
      - 22.36 to 24.82 uA
    * - spread
      - 3 sigma within 10%
-     - 1.25% sigma, 3.75% at 3 sigma
+     - 1.46% sigma, 4.39% at 3 sigma
      - tt, 30 samples
      -
    * - spread_driver
      - 3 sigma within 4%
-     - 1.00% sigma, 3.01% at 3 sigma
+     - 1.25% sigma, 3.74% at 3 sigma
      - tt, 30 samples
      -
    * - rgnd (stretch)
@@ -225,11 +225,11 @@ Results after extraction
      - 3.426 to 4.148 ohm, with 2.593 ohm of calculated wiring
    * - area (stretch)
      - at most 20000 um2
-     - 81352 um2, missed
+     - 84427 um2, missed
      - the top cell's bounding box
      -
 
-The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its worst point and settle_off from 3.07 to 4.29 ns, both within the row's 20 ns. The dc figures move by under 0.2%, because capacitance does not change the operating points. The tables below give each figure by corner, schematic against extracted, over the row's supplies and temperatures. ``tclsh doc/corner_table.tcl SCHEMATIC EXTRACTED`` printed them from the spec folders of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` and of the sign-off run above.
+The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its worst point and settle_off from 2.64 to 3.72 ns, both within the row's 20 ns. The dc figures move by under 0.2%, because capacitance does not change the operating points. The tables below give each figure by corner, schematic against extracted, over the row's supplies and temperatures. ``tclsh doc/corner_table.tcl SCHEMATIC EXTRACTED`` printed them from the spec folders of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` and of the sign-off run above.
 
 .. list-table:: ion, mA, over the row's supplies and temperatures
    :header-rows: 1
@@ -238,26 +238,26 @@ The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 1.9755 to 2.0392
-     - 1.9768 to 2.0400
+     - 1.9715 to 2.0376
+     - 1.9687 to 2.0356
    * - ss
-     - 1.9921 to 2.0590
-     - 1.9909 to 2.0579
+     - 1.9871 to 2.0570
+     - 1.9839 to 2.0544
    * - ff
-     - 1.9618 to 2.0267
-     - 1.9656 to 2.0297
+     - 1.9596 to 2.0258
+     - 1.9590 to 2.0243
    * - sf
-     - 1.9819 to 2.0468
-     - 1.9844 to 2.0492
+     - 1.9772 to 2.0452
+     - 1.9765 to 2.0453
    * - fs
-     - 1.9657 to 2.0297
-     - 1.9653 to 2.0286
+     - 1.9631 to 2.0281
+     - 1.9589 to 2.0239
    * - ss_rlow
-     - 1.9685 to 2.0353
-     - 1.9679 to 2.0336
+     - 1.9654 to 2.0334
+     - 1.9622 to 2.0297
    * - ff_rhigh
-     - 1.9856 to 2.0503
-     - 1.9884 to 2.0526
+     - 1.9816 to 2.0490
+     - 1.9802 to 2.0480
 
 .. list-table:: ioff, uA, over the row's supplies and temperatures
    :header-rows: 1
@@ -322,26 +322,26 @@ The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 3.68 to 5.45
-     - 6.28 to 8.23
+     - 3.57 to 5.33
+     - 5.48 to 7.75
    * - ss
-     - 3.88 to 5.74
-     - 5.95 to 8.23
+     - 3.74 to 5.63
+     - 5.67 to 7.38
    * - ff
-     - 3.57 to 5.27
-     - 6.18 to 8.16
+     - 3.48 to 5.13
+     - 5.88 to 7.77
    * - sf
-     - 4.27 to 6.56
-     - 6.83 to 8.53
+     - 4.13 to 6.33
+     - 6.48 to 8.14
    * - fs
-     - 3.39 to 4.83
-     - 5.92 to 8.59
+     - 3.28 to 4.76
+     - 5.57 to 7.50
    * - ss_rlow
-     - 4.39 to 6.95
-     - 7.07 to 9.10
+     - 4.28 to 6.78
+     - 5.49 to 8.75
    * - ff_rhigh
-     - 3.64 to 4.45
-     - 5.67 to 8.19
+     - 3.13 to 4.36
+     - 5.34 to 7.87
 
 .. list-table:: settle_off, ns, over the row's supplies and temperatures
    :header-rows: 1
@@ -350,26 +350,26 @@ The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 0.90 to 2.54
-     - 1.49 to 3.60
+     - 0.80 to 2.20
+     - 1.39 to 3.16
    * - ss
-     - 1.11 to 3.07
-     - 1.74 to 4.29
+     - 0.98 to 2.64
+     - 1.60 to 3.72
    * - ff
-     - 0.73 to 2.09
-     - 1.29 to 3.02
+     - 0.66 to 1.83
+     - 1.22 to 2.68
    * - sf
-     - 0.92 to 2.64
-     - 1.53 to 3.73
+     - 0.82 to 2.28
+     - 1.43 to 3.26
    * - fs
-     - 0.88 to 2.47
-     - 1.46 to 3.50
+     - 0.79 to 2.15
+     - 1.36 to 3.09
    * - ss_rlow
-     - 0.97 to 2.73
-     - 1.60 to 3.86
+     - 0.86 to 2.37
+     - 1.49 to 3.39
    * - ff_rhigh
-     - 0.84 to 2.34
-     - 1.38 to 3.33
+     - 0.75 to 2.04
+     - 1.29 to 2.92
 
 .. list-table:: startup, us, over the row's supplies and temperatures
    :header-rows: 1
@@ -419,13 +419,13 @@ The extraction slows both edges. settle_on grows from 6.95 to 9.10 ns at its wor
      - 3.426 to 4.006
    * - fs
      - 0.901 to 1.552
-     - 3.496 to 4.148
+     - 3.496 to 4.147
    * - ss_rlow
      - 0.898 to 1.542
      - 3.493 to 4.139
    * - ff_rhigh
      - 0.834 to 1.418
-     - 3.427 to 4.011
+     - 3.427 to 4.010
 
 Ground path
 ~~~~~~~~~~~
@@ -437,12 +437,12 @@ The calculation of the driver was compared once with a second simulation. Magic'
 Area
 ~~~~
 
-The top cell is 297.6 x 273.0 um in Magic and 81352 um2 in sign-off's GDS bounding box, four times the stretch row's 20000 um2. The driver takes the most, 41653 um2, then the reference, 14406 um2, of which its resistor array is 7209 um2. The array is 651 um2. The rest is the routing channel above the cells and the space above the reference beside the tall driver. In the driver, the column of MOS groups (249 um tall, set by the ground switch's 114 um) and the channel of 21 spines take more area than the devices.
+The top cell is 310.0 x 272.0 um in Magic and 84427 um2 in sign-off's GDS bounding box (each cell's area below is its GDS bounding box in the same run), four times the stretch row's 20000 um2. The driver takes the most, 44560 um2, then the reference, 14406 um2, of which its resistor array is 7209 um2. The array is 651 um2. The rest is the routing channel above the cells and the space above the reference beside the tall driver. In the driver, the column of MOS groups (248 um tall, set by the ground switch's 114 um) and the channel of 21 spines take more area than the devices. The mended prediction of the tool widened the driver by 12 um, because its tail array grew from 22 to 27 units and its compensation capacitor from 0.35 to 0.40 pF.
 
 Proof rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tool's proof rows compare the driver proof bench with the prediction in the driver record at tt. On the extracted driver, the ON current holds (0.34%), but both edges are slower than predicted and miss the 20% of driver_ton and driver_toff. The layout was redrawn twice against them, each time measured with the driver proof bench on the extracted driver at tt, 3.3 V and 27 C.
+The tool's proof rows compare the driver proof bench with the prediction in the driver record at tt. On the extracted driver, the ON current holds (0.0018%), but both edges are slower than predicted and miss the 20% of driver_ton and driver_toff. The layout was redrawn twice against them, and the tool's model was then mended (the user guide gives the causes), each time measured with the driver proof bench on the extracted driver at tt, 3.3 V and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -463,25 +463,45 @@ The tool's proof rows compare the driver proof bench with the prediction in the 
      - 87.9%
      - 2.16 ns
      - 62.4%
-   * - third (this commit): groups in line at the channel, ``sr`` and ``nbias`` spaced from swinging spines
+   * - third: groups in line at the channel, ``sr`` and ``nbias`` spaced from swinging spines
      - 7.60 ns
      - 73.1%
      - 2.20 ns
      - 65.5%
-   * - prediction
+   * - prediction of the first three
      - 4.39 ns
      -
      - 1.33 ns
      -
+   * - third drawing of the sizes of an intermediate model with a square-law input pair
+     - 6.13 ns
+     - 37.7%
+     - 2.12 ns
+     - 49.2%
+   * - prediction of the intermediate model
+     - 4.45 ns
+     -
+     - 1.42 ns
+     -
+   * - third drawing of the sizes of the mended model (this commit)
+     - 7.16 ns
+     - 55.3%
+     - 1.98 ns
+     - 55.6%
+   * - prediction of the mended model
+     - 4.61 ns
+     -
+     - 1.27 ns
+     -
 
-With every wiring capacitor taken out of the first extraction, the same bench gave 4.46 ns and 1.53 ns, 1.6% and 14.9% off the prediction, and with only the capacitors between two signal nets taken out of the second, 4.93 ns and 1.73 ns. The largest of those are intrinsic to a finger layout: 89 fF from the ground switch's gate to its drain contacts and 33 fF from the pass device's drain to its source (``anode`` to ``sa``). No drawing of the same devices removes them, so the rows stay listed as missed with these figures, and the repair belongs in the prediction, which must count the layout's capacitance.
+With every wiring capacitor taken out of the first extraction, the same bench gave 4.46 ns and 1.53 ns, 1.6% and 14.9% off the prediction, and with only the capacitors between two signal nets taken out of the second, 4.93 ns and 1.73 ns. The largest of those are intrinsic to a finger layout: 89 fF from the ground switch's gate to its drain contacts and 33 fF from the pass device's drain to its source (``anode`` to ``sa``). No drawing of the same devices removes them. The mended model counts the devices' overlap capacitances, but it still holds no wiring capacitance, so the rows stay listed as missed with the figures of this commit. The intermediate model came closer after extraction, because it chose 0.50 pF of compensation, which the wiring capacitance loads relatively less than the 0.40 pF of the mended model. It is not used, because it predicted the ON edge 20% fast at 3.0 V and 5 mA on the schematic.
 
 The third drawing also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 6.18 ns (``signoff sim signoff/arm_bias.toml switch --corner ff --at vdd=3.6 --at temp=-40`` on the extracted block).
 
 Monte Carlo
 -----------
 
-The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.25% sigma over the mean on the extracted block, 3.75% at 3 sigma against the row's 10%, and 1.49% (4.47%) on the schematic. The extracted netlist names and orders its devices otherwise, so the same seed need not deal the same samples, and 30 samples estimate a sigma only to about 13%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
+The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.46% sigma over the mean on the extracted block, 4.39% at 3 sigma against the row's 10%, and 1.57% (4.72%) on the schematic (``signoff sim signoff/arm_bias.toml dc --schematic --corner tt --samples 30`` at this commit). The extracted netlist names and orders its devices otherwise, so the same seed need not deal the same samples, and 30 samples estimate a sigma only to about 13%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
 
 The samples hold the kit's mismatch terms of every device in the DC path of the ON current:
 
@@ -505,12 +525,12 @@ The samples hold the kit's mismatch terms of every device in the DC path of the 
      - none
      - the array, whose current the loop forces
 
-The pnp terms are active in the samples: a probe of two single pnp_05v5_W3p40L3p40 devices at 10 uA gave base-emitter differences of -108 to +143 uV over five seeds. The diodes carry no mismatch term, and the ON current does not depend on them. The dc deck at tt, 3.3 V and 27 C with the area and perimeter of every unit scaled by 0.9 and by 1.1 moved the ON current from 2.01624 mA to 2.01624 mA and 2.01625 mA, under 0.001%, so their contribution adds nothing to the 4.47%. The kit has no mismatch term for gradients across the die, which the common-centroid pnp pair, the centred R1 and the interleaved resistor units are drawn against, and none is added here.
+The pnp terms are active in the samples: a probe of two single pnp_05v5_W3p40L3p40 devices at 10 uA gave base-emitter differences of -108 to +143 uV over five seeds. The diodes carry no mismatch term, and the ON current does not depend on them. On an earlier size of the driver, the dc deck at tt, 3.3 V and 27 C with the area and perimeter of every unit scaled by 0.9 and by 1.1 moved the ON current from 2.01624 mA to 2.01624 mA and 2.01625 mA, under 0.001%, so their contribution adds nothing to the spread. The kit has no mismatch term for gradients across the die, which the common-centroid pnp pair, the centred R1 and the interleaved resistor units are drawn against, and none is added here.
 
 Run time
 --------
 
-The block's benches set the time of CI. In the ``bash .ci/run`` of commit 043c9e6, on a fresh clone with 8 cores, CI=true and an empty HOME, the whole job took 2185 s against the limit of 60 minutes. Sign-off printed 1582 s for the spec check and 522 s for the planted faults, and 46, 10 and 9 s for drc, lvs and pex. The switch bench on the extracted block takes most of the spec check, at 269 to 339 s a run. Before the layout, on the schematic, the same job took 457 s. The planted fault tail_isolation_removed is caught by one switch run on the schematic at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core, and the row's 28 switch runs took 21 minutes that way.
+The block's benches set the time of CI. In the ``bash .ci/run`` of commit a30871d, on a fresh clone with 8 cores, CI=true and an empty HOME, the whole job took 1896 s against the limit of 60 minutes. At this commit the job also runs the proof sweep of the user guide after the sign-off, five points in parallel, which adds about 4 minutes. A run of the job on this commit's tree, while other simulations shared the cores, took 3144 s, and sign-off printed 2319 s for the spec check, 658 s for the planted faults and 53, 13 and 12 s for drc, lvs and pex. The switch bench on the extracted block takes most of the spec check, at about 5 minutes a run. Before the layout, on the schematic, the job took 457 s. The planted fault tail_isolation_removed is caught by one switch run on the schematic at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core.
 
 ON-current attempts
 -------------------

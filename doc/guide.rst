@@ -70,7 +70,12 @@ mirror_unit copies the reference current. It is a self-cascode of two nfet_g5v0d
 
 The unit was sized for a copy error of about 2% at 3 sigma at 10 uA. A unit copies a unit with a spread of 0.661% sigma over the bench mirror_pair's 30 fixed-seed samples (``signoff sim signoff/arm_bias.toml mirror_pair --samples 30``), which the row mirror_match holds under 0.667%. Longer devices lower the spread and wider ones barely change it, because the unit runs in strong inversion.
 
-The driver uses two arrays of the unit, both built by ``make mag`` from the counts that ``driver size`` writes. mirror_copy (2 units) copies Iref into Rref, and mirror_array (22 units for the block) is the OTA's tail. The reference's ``nbias`` device is counted as two units, so the copy is 1 to 1 and a tail unit carries Iref/2.
+The driver uses two arrays of the unit, both built by ``make mag`` from the counts that ``driver size`` writes. mirror_copy (2 units) copies Iref into Rref, and mirror_array (27 units for the block) is the OTA's tail. The reference's ``nbias`` device is counted as two units, so the copy is 1 to 1 and a tail unit carries Iref/2.
+
+Help and options
+----------------
+
+``bin/ragbias help`` prints the usage of every command with a table of its options, their defaults and their units, and ``bin/ragbias help driver size`` prints the usage of that command alone. A command followed by ``-help`` prints the same usage and runs nothing. A default that comes from ragbias.settings is shown with the value that the settings of the current folder give. Options come in pairs of ``-name value``. An unknown option or a stray word stops the command with one line that names the options it knows, and a missing value after the last option stops it with one line too. In each case the exit status is 1.
 
 The tile command
 ----------------
@@ -167,7 +172,7 @@ A PMOS pass device feeds ``anode`` from ``vdd`` through the sense resistor Rsens
 
 The OTA is of the current-mirror type: an NMOS pair with diode-connected PMOS loads, mirrored 1 to 2 onto ``pg`` directly and through an NMOS mirror. A five-transistor OTA cannot pull ``pg`` below its input pair's source less a threshold, and the pass device needs ``pg`` at about 0.6 V at the slow corner and 3.0 V. The current-mirror type swings to within a saturation drop of either rail, and its gain is set by its output devices alone.
 
-Two parts guard the settling against kicks. The tail array's gate is fed from ``nbias`` through a 1 Mohm res_xhigh_po, because switching 22 units on and off kicks their gate node through the drain overlap, and on ``nbias`` that kick moved the Rref copy, and with it the ON current, for microseconds. The kick lands on the tail's own gate instead, so the tail current starts at about twice its DC value after an OFF period (226 uA against 110 uA in the tool's tail run, ``tail_kick_a`` in the record), which the prediction counts. A 1 pF MIM capacitor holds the Rref node (``sr``) against the kick of the input pair when the tail turns on. The rest of that kick decays with Rref's time constant of about 75 ns. In the gate drivers, the middle stage of the ground switch's chain has a starved pull-up, so the switch opens about 5 ns after ``on`` falls. Opened earlier, its gate charge pulled ``cathode`` below ``vss`` while the pass device still conducted, and the array current rose again before it fell. The tool's timing run puts that kick at -0.22 V on the bypass capacitor alone (``cathode_kick_v`` in the record).
+Two parts guard the settling against kicks. The tail array's gate is fed from ``nbias`` through a 1 Mohm res_xhigh_po, because switching the tail units on and off kicks their gate node through the drain overlap, and on ``nbias`` that kick moved the Rref copy, and with it the ON current, for microseconds. The kick lands on the tail's own gate instead, so the tail current starts at about twice its DC value after an OFF period (277 uA against 135 uA in the tool's tail run for the block, ``tail_kick_a`` in the record), which the prediction counts. A 1 pF MIM capacitor holds the Rref node (``sr``) against the kick of the input pair when the tail turns on. The rest of that kick decays with Rref's time constant of about 75 ns. In the gate drivers, the middle stage of the ground switch's chain has a starved pull-up, so the switch opens about 5 ns after ``on`` falls. Opened earlier, its gate charge pulled ``cathode`` below ``vss`` while the pass device still conducted, and the array current rose again before it fell. The tool's timing run puts that kick at -0.22 V on the bypass capacitor alone (``cathode_kick_v`` in the record).
 
 .. list-table::
    :header-rows: 1
@@ -189,16 +194,16 @@ Two parts guard the settling against kicks. The tail array's gate is fed from ``
      - 21 fingers, 2100 um
    * - tail
      - mirror units for the current that slews ``pg`` from ``vdd`` to its ON level in 0.2 ``-tsw``
-     - 22 units, 110 uA DC
+     - 27 units, 135 uA DC
    * - OTA
      - input pair W 10 um, L 1 um, loads at 3.75 uA/um with L 1 um, sinks at 7.5 uA/um with L 2 um, output mirrors 1 to 2
-     - loads 15 um, sinks 7 um
+     - loads 18 um, sinks 9 um
    * - compensation
      - the least MIM capacitor on ``pg`` for which the predicted overshoot is 5% or less, from 0.2 pF in steps of 0.05 pF
-     - 0.35 pF
+     - 0.40 pF
    * - pull-up of ``pg``
      - its on-resistance times the gate capacitance within 0.05 ``-tsw``
-     - 3 um
+     - 4 um
    * - cathode pull-up, anode pull-down
      - on-resistance times the node's capacitance within 0.25 and 0.1 ``-tsw``
      - 3 and 2 um
@@ -211,25 +216,142 @@ Prediction
 
 The command characterises single kit devices in ngspice, each run single-threaded in its own folder under build/runs: the pass device's current against its gate drop, the switches' on-resistance, the OTA's devices at their currents, the resistor and MIM units, and the array's forward drop, at ss, 0.9 ``-vdd``, -40 C and 125 C for the sizes and at the prediction corner (``-corner``, 27 C, ``-vdd``) for the figures. Two more runs time the gate drivers with their loads and switch the tail on alone, because the gate kick of the tail is too large to leave out.
 
-The ON current is the copy of Iref times Rref, less the OTA's input error, over Rsense. The copy's ratio comes from the reference's two units and mirror_copy simulated at the drain voltage of the Rref node. The loop settles where the OTA's two output currents balance with ``pg`` at its ON level, so the input error is their difference there over the pair's gm, and it holds the finite-gain error of the loop. The loop gain itself is the pair's gm over the output devices' conductance, times the pass device's degeneration gm Rsense/(1+gm Rsense). The settling figures come from a macromodel of the loop that the tool integrates in 2 ps steps: the OTA's two output paths behind their mirror lags, the pass device's own current table, the gate capacitance against the gate drop, the anode and cathode nodes with the array's junction law (from the unit record), the switches' delays from the timing run, and the cathode's kick when the ground switch opens. Settling is timed from the 50% point of ``on`` to the last exit from the band of 10% of ``-ion``, as the benches time it.
+The ON current is the copy of Iref times Rref, less the OTA's input error, over Rsense. The copy's ratio comes from the reference's two units and mirror_copy simulated at the drain voltage of the Rref node. The loop settles where the OTA's two output currents balance with ``pg`` at its ON level, so the input error is their difference there over the pair's gm, and it holds the finite-gain error of the loop. The loop gain itself is the pair's gm over the output devices' conductance, times the pass device's degeneration gm Rsense/(1+gm Rsense).
+
+The settling figures come from a macromodel of the loop that the tool integrates in 10 ps steps. Its parts are the following:
+
+- The OTA's output currents come from DC sweeps of whole OTAs in the characterisation run. Copies on the DC tail and on twice it have the Rref input at its level, the other input swept, and the output held at the gate's ON level and 0.1 V under ``-vdd``. The model reads the currents that the output sources and sinks at the input difference, between the two tails for the tail that flows and between the two levels for the gate's level. The sweeps hold the pair's large-signal law with its body effect, and the headroom of the loads and of the output devices.
+- The sourcing output follows one mirror lag, and the sinking output follows two mirrors in series with a lag each. The lags are the mirror nodes' capacitance over the diode devices' gm, shortened by sqrt(Itail/Itail,DC) because the mirrors carry the kicked tail. On the ON edge the output starts after a dead time, in which the kicked tail brings the sinking mirrors' gates from their OFF levels to the levels where they carry a hundredth of their current.
+- The pass device is its own current table at the anode's ON voltage. Its gate capacitance is interpolated between gate drops of 0, 0.7 and 1.4 V. The part to the source and bulk follows the sense node, and the gate-drain part follows the anode, each a step behind.
+- The sense node is solved in each step where the pass current through Rsense meets the table.
+- The ``pg`` pull-up is a saturating switch, and the anode pull-down is the switch's own drain sweep at full gate drive.
+- The anode and cathode nodes carry the array's junction law, with the unit record's ideality and the saturation current that gives the array's drop at ``-ion`` at the prediction's temperature. The junction and the ground path are stepped implicitly.
+- The switches act with the delays of the timing run, and the cathode gets its kick when the ground switch opens.
+
+Every capacitance comes from AC currents at 1 MHz in the characterisation run, not from the operating point's cgg and cdd, because those leave out the overlap capacitances. Settling is timed from the 50% point of ``on`` to the last exit from the band of 10% of ``-ion``, as the benches time it. Steps of 2 ps give the same ton and toff as 10 ps within 0.12% (test driver-4.5).
 
 The following is the output of ``make driver`` in the CI run of this commit::
 
       figure                    predicted  unit
-      ON current                   2.0007  mA
-      loop gain                      37.3  dB
-      unity-gain frequency          143.8  MHz
-      gate slew                      2.64  ns
-      OFF to ON                      4.39  ns
-      ON to OFF                      1.33  ns
+      ON current                   2.0024  mA
+      loop gain                      36.7  dB
+      unity-gain frequency          125.7  MHz
+      gate slew                      2.94  ns
+      OFF to ON                      4.61  ns
+      ON to OFF                      1.27  ns
       OFF reverse bias              3.300  V
       ground path, tt               1.027  ohm
       ground path, ss 125 C         1.563  ohm
       OFF supply current           10.000  uA
 
-The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance and the kicked tail current of the record, gives 2.60 ns (test driver-5.2). The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it. The command takes about 40 s, of which 15 s are ngspice.
+The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance at its ON level and the kicked tail current of the record, gives 2.68 ns (test driver-5.2). The macromodel's 2.94 ns is 10% slower, because the input pair does not steer the whole kicked tail and the sourcing output still sources part of it. The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it.
 
-On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), or two array records that could serve.
+The command prints its wall time and the part of it that its ngspice runs took. Two runs of ``make driver`` at this commit, with nothing else running on the machine, printed 21.28 s of 22.34 s and 24.36 s of 25.29 s, a ratio of 1.05 and 1.04. Before the mend the command spent as long again outside ngspice: the macromodel took 2 to 5 s a transient in 2 ps steps, with a bisection of the sense node in every step and a whole run for each compensation candidate, and the model files of the two thick-oxide MOS devices were parsed in full, about 1 s each, to find which files the decks include. The macromodel now takes about 0.3 s a transient, stops a candidate once it overshoots, and the files are found by a search for the subcircuit's name.
+
+On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), two array records that could serve, or a ``-keep`` other than 0 or 1.
+
+The prediction over ON currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make proof-sweep`` holds the prediction away from the block's own point. It sizes the driver at 0.5, 1.5, 2, 3 and 5 mA with ``-vdd 3.3 -tsw 20n``, each point in its own copy of the project under build/sweep. In each copy it tiles that driver's mirror arrays and runs the driver_proof bench on the generated netlist with ``signoff sim signoff/arm_bias.toml driver_proof --schematic --corner tt``. The points run in parallel on all cores, each ngspice run single-threaded. checks/proof_sweep.tcl then prints one line a point with the errors against the prediction of the ON current, both edges, the loop gain and the unity-gain frequency, and the number of points that hold ion, ton and toff within the 20% of the rows driver_ion, driver_ton and driver_toff. The sweep fails when fewer than four points hold, when a point's figures cannot be read, or when a point misses and is not listed in tests/misses as ``proof_sweep-CURRENT`` with its figure. CI runs it after the sign-off. Other points are set with ``make proof-sweep SWEEP="1m 4m" VDD=3.0 TSW=10n``.
+
+.. list-table:: Errors against the prediction at tt, ``-vdd 3.3 -tsw 20n``, before the mend (the same steps on the tree of commit a30871d) and after it (``make proof-sweep`` in the CI run of this commit), in %
+   :header-rows: 1
+
+   * - ON current
+     - ion
+     - ton
+     - toff
+     - loop gain
+     - unity-gain frequency
+   * - 0.5 mA
+     - 0.34, 0.26
+     - 2.39, 6.38
+     - 31.05, 0.45
+     - 4.73, 1.71
+     - 13.94, 17.84
+   * - 1.5 mA
+     - 0.35, 0.25
+     - 0.96, 6.62
+     - 18.34, 2.34
+     - 5.69, 0.00
+     - 19.02, 9.50
+   * - 2 mA
+     - 0.34, 0.14
+     - 0.21, 6.93
+     - 12.09, 1.73
+     - 4.29, 0.41
+     - 21.34, 9.33
+   * - 3 mA
+     - 0.27, 0.07
+     - 2.15, 6.74
+     - 3.76, 1.93
+     - 4.22, 0.96
+     - 25.28, 9.10
+   * - 5 mA
+     - 0.19, 0.06
+     - 2.36, 5.26
+     - 1.14, 3.94
+     - 4.46, 1.47
+     - 29.13, 8.59
+
+Before the mend, four of the five points held ion, ton and toff within 20%, and the 0.5 mA point missed toff by 31%. After it, all five hold, and the prediction of the ON edge is 5 to 7% slow at every point. The unity-gain frequency is the weakest figure at 0.5 mA, where the compensation is the least, 0.2 pF, and the prediction is 18% high.
+
+The same command at other points of this commit, each set in a copy of its own, gave the largest errors below. Every point held ion, ton and toff within 20%.
+
+.. list-table:: Largest errors of ``make proof-sweep`` at other points, in %
+   :header-rows: 1
+
+   * - points
+     - ion
+     - ton
+     - toff
+     - loop gain
+     - unity-gain frequency
+   * - ``SWEEP="1m 4m 8m"``
+     - 0.28
+     - 6.11
+     - 6.22
+     - 1.94
+     - 10.92
+   * - ``SWEEP="0.5m 2m 5m" TSW=10n``
+     - 0.27
+     - 4.21
+     - 4.91
+     - 1.56
+     - 25.36
+   * - ``SWEEP="0.5m 2m 5m" TSW=40n``
+     - 0.32
+     - 7.36
+     - 6.10
+     - 37.11
+     - 12.09
+   * - ``SWEEP="0.5m 2m 5m" VDD=3.0``
+     - 0.25
+     - 14.89
+     - 10.99
+     - 3.09
+     - 17.48
+   * - ``SWEEP="0.5m 2m 5m" VDD=3.6``
+     - 0.23
+     - 8.80
+     - 2.32
+     - 3.42
+     - 16.45
+
+Two figures outside the rows stay weak, and their causes were not looked for. The loop gain is predicted 37% low at 0.5 mA with ``-tsw 40n``, where the OTA runs on 8 tail units (20 uA a side), and the unity-gain frequency is 25% off at 0.5 mA with ``-tsw 10n``. The ON edge at 3.0 V and 5 mA is the closest of the three rows to its bar, 14.9%.
+
+Before the mend the errors grew away from the block's point. Comparing the macromodel's waveforms of ``pg``, the sense node, the anode and the cathode with those of the bench at each point showed these causes:
+
+- The gate capacitance was taken from the operating point's cgg, which leaves out the overlap capacitances. An 80 um pass finger at its ON bias has a cgg of 67 fF, and 101 fF from the AC current of its gate at 10 MHz. The missing part grows with the pass device, so the unity-gain frequency was predicted 14% high at 0.5 mA and 29% high at 5 mA. The output devices' drain capacitance was also counted at one mirror width instead of two.
+- The OFF edge at low currents was predicted fast. The anode pull-down was a linear resistor at its 50 mV on-resistance, but near the anode's 0.8 V it sinks less, and at 0.5 mA its current is of the order of the ON current. The model drained the anode, and with it the diode current, 0.2 ns early. The junction's saturation current was also the unit record's at 30 C, which put the model's anode 16 mV below the bench's at 27 C.
+- The gate's ON level was taken from a pass table at 0.6 V across the device, the sizing headroom, while the ON anode sits 1.7 V below the sense node. This put ``pg`` about 40 mV low. The source part of the gate capacitance follows the sense node when the device conducts, which slowed the model's gate in the OFF edge.
+- The ON edge's slew came from a linear input pair with the DC gm, clipped at the tail, and the output devices were taken as ideal current sources. In the bench the pair does not steer the whole kicked tail: at 3.0 V and 2 mA, the load diode's drop pins the pair's drain, and with it the tail node, so the Rref side kept 95 of 505 uA while ``pg`` slewed (a probe of the bench's OTA currents). Near ``vdd`` the sourcing output device has no headroom and sources little. Intermediate models showed how much this matters. A square-law pair predicted the ON edge 19 to 20% fast at 3.0 V, and the DC sweeps at the ON level alone predicted it 8 to 14% slow at 3.3 V.
+- The mirrors were timed at the DC tail current while they carry the kicked one, so the model rang more than the bench. Before the lags were shortened, the tool chose 0.8 pF of compensation at 2 mA for a predicted overshoot of 4.5%, where the bench overshot 2%.
+- The OTA's output conductance puts a pole near 2 MHz, far below the unity-gain frequency. It sets the loop gain, which was within 6%, but it moves neither edge, so the transient leaves it out.
+- The ground switch opens about 5 ns after ``on`` falls, after the ON to OFF edge has settled, so its turn-off does not enter the proof bench's toff. Its kick on the cathode is kept in the model.
+
+The mended model is the one described under Prediction. The sizes that it gives for the block changed too: the compensation grew from 0.35 to 0.40 pF and the tail from 22 to 27 units. In the switching waveform of the sweep's 2 mA point (build/sweep/2m), the ON current overshoots its final value by 1.8%. The same point on the tree of commit a30871d overshot by 6.8%, beyond the 5% that the compensation rule allows, because that model predicted less overshoot than the bench showed.
 
 The driver layout
 ~~~~~~~~~~~~~~~~~
@@ -248,13 +370,13 @@ The groups are stacked on the left with their right edges in line. A channel of 
      - size
    * - drv_ground
      - the ground switch, 105 fingers of 20 um in 4 rows
-     - 24.3 x 114.2 um
+     - 25.1 x 114.2 um
    * - drv_pass
      - the pass device, 12 fingers of 20 um
-     - 12.6 x 30.5 um
+     - 13.0 x 30.5 um
    * - drv_nmos, drv_pmos
      - the OTA, the tail switch, the pull-up of ``pg`` and the anode and cathode switches
-     - 23.3 x 22.5 and 22.4 x 20.9 um
+     - 23.3 x 22.5 and 23.7 x 19.9 um
    * - drv_gates_nmos, drv_gates_pmos
      - the gate drivers
      - 28.7 x 20.2 and 39.8 x 21.7 um
@@ -265,14 +387,14 @@ The groups are stacked on the left with their right edges in line. A channel of 
      - the tail's res_xhigh_po, 17 segments of 7.98 um (135.66 um against 135.59 um)
      - 15.7 x 16.5 um
    * - drv_cap_sr, drv_cap_pg
-     - the hold and compensation MIM capacitors (cap_mim_m3_1, 22.03 and 13.03 um square)
+     - the hold and compensation MIM capacitors (cap_mim_m3_1, 22.03 and 13.93 um square)
      -
    * - mirror_copy, mirror_array
      - the arrays of mirror units from ``ragbias tile``
      -
    * - driver
      - all of the above and the channel
-     - 167.2 x 249.0 um
+     - 179.6 x 248.0 um
 
 Rsense and Rref are built from one unit, so their ratio holds over the resistor corners. The Rsense units sit in slots 1, 4, 7 and so on up to 28 of the 30, mirrored about the row's centre, so both resistors share the row's gradients. The top ends of every Rsense unit and of Rref's first unit join at one ``vdd`` tap in the middle of the row, so the 2 mA of Rsense flows in no wire that Rref's end shares, and no wiring drop of it lands in the sensed voltage. The straps of Rsense are 2.5 um wide.
 
@@ -292,20 +414,20 @@ bench/driver_proof.tcl simulates the generated driver under signoff's models wit
      - ss_rlow, 3.0 V, 125 C
      - ff_rhigh, 3.6 V, -40 C
    * - ON current
-     - 2.0075 mA
-     - 0.34%
-     - 1.9994 mA
-     - 2.0105 mA
+     - 2.0051 mA
+     - 0.14%
+     - 1.9938 mA
+     - 2.0098 mA
    * - OFF to ON
-     - 4.40 ns
-     - 0.21%
-     - 6.91 ns
-     - 3.97 ns
+     - 4.29 ns
+     - 6.9%
+     - 6.73 ns
+     - 3.15 ns
    * - ON to OFF
-     - 1.49 ns
-     - 12.1%
-     - 2.82 ns
-     - 0.84 ns
+     - 1.30 ns
+     - 1.7%
+     - 2.43 ns
+     - 0.75 ns
    * - OFF supply current of the driver
      - 10.03 uA
      - 0.32%
@@ -322,24 +444,24 @@ bench/driver_proof.tcl simulates the generated driver under signoff's models wit
      - 1.542 ohm
      - 0.756 ohm
    * - loop gain
-     - 37.7 dB
-     - 4.3%
-     - 33.0 dB
-     - 41.0 dB
+     - 36.7 dB
+     - 0.41%
+     - 32.0 dB
+     - 40.0 dB
    * - unity-gain frequency
-     - 113.1 MHz
-     - 21.3%
-     - 75.4 MHz
-     - 158.7 MHz
+     - 114.0 MHz
+     - 9.3%
+     - 75.8 MHz
+     - 160.3 MHz
    * - switching run
-     - 7.3 s
+     - 13.7 s
      -
-     - 7.6 s
-     - 7.3 s
+     - 10.8 s
+     - 11.7 s
 
-The unity-gain frequency is the prediction's weakest figure: the tool's gate capacitance leaves out the junctions of the output devices and the MIM capacitor's bottom plate, so it predicts 21% high. On the schematic the first three errors lie within the 20% of the rows driver_ion, driver_ton and driver_toff. Sign-off now holds the rows to the extracted driver, where the two edges miss, because the prediction holds no layout capacitance. The block guide records the figures and the attempts.
+The unity-gain frequency is the prediction's weakest figure, 9.3% high at the block's point. On the schematic the first three errors lie within the 20% of the rows driver_ion, driver_ton and driver_toff. Sign-off holds the rows to the extracted driver, where the two edges miss, because the prediction holds no wiring capacitance. The block guide records the figures and the attempts. The switching runs above were timed while other simulations shared the cores.
 
-The ON current's spread is 0.932% sigma over the mean in the 30 samples of driver_mc, so the driver takes 2.8% of the block's 10% at 3 sigma, within its 4% share. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
+The ON current's spread is 0.861% sigma over the mean in the 30 samples of driver_mc on the schematic (``signoff sim signoff/arm_bias.toml driver_mc --schematic --corner tt --samples 30`` at this commit), so the driver takes 2.6% of the block's 10% at 3 sigma, within its 4% share. The sign-off run gives 1.25% sigma on the extracted driver, 3.7% at 3 sigma. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
 
 The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. The block's own switch bench, which holds OFF for 1 us and ON for 1 us, takes about 46 s a run, and the block guide gives the CI time that its benches set.
 

@@ -79,6 +79,7 @@ foreach {name arguments message} {
     3.6 {-ion 2m -vdd 3.3 -tsw 20n -device nokit} {ragbias: driver size: no array record of nokit at corner tt in build/records (run ragbias arm size first)}
     3.7 {-ion 2m -vdd 3.3 -tsw 20n -corner ff} {ragbias: driver size: no array record at corner ff in build/records (run ragbias arm size first)}
     3.8 {-ion 2m -vdd 3.3 -tsw 20n -slew 1} {ragbias: driver size: unknown option -slew (known: -ion -vdd -tsw -iref -cells -device -corner -name -keep)}
+    3.11 {-ion 2m -vdd 3.3 -tsw 20n -keep yes} {ragbias: driver size: -keep must be 0 or 1, not 'yes'}
 } {
     test driver-$name "driver size refuses $arguments" -body {
         ragbias_run [driver_project [list $pd2nw]] [concat {driver size} $arguments]
@@ -108,6 +109,46 @@ test driver-4.2 {the drop for a current inverts the table, in both directions of
     list [format %.4f [ragbias::driver::pass_drop $table 2.5e-5]] [format %.4f [ragbias::driver::pass_drop $table 5e-7]] \
         [ragbias::driver::pass_drop $table 1e-4]
 } -result {1.2500 0.2500 {}}
+
+# Gate capacitance between the drops of its table
+test driver-4.3 {the gate capacitance interpolates between 0, 0.7 and 1.4 V and holds its ends} -body {
+    lmap drop {-0.1 0.35 0.7 1.05 2.0} {format %.4g [ragbias::driver::gate_capacitance {3e-13 2e-13 4e-13} $drop]}
+} -result {3e-13 2.5e-13 2e-13 3e-13 4e-13}
+
+# Macromodels of the block's driver, kept by driver size -keep 1
+source [file join $root lib ragbias wave.tcl]
+proc kept_model {edge} {
+    global root
+    set handle [open [file join $root tests cases driver model_2m.txt]]
+    set text [join [lsearch -all -inline -not -glob [split [read $handle] \n] #*] \n]
+    close $handle
+    set model [dict get $text $edge]
+    dict unset model ceiling
+    return $model
+}
+
+test driver-4.4 {a ceiling under the peak stops the ON run with no settling time, and one above it changes nothing} -body {
+    set model [kept_model on]
+    lassign [ragbias::driver::settling $model on] ton peak
+    dict set model ceiling [expr {0.99 * $peak}]
+    lassign [ragbias::driver::settling $model on] stopped
+    dict set model ceiling [expr {1.01 * $peak}]
+    lassign [ragbias::driver::settling $model on] held
+    list $stopped [expr {$held == $ton}] [expr {$peak > [dict get $model ion]}]
+} -result {{} 1 1}
+
+# Second simulation of the integration: 2 ps steps against the 10 ps the tool takes
+test driver-4.5 {steps of 2 ps and 10 ps give both edges within 0.5%} -body {
+    set result {}
+    foreach edge {on off} {
+        set model [kept_model $edge]
+        set coarse [lindex [ragbias::driver::settling $model $edge] 0]
+        dict set model step 2e-12
+        set fine [lindex [ragbias::driver::settling $model $edge] 0]
+        lappend result [near $coarse $fine 0.005]
+    }
+    set result
+} -result {1 1}
 
 # Hand calculations on the block's own prediction, which make driver writes
 set prediction_path [file join $root build records driver.json]

@@ -135,7 +135,7 @@ proc ragbias::arm::leaf_device {path} {
 proc ragbias::arm::main {arguments} {
     set command "arm size"
     set settings [ragbias::record::settings]
-    set options [ragbias::options $command $arguments [dict create cells "" unit "" device [dict get $settings device] corner [dict get $settings corner]]]
+    set options [ragbias::options $command $arguments $settings]
     set cells [ragbias::positive_integer $command -cells [dict get $options cells]]
     lassign [ragbias::unit::size $command [dict get $options unit]] width length
     set unit [ragbias::unit::tag $width $length]

@@ -4,6 +4,7 @@ namespace eval ragbias::card {
     variable serial 0
     variable values
     variable devices
+    variable holders
     array set values {}
     array set devices {}
 
@@ -588,20 +589,24 @@ proc ragbias::card::evaluate {kit expression {locals {}}} {
     return [Calculate $kit [dict create text $expression expression $text names $names] $bound {}]
 }
 
-# Find a subcircuit in one file
-proc ragbias::card::FindSubckt {kit relative name} {
-    set text [Slurp [file join [dict get $kit folder] $relative]]
+# Offset of the line that opens a subcircuit, or -1
+proc ragbias::card::SubcktStart {text name} {
 
     # Look for the name first, since a regexp anchored at every line is slow on the FET models
-    set start -1
     foreach hit [regexp -all -inline -indices -- "$name\\s" $text] {
         set begin [expr {[string last \n $text [lindex $hit 0]] + 1}]
         set line [string range $text $begin [lindex $hit 1]]
         if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s$" $line]} {
-            set start $begin
-            break
+            return $begin
         }
     }
+    return -1
+}
+
+# Find a subcircuit in one file
+proc ragbias::card::FindSubckt {kit relative name} {
+    set text [Slurp [file join [dict get $kit folder] $relative]]
+    set start [SubcktStart $text $name]
     if {$start < 0} {
         return ""
     }
@@ -657,26 +662,29 @@ proc ragbias::card::Subckt {relative first text} {
     return $result
 }
 
-# Find and parse a device's subcircuit once
-proc ragbias::card::Device {kit device} {
-    variable devices
+# Model files that can hold a device, the smaller first, so the FET models are read only for a device kept there
+proc ragbias::card::Candidates {kit} {
+    set candidates {}
+    foreach include [dict get $kit section] {
+        if {[dict get $include role] in {models resistors global}} {
+            lappend candidates [list [file size [dict get $include path]] [dict get $include relative]]
+        }
+    }
+    return [lmap candidate [lsort -integer -index 0 $candidates] {lindex $candidate 1}]
+}
+
+# Model file that holds a device's subcircuit, found without parsing it
+proc ragbias::card::Holder {kit device} {
+    variable holders
     set key [dict get $kit serial],$device
-    if {[info exists devices($key)]} {
-        return $devices($key)
+    if {[info exists holders($key)]} {
+        return $holders($key)
     }
     set found ""
     if {[regexp {^[a-z0-9_]+$} $device]} {
-
-        # Search the smaller model files first, so the FET models are read only for a device kept there
-        set candidates {}
-        foreach include [dict get $kit section] {
-            if {[dict get $include role] in {models resistors global}} {
-                lappend candidates [list [file size [dict get $include path]] [dict get $include relative]]
-            }
-        }
-        foreach candidate [lsort -integer -index 0 $candidates] {
-            set found [FindSubckt $kit [lindex $candidate 1] $device]
-            if {$found ne ""} {
+        foreach relative [Candidates $kit] {
+            if {[SubcktStart [Slurp [file join [dict get $kit folder] $relative]] $device] >= 0} {
+                set found $relative
                 break
             }
         }
@@ -684,8 +692,18 @@ proc ragbias::card::Device {kit device} {
     if {$found eq ""} {
         ragbias::fail "unknown device $device (no such diode subcircuit in the [dict get $kit corner] section of the kit's library)"
     }
-    set devices($key) $found
+    set holders($key) $found
     return $found
+}
+
+# Find and parse a device's subcircuit once
+proc ragbias::card::Device {kit device} {
+    variable devices
+    set key [dict get $kit serial],$device
+    if {![info exists devices($key)]} {
+        set devices($key) [FindSubckt $kit [Holder $kit $device] $device]
+    }
+    return $devices($key)
 }
 
 proc ragbias::card::Temperature {value} {
@@ -835,7 +853,7 @@ proc ragbias::card::diode {kit device area perimeter {temperature ""}} {
 
 # Lines of a minimal deck for one device
 proc ragbias::card::includes {kit device} {
-    set file [dict get [Device $kit $device] file]
+    set file [Holder $kit $device]
     set lines {}
     foreach step [dict get $kit section] {
         set role [dict get $step role]

@@ -118,7 +118,7 @@ proc ragbias::diode::main {arguments} {
     variable frequency
     set command "diode extract"
     set settings [ragbias::record::settings]
-    set options [ragbias::options $command $arguments [dict create device "" unit "" corner [dict get $settings corner] vr 3.3 temp "" keep 0]]
+    set options [ragbias::options $command $arguments $settings]
     set device [dict get $options device]
     if {$device eq ""} {
         ragbias::fail "$command: -device D is required"

@@ -150,6 +150,7 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     variable pair
     variable load_length
     variable sink_length
+    variable mirror_gain
     lassign $pair pair_width pair_length
     set ion [dict get $sizes ion]
     set lines [concat [list "* ragbias driver size: devices at $temp C"] $includes [list ".temp $temp" ".option klu"]]
@@ -159,13 +160,19 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     lappend lines "Xpass pdrain pgate psource psource $pfet w=10 l=$pass_length"
     lappend lines "Vsop opsource 0 [dict get $sizes source]" "Vdop opdrain 0 [dict get $sizes drain]"
     foreach drop {0 0.7 1.4} tag {0 1 2} {
-        lappend lines "Vgop$tag opgate$tag 0 [expr {[dict get $sizes source] - $drop}]"
+        set level [expr {[dict get $sizes source] - $drop}]
+        lappend lines "Vgop$tag opgate$tag 0 dc $level ac 1"
         lappend lines "Xpassop$tag opdrain opgate$tag opsource opsource $pfet w=10 l=$pass_length"
+
+        # Copy with its drain driven, for the gate-drain capacitance
+        lappend lines "Vggd$tag gdgate$tag 0 $level" "Vdgd$tag gddrain$tag 0 dc [dict get $sizes drain] ac 1"
+        lappend lines "Xpassgd$tag gddrain$tag gdgate$tag opsource opsource $pfet w=10 l=$pass_length"
     }
 
-    # Ground switch of 10 um at a small drop, gate at the low supply
+    # Ground switch of 10 um at a small drop, gate at the low supply, and a copy swept in drain
     lappend lines "Vgnd gdrain 0 0.05" "Vgon ggate 0 [dict get $sizes low]"
     lappend lines "Xgnd gdrain ggate 0 0 $nfet w=10 l=$switch_length"
+    lappend lines "Vswitch sdrain 0 0" "Xswitch sdrain ggate 0 0 $nfet w=10 l=$switch_length"
 
     # PMOS switch of 10 um fully on, at a small drop
     lappend lines "Vpu pudrain 0 [expr {[dict get $sizes low] - 0.05}]" "Vpus pusource 0 [dict get $sizes low]"
@@ -194,18 +201,48 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     lappend lines "Xpair npair npair 0 0 $nfet w=$pair_width l=$pair_length"
     lappend lines "Iload pload 0 $half"
     lappend lines "Xload pload pload vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
-    lappend lines "Vout5 out5 0 [dict get $sizes gate]"
+    lappend lines "Vout5 out5 0 dc [dict get $sizes gate] ac 1"
     lappend lines "Xout5 out5 pload vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
     lappend lines "Isink vdd nsink $half"
     lappend lines "Xsink nsink nsink 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
-    lappend lines "Vout8 out8 0 [dict get $sizes gate]"
+    lappend lines "Vout8 out8 0 dc [dict get $sizes gate] ac 1"
     lappend lines "Xout8 out8 nsink 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+
+    # Load and sink at a hundredth of their current, for the gate levels where the mirrors start to conduct
+    set trickle [expr {$half / 100}]
+    lappend lines "Iloadthr lthr 0 $trickle" "Xloadthr lthr lthr vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+    lappend lines "Isinkthr vdd sthr $trickle" "Xsinkthr sthr sthr 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+
+    # Gate copies of a load and a sink at their diode voltages, for their gate capacitance with overlaps
+    lappend lines "Eload lbias 0 pload 0 1" "Vlgate lgate lbias dc 0 ac 1"
+    lappend lines "Xlgate lbias lgate vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+    lappend lines "Esink sbias 0 nsink 0 1" "Vsgate sgate sbias dc 0 ac 1"
+    lappend lines "Xsgate sbias sgate 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
 
     # Sinking path as the OTA has it, from the load's gate through a mirror of its own
     lappend lines "Xpath6 path6 pload vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
     lappend lines "Xpath7 path6 path6 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
     lappend lines "Vpath8 path8 0 [dict get $sizes gate]"
     lappend lines "Xpath8 path8 path6 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+
+    # Whole OTAs on the DC tail and on twice it, the Rref input at its level and the output held at
+    # the gate's ON level or near vdd, for the currents that the output sources and sinks
+    set reference [dict get $sizes source]
+    lappend lines "Vota1 otaout1 0 [dict get $sizes gate]" "Vota2 otaout2 0 [expr {$vdd - 0.1}]" "Votaref otaref 0 $reference" "Votain otain 0 $reference"
+    foreach tag {1 2 3 4} scale {1 2 1 2} level {1 1 2 2} {
+        set node ota$tag
+        lappend lines "Itail$tag ${node}t 0 [expr {2 * $scale * $half}]"
+        lappend lines "XA1$tag ${node}d1 otain ${node}t 0 $nfet w=$pair_width l=$pair_length"
+        lappend lines "XA2$tag ${node}d2 otaref ${node}t 0 $nfet w=$pair_width l=$pair_length"
+        lappend lines "XA3$tag ${node}d1 ${node}d1 vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+        lappend lines "XA4$tag ${node}d2 ${node}d2 vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+        lappend lines "XA5$tag ${node}s ${node}d2 vdd vdd $pfet w=[expr {[dict get $sizes load_width] * $mirror_gain}] l=$load_length"
+        lappend lines "Vsource$tag ${node}s otaout$level 0"
+        lappend lines "XA6$tag ${node}d6 ${node}d1 vdd vdd $pfet w=[dict get $sizes load_width] l=$load_length"
+        lappend lines "XA7$tag ${node}d6 ${node}d6 0 0 $nfet w=[dict get $sizes sink_width] l=$sink_length"
+        lappend lines "XA8$tag ${node}k ${node}d6 0 0 $nfet w=[expr {[dict get $sizes sink_width] * $mirror_gain}] l=$sink_length"
+        lappend lines "Vsink$tag otaout$level ${node}k 0"
+    }
 
     # Copy of Iref into the reference resistor's node, from the reference's units
     lappend lines {*}[split [string trim [dict get $sizes unit]] \n]
@@ -221,21 +258,15 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     set probes {
         pair_gm   @m.xpair.msky130_fd_pr__nfet_g5v0d10v5[gm]
         load_gm   @m.xload.msky130_fd_pr__pfet_g5v0d10v5[gm]
-        load_cgg  @m.xload.msky130_fd_pr__pfet_g5v0d10v5[cgg]
         out5_gds  @m.xout5.msky130_fd_pr__pfet_g5v0d10v5[gds]
-        out5_cdd  @m.xout5.msky130_fd_pr__pfet_g5v0d10v5[cdd]
         sink_gm   @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[gm]
-        sink_cgg  @m.xsink.msky130_fd_pr__nfet_g5v0d10v5[cgg]
         out8_gds  @m.xout8.msky130_fd_pr__nfet_g5v0d10v5[gds]
-        out8_cdd  @m.xout8.msky130_fd_pr__nfet_g5v0d10v5[cdd]
         out5_id   @m.xout5.msky130_fd_pr__pfet_g5v0d10v5[id]
         path8_id  @m.xpath8.msky130_fd_pr__nfet_g5v0d10v5[id]
         copy_i    i(Vcopy)
-        pass_cgg0 @m.xpassop0.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-        pass_cgg1 @m.xpassop1.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-        pass_cgg  @m.xpassop2.msky130_fd_pr__pfet_g5v0d10v5[cgg]
-        pass_cdd  @m.xpassop2.msky130_fd_pr__pfet_g5v0d10v5[cdd]
         load_vsg  v(pload)
+        load_vth  v(lthr)
+        sink_vth  v(sthr)
         pair_vgs  v(npair)
         sink_vgs  v(nsink)
         gnd_id    @m.xgnd.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -252,8 +283,16 @@ proc ragbias::driver::device_deck {includes temp vdd array sizes} {
     foreach {name probe} $probes {
         lappend lines "echo \"figure: $name \$&$probe\""
     }
+    # Capacitances from the AC currents at 1 MHz, because the operating point's cgg and cdd
+    # leave out the overlap and junction capacitances
     lappend lines "ac lin 1 1e6 1e6" "let capacitance = abs(i(Vcap)) / (2 * pi * 1e6)" "echo \"figure: cap_f \$&capacitance\""
+    foreach {name source} {pass_c0 Vgop0 pass_c1 Vgop1 pass_c2 Vgop2 pass_cgd0 Vggd0 pass_cgd1 Vggd1 pass_cgd2 Vggd2
+            pass_drain Vdgd2 out5_cap Vout5 out8_cap Vout8 load_cap Vlgate sink_cap Vsgate} {
+        lappend lines "let $name = abs(imag(i($source))) / (2 * pi * 1e6)" "echo \"figure: $name \$&$name\""
+    }
     lappend lines "dc Vgate 0 $vdd 0.01" "let current = -i(Vsource)" "wrdata pass.txt current"
+    lappend lines "dc Vswitch 0 $vdd 0.01" "let switched = -i(Vswitch)" "wrdata switch.txt switched"
+    lappend lines "dc Votain [expr {$reference - 1.5}] $vdd 0.01" "wrdata ota.txt i(Vsource1) i(Vsink1) i(Vsource2) i(Vsink2) i(Vsource3) i(Vsink3) i(Vsource4) i(Vsink4)"
     return [concat $lines [ragbias::spice::finish]]
 }
 
@@ -277,15 +316,27 @@ proc ragbias::driver::echoed {command folder name} {
 proc ragbias::driver::devices {command folder kit device temp vdd array sizes} {
     set name devices
     set lines [device_deck [includes $kit $device] $temp $vdd $array $sizes]
-    ragbias::spice::run $command $folder $name $lines {pass.txt}
+    ragbias::spice::run $command $folder $name $lines {pass.txt switch.txt ota.txt}
     set figures [echoed $command $folder $name]
-    foreach key {pass_cgg0 pass_cgg1 pass_cgg pass_cdd load_vsg pair_vgs sink_vgs pair_gm load_gm load_cgg out5_gds out5_cdd sink_gm sink_cgg out8_gds out8_cdd out5_id path8_id copy_i gnd_id pu_id pu_sat array_v r1_i r2_i x1_i x2_i cap_f} {
+    foreach key {load_vsg load_vth sink_vth pair_vgs sink_vgs pair_gm load_gm out5_gds sink_gm out8_gds out5_id path8_id copy_i gnd_id pu_id pu_sat
+            array_v r1_i r2_i x1_i x2_i cap_f pass_c0 pass_c1 pass_c2 pass_cgd0 pass_cgd1 pass_cgd2 pass_drain out5_cap out8_cap load_cap sink_cap} {
         if {![dict exists $figures $key]} {
             ragbias::fail "$command: the device run in $folder gave no $key"
         }
     }
     set rows [ragbias::spice::table $command [file join $folder pass.txt] 2]
     dict set figures pass_table [even_table [lmap row $rows {list [expr {[dict get $sizes source] - [lindex $row 0]}] [expr {[lindex $row 1] / 10.0}]}]]
+    set rows [ragbias::spice::table $command [file join $folder switch.txt] 2]
+    dict set figures switch_table [even_table [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] / 10.0}]}]]
+
+    # OTA output currents against the input difference, in columns of the two tails
+    set rows [ragbias::spice::table $command [file join $folder ota.txt] 9]
+    set columns {}
+    foreach column {1 2 3 4 5 6 7 8} {
+        lappend columns [lindex [even_table [lmap row $rows {list [expr {[lindex $row 0] - [dict get $sizes source]}] [lindex $row $column]}]] 2]
+    }
+    lassign [even_table [lmap row $rows {list [expr {[lindex $row 0] - [dict get $sizes source]}] 0}]] first spacing
+    dict set figures ota_table [list $first $spacing {*}$columns]
     return $figures
 }
 
@@ -302,6 +353,16 @@ proc ragbias::driver::pass_current {table vsg} {
     }
     set low [lindex $values $index]
     return [expr {$low + ([lindex $values [expr {$index + 1}]] - $low) * ($position - $index)}]
+}
+
+# Pass gate capacitance at a gate-source drop, between the drops of 0, 0.7 and 1.4 V
+proc ragbias::driver::gate_capacitance {caps drop} {
+    lassign $caps c0 c1 c2
+    set drop [expr {min(1.4, max(0.0, $drop))}]
+    if {$drop < 0.7} {
+        return [expr {$c0 + ($c1 - $c0) * $drop / 0.7}]
+    }
+    return [expr {$c1 + ($c2 - $c1) * ($drop - 0.7) / 0.7}]
 }
 
 # Even table of current per um against gate-source drop
@@ -564,104 +625,220 @@ proc ragbias::driver::tail_deck {includes temp vdd unit sizes} {
     return [concat $lines [ragbias::spice::finish]]
 }
 
-# Macromodel of the loop: a slew-limited OTA behind a mirror lag, the pass device's own table,
-# the sense resistor, the anode and cathode nodes and the array's junction law
+# Macromodel of the loop: the OTA's simulated output currents behind mirror lags, the pass
+# device's own table and gate capacitances, the sense resistor, the switches, and the anode and
+# cathode nodes with the array's junction law
 proc ragbias::driver::loop_transient {model} {
-    set d $model
-    set vdd [dict get $d vdd]
-    set table [dict get $d pass_table]
-    set step 2e-12
-    set span [dict get $d span]
-    set vt [expr {[dict get $d ideality] * 1.380649e-23 * ([dict get $d temp] + 273.15) / 1.602176634e-19}]
-    set saturation [dict get $d saturation]
-    set vb [expr {$vdd - [dict get $d vr]}]
+    foreach key {vdd temp vr ion pass_table pass_width rsense tail mirror_gain source_lag mirror_lag sink_lag
+            tail_dc ota_table pullup_res pullup_current ideality saturation cells anode_cap cathode_cap rgnd cathode_res
+            switch_table pulldown_width gate_on gate_fixed gate_caps gate_drain_caps cathode_kick dead
+            span en_delay gsw_delay pd_delay edge} {
+        set $key [dict get $model $key]
+    }
+    set ceiling [expr {[dict exists $model ceiling] ? [dict get $model ceiling] : Inf}]
+    set step [expr {[dict exists $model step] ? [dict get $model step] : 10e-12}]
+    set vt [expr {$ideality * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set vb [expr {$vdd - $vr}]
+    set on [expr {$edge eq "on"}]
+    lassign $pass_table first spacing currents
+    set last [expr {[llength $currents] - 1}]
+    lassign $switch_table switch_first switch_spacing switch_currents
+    set switch_last [expr {[llength $switch_currents] - 1}]
+    lassign $gate_caps c0 c1 c2
+    lassign $gate_drain_caps d0 d1 d2
+    set wide [expr {$rsense * $pass_width}]
+
+    # Output currents of the OTA at this tail, between those simulated on the DC tail and on twice it,
+    # with the output at the gate's ON level and near vdd
+    lassign $ota_table ota_first ota_spacing single_source single_sink double_source double_sink high_single_source high_single_sink high_double_source high_double_sink
+    set kick [expr {$tail / $tail_dc - 1}]
+    set source_currents [lmap one $single_source two $double_source {expr {$one + ($two - $one) * $kick}}]
+    set sink_currents [lmap one $single_sink two $double_sink {expr {($one + ($two - $one) * $kick) / $mirror_gain}}]
+    set high_source_currents [lmap one $high_single_source two $high_double_source {expr {$one + ($two - $one) * $kick}}]
+    set high_sink_currents [lmap one $high_single_sink two $high_double_sink {expr {($one + ($two - $one) * $kick) / $mirror_gain}}]
+    set ota_last [expr {[llength $source_currents] - 1}]
+    set level_span [expr {$vdd - 0.1 - $gate_on}]
+
+    # Shorten the mirror lags as the mirrors' gm rises with the kicked tail current, square-law
+    set faster [expr {sqrt($tail / $tail_dc)}]
+    set source_share [expr {1 - exp(-$step * $faster / $source_lag)}]
+    set mirror_share [expr {1 - exp(-$step * $faster / $mirror_lag)}]
+    set sink_share [expr {1 - exp(-$step * $faster / $sink_lag)}]
+    set leak [expr {$cells * $saturation}]
 
     # Start in the mode before the edge
-    if {[dict get $d edge] eq "on"} {
+    if {$on} {
         set sourced 0.0
+        set mirrored 0.0
         set sunk 0.0
         set pg $vdd
         set va 0.0
         set vc $vdd
     } else {
-        set pg [dict get $d gate_on]
-        set sourced [expr {[dict get $d mirror_gain] * [dict get $d tail] / 2}]
-        set sunk $sourced
-        set vc [expr {[dict get $d ion] * [dict get $d rgnd]}]
-        set va [expr {$vc + $vt * log([dict get $d ion] / ([dict get $d cells] * $saturation) + 1)}]
+        set pg $gate_on
+        set balance [expr {int(round(-$ota_first / $ota_spacing))}]
+        set sourced [lindex $source_currents $balance]
+        set mirrored [lindex $sink_currents $balance]
+        set sunk [expr {$mirror_gain * $mirrored}]
+        set vc [expr {$ion * $rgnd}]
+        set va [expr {$vc + $vt * log($ion / $leak + 1)}]
     }
-    set was_grounded [expr {[dict get $d edge] ne "on"}]
+    set was_grounded [expr {!$on}]
+    set sense $vdd
+    set sense_change 0.0
+    set anode_change 0.0
     set quarter ""
     set reached ""
+    set aborted 0
     set times {}
-    set currents {}
-    for {set time 0.0} {$time <= $span} {set time [expr {$time + $step}]} {
-        set on [expr {[dict get $d edge] eq "on"}]
+    set values {}
+    set count [expr {int(round($span / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
 
-        # Pass current and the sense node
+        # Sense node, where the pass current through Rsense meets the table, by guarded Newton steps
         set low $pg
         set high $vdd
-        for {set iteration 0} {$iteration < 28} {incr iteration} {
-            set va_sense [expr {($low + $high) / 2}]
-            set ipass [expr {[pass_current $table [expr {$va_sense - $pg}]] * [dict get $d pass_width]}]
-            if {$vdd - [dict get $d rsense] * $ipass > $va_sense} {
-                set low $va_sense
+        set previous $sense
+        if {$sense < $low || $sense > $high} {
+            set sense [expr {($low + $high) / 2}]
+        }
+        for {set iteration 0} {$iteration < 60} {incr iteration} {
+            set position [expr {($sense - $pg - $first) / $spacing}]
+            if {$position <= 0} {
+                set segment -1
+                set current [lindex $currents 0]
+                set slope 0.0
+            } elseif {$position >= $last} {
+                set segment $last
+                set current [lindex $currents end]
+                set slope 0.0
             } else {
-                set high $va_sense
+                set segment [expr {int($position)}]
+                set lower [lindex $currents $segment]
+                set upper [lindex $currents [expr {$segment + 1}]]
+                set current [expr {$lower + ($upper - $lower) * ($position - $segment)}]
+                set slope [expr {($upper - $lower) / $spacing}]
+            }
+            set error [expr {$sense - $vdd + $wide * $current}]
+            if {$error < 0} {
+                set low $sense
+            } else {
+                set high $sense
+            }
+            set next [expr {$sense - $error / (1 + $wide * $slope)}]
+            if {$next < $low || $next > $high} {
+                set next [expr {($low + $high) / 2}]
+                set sense $next
+                continue
+            }
+
+            # The table is linear within a segment, so a Newton step that stays in it is exact
+            set position [expr {($next - $pg - $first) / $spacing}]
+            set landed [expr {$position <= 0 ? -1 : $position >= $last ? $last : int($position)}]
+            set current [expr {$current + $slope * ($next - $sense)}]
+            set sense $next
+            if {$landed == $segment} {
+                break
             }
         }
-        if {$va >= $va_sense} {
-            set ipass 0.0
+        set ipass [expr {$va >= $sense ? 0.0 : $current * $pass_width}]
+        if {$index} {
+            set sense_change [expr {$sense - $previous}]
         }
 
-        # OTA output: the sourcing mirror and the slower sinking pair of mirrors, each behind its lag
-        set enabled [expr {$on ? $time >= [dict get $d en_delay] + [dict get $d dead] : $time < [dict get $d en_delay]}]
+        # OTA output: the sourcing mirror behind its lag, and the sinking path through two mirrors
+        # behind a lag each
+        set enabled [expr {$on ? $time >= $en_delay + $dead : $time < $en_delay}]
         set source_target 0.0
-        set sink_target 0.0
+        set inverting 0.0
         if {$enabled} {
-            set tail [dict get $d tail]
-            set inverting [expr {min($tail, max(0.0, $tail / 2 + [dict get $d pair_gm] * ($va_sense - $vb) / 2))}]
-            set source_target [expr {[dict get $d mirror_gain] * ($tail - $inverting)}]
-            set sink_target [expr {[dict get $d mirror_gain] * $inverting}]
+            set position [expr {min($ota_last, max(0.0, ($sense - $vb - $ota_first) / $ota_spacing))}]
+            set below [expr {min($ota_last - 1, int($position))}]
+            set fraction [expr {$position - $below}]
+            set level [expr {min(1.0, max(0.0, ($pg - $gate_on) / $level_span))}]
+            set picked {}
+            foreach list [list $source_currents $sink_currents $high_source_currents $high_sink_currents] {
+                set lower [lindex $list $below]
+                lappend picked [expr {$lower + ([lindex $list [expr {$below + 1}]] - $lower) * $fraction}]
+            }
+            lassign $picked low_source low_sink high_source high_sink
+            set source_target [expr {$low_source + ($high_source - $low_source) * $level}]
+            set inverting [expr {$low_sink + ($high_sink - $low_sink) * $level}]
         }
-        set sourced [expr {$sourced + ($source_target - $sourced) * $step / [dict get $d source_lag]}]
-        set sunk [expr {$sunk + ($sink_target - $sunk) * $step / [dict get $d sink_lag]}]
-        set output [expr {$sourced - $sunk}]
+        set sourced [expr {$sourced + ($source_target - $sourced) * $source_share}]
+        set mirrored [expr {$mirrored + ($inverting - $mirrored) * $mirror_share}]
+        set sunk [expr {$sunk + ($mirror_gain * $mirrored - $sunk) * $sink_share}]
         set pullup 0.0
         if {!$enabled} {
-            set saturated [dict get $d pullup_current]
-            set pullup [expr {$saturated * tanh(($vdd - $pg) / ($saturated * [dict get $d pullup_res]))}]
+            set pullup [expr {$pullup_current * tanh(($vdd - $pg) / ($pullup_current * $pullup_res))}]
         }
-        lassign [dict get $d gate_caps] c0 c1 c2
-        set drop [expr {min(1.4, max(0.0, $va_sense - $pg))}]
-        set cap [expr {$drop < 0.7 ? $c0 + ($c1 - $c0) * $drop / 0.7 : $c1 + ($c2 - $c1) * ($drop - 0.7) / 0.7}]
-        set pg [expr {min($vdd, max(0.0, $pg + ($output + $pullup) * $step / ([dict get $d gate_fixed] + $cap)))}]
 
-        # Array, anode and cathode
-        set grounded [expr {$on ? $time >= [dict get $d gsw_delay] : $time < [dict get $d gsw_delay]}]
+        # Gate: the source and bulk part of the pass device's capacitance follows the sense node,
+        # and the drain part the anode, each a step behind
+        set drop [expr {min(1.4, max(0.0, $sense - $pg))}]
+        if {$drop < 0.7} {
+            set blend [expr {$drop / 0.7}]
+            set cgg [expr {$c0 + ($c1 - $c0) * $blend}]
+            set cgd [expr {$d0 + ($d1 - $d0) * $blend}]
+        } else {
+            set blend [expr {($drop - 0.7) / 0.7}]
+            set cgg [expr {$c1 + ($c2 - $c1) * $blend}]
+            set cgd [expr {$d1 + ($d2 - $d1) * $blend}]
+        }
+        set charge [expr {($sourced - $sunk + $pullup) * $step + ($cgg - $cgd) * $sense_change + $cgd * $anode_change}]
+        set gate [expr {min($vdd, max(0.0, $pg + $charge / ($gate_fixed + $cgg)))}]
+        set gate_change [expr {$gate - $pg}]
+        set pg $gate
+
+        # Switches of the anode and the cathode
+        set grounded [expr {$on ? $time >= $gsw_delay : $time < $gsw_delay}]
         if {$grounded != $was_grounded} {
             if {!$grounded} {
-                set vc [expr {$vc + [dict get $d cathode_kick]}]
+                set vc [expr {$vc + $cathode_kick}]
             }
             set was_grounded $grounded
         }
-        set pulled [expr {$on ? $time < [dict get $d pd_delay] : $time >= [dict get $d pd_delay]}]
-        set ipulldown [expr {$pulled ? $va / [dict get $d pulldown_res] : 0.0}]
-        set iground [expr {$grounded ? $vc / [dict get $d rgnd] : -($vdd - $vc) / [dict get $d cathode_res]}]
+        set ipulldown 0.0
+        if {$on ? $time < $pd_delay : $time >= $pd_delay} {
+            set position [expr {(abs($va) - $switch_first) / $switch_spacing}]
+            if {$position <= 0} {
+                set current [lindex $switch_currents 0]
+            } elseif {$position >= $switch_last} {
+                set current [lindex $switch_currents end]
+            } else {
+                set below [expr {int($position)}]
+                set lower [lindex $switch_currents $below]
+                set current [expr {$lower + ([lindex $switch_currents [expr {$below + 1}]] - $lower) * ($position - $below)}]
+            }
+            set ipulldown [expr {($va < 0 ? -$current : $current) * $pulldown_width}]
+        }
+        if {$grounded} {
+            set iground [expr {$vc / $rgnd}]
+            set ground_conductance [expr {1.0 / $rgnd}]
+        } else {
+            set iground [expr {-($vdd - $vc) / $cathode_res}]
+            set ground_conductance [expr {1.0 / $cathode_res}]
+        }
 
-        # Step the junction semi-implicitly, because its conductance is far stiffer than the step
-        set exponential [expr {[dict get $d cells] * $saturation * exp(min(60.0, ($va - $vc) / $vt))}]
-        set idiode [expr {$exponential - [dict get $d cells] * $saturation}]
-        set conductance [expr {$exponential / $vt}]
-        set anode_cap [dict get $d anode_cap]
-        set cathode_cap [dict get $d cathode_cap]
-        set both [expr {1.0 / $anode_cap + 1.0 / $cathode_cap}]
-        set change [expr {$step * (($ipass - $ipulldown) / $anode_cap + $iground / $cathode_cap - $idiode * $both) / (1 + $step * $conductance * $both)}]
-        set idiode [expr {$idiode + $conductance * $change}]
-        set va [expr {$va + ($ipass - $idiode - $ipulldown) * $step / $anode_cap}]
-        set vc [expr {$vc + ($idiode - $iground) * $step / $cathode_cap}]
-        if {[dict get $d edge] eq "on"} {
-            set swing [expr {($vdd - $pg) / ($vdd - [dict get $d gate_on])}]
+        # Step the junction and the ground path implicitly, because both are far stiffer than the
+        # step, and the rest explicitly
+        set exponential [expr {$leak * exp(min(60.0, ($va - $vc) / $vt))}]
+        set idiode [expr {$exponential - $leak}]
+        set junction [expr {$exponential / $vt * $step}]
+        set anode_charge [expr {($ipass - $ipulldown - $idiode) * $step + $cgd * $gate_change}]
+        set cathode_charge [expr {($idiode - $iground) * $step}]
+        set anode_self [expr {$anode_cap + $junction}]
+        set cathode_self [expr {$cathode_cap + $junction + $ground_conductance * $step}]
+        set determinant [expr {$anode_self * $cathode_self - $junction * $junction}]
+        set anode_change [expr {($anode_charge * $cathode_self + $junction * $cathode_charge) / $determinant}]
+        set cathode_change [expr {($anode_self * $cathode_charge + $junction * $anode_charge) / $determinant}]
+        set idiode [expr {$idiode + $junction / $step * ($anode_change - $cathode_change)}]
+        set va [expr {$va + $anode_change}]
+        set vc [expr {$vc + $cathode_change}]
+
+        if {$on} {
+            set swing [expr {($vdd - $pg) / ($vdd - $gate_on)}]
             if {$quarter eq "" && $swing >= 0.25} {
                 set quarter $time
             }
@@ -670,27 +847,35 @@ proc ragbias::driver::loop_transient {model} {
             }
         }
         lappend times $time
-        lappend currents $idiode
+        lappend values $idiode
+        if {$idiode > $ceiling} {
+            set aborted 1
+            break
+        }
     }
-    return [list $times $currents $reached]
+    return [list $times $values $reached $aborted]
 }
 
 # Predicted settling of one edge, from the macromodel
+# A model with a ceiling stops once the current passes it, and then gives no settling time
 proc ragbias::driver::settling {model edge} {
     dict set model edge $edge
-    lassign [loop_transient $model] times currents reached
+    lassign [loop_transient $model] times currents reached aborted
+    set peak [tcl::mathfunc::max {*}$currents]
+    if {$aborted} {
+        return [list "" $peak $reached]
+    }
     set final [expr {$edge eq "on" ? [dict get $model ion] : 0.0}]
     set band [expr {0.1 * [dict get $model ion]}]
     set settled [ragbias::wave::settle $times $currents $final $band 0.0]
-    return [list $settled [tcl::mathfunc::max {*}$currents] $reached]
+    return [list $settled $peak $reached]
 }
 
 # Read and check the command line
 proc ragbias::driver::inputs {arguments settings} {
     variable rating
     set command "driver size"
-    set options [ragbias::options $command $arguments [dict create ion "" vdd "" tsw "" iref 10u cells "" \
-        device [dict get $settings device] corner [dict get $settings corner] name driver keep 0]]
+    set options [ragbias::options $command $arguments $settings]
     foreach name {ion vdd tsw} {
         if {[dict get $options $name] eq ""} {
             ragbias::fail "$command: -$name is required"
@@ -710,6 +895,9 @@ proc ragbias::driver::inputs {arguments settings} {
     set name [dict get $options name]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         ragbias::fail "$command: -name '$name' is not a plain cell name"
+    }
+    if {[dict get $options keep] ni {0 1}} {
+        ragbias::fail "$command: -keep must be 0 or 1, not '[dict get $options keep]'"
     }
     set ratio [expr {int(round($ion / $iref))}]
     if {$ratio < 2 || abs($ratio * $iref - $ion) > 1e-6 * $ion} {
@@ -885,17 +1073,21 @@ proc ragbias::driver::main {arguments} {
     set kit [ragbias::card::load $corner]
     set tail_units [expr {30 * $input_units}]
     set compensation $least_compensation
+    set anode_on [expr {$vdd - $vr - $pass_drop}]
     for {set round 1} {$round <= 4} {incr round} {
         set tail [expr {$tail_units * $iref / $input_units}]
         set half [expr {$tail / 2}]
         set load_width [expr {max($least_width, round($half / $load_density))}]
         set sink_width [expr {max($least_width, round($half / $sink_density))}]
         set gate [expr {$round == 1 ? $vdd / 3 : $gate_on}]
-        set sizes [dict create ion $ion source [expr {$vdd - $vr}] drain [expr {$vdd - $vr - $pass_drop}] low $vdd \
+        set sizes [dict create ion $ion source [expr {$vdd - $vr}] drain $anode_on low $vdd \
             half $half load_width $load_width sink_width $sink_width gate $gate \
             unit $unit iref $iref input_units $input_units copy_units $copy_units copy_drain [expr {$vdd - $vr}]]
         set typical [devices $command [file join $job $corner-$round] $kit $device $temp $vdd $array $sizes]
         set table [dict get $typical pass_table]
+
+        # Hold the pass device's drain at the anode's ON level from the next round on
+        set anode_on [expr {[dict get $typical array_v] + $ion * 0.05 / [dict get $typical gnd_id] * 10 / $ground_width}]
         set vsg_on [pass_drop $table [expr {$ion / $pass_width}]]
         if {$vsg_on eq ""} {
             ragbias::fail "$command: the pass device cannot carry [format %g $ion] A at corner $corner"
@@ -907,8 +1099,10 @@ proc ragbias::driver::main {arguments} {
         set unit_res [expr {$offset + $slope * $unit_length}]
         set rsense [expr {$unit_res / $sense_units}]
         set degeneration [expr {$pass_gm * $rsense / (1 + $pass_gm * $rsense)}]
-        set mirror_cap [expr {abs([dict get $typical load_cgg]) * (2 + $mirror_gain)}]
-        set parasitic [expr {abs([dict get $typical pass_cgg]) / 10 * $pass_width + abs([dict get $typical out5_cdd]) + abs([dict get $typical out8_cdd])}]
+        set mirror_cap [expr {[dict get $typical load_cap] * (2 + $mirror_gain)}]
+        set gate_caps [lmap key {pass_c0 pass_c1 pass_c2} {expr {[dict get $typical $key] / 10 * $pass_width}}]
+        set output_cap [expr {$mirror_gain * ([dict get $typical out5_cap] + [dict get $typical out8_cap])}]
+        set parasitic [expr {[gate_capacitance $gate_caps $vsg_on] + $output_cap}]
         set needed [expr {$pole_ratio * $mirror_gain * [dict get $typical pair_gm] * $degeneration * $mirror_cap / [dict get $typical load_gm]}]
         set compensation [expr {max($least_compensation, $needed - $parasitic)}]
         set gate_cap [expr {$compensation + $parasitic}]
@@ -933,7 +1127,7 @@ proc ragbias::driver::main {arguments} {
     set pu_ron_um [expr {0.05 / [dict get $typical pu_id] * 10}]
     set n_ron_um [expr {0.05 / [dict get $typical gnd_id] * 10}]
     set pullup_width [expr {max($least_width, ceil($pu_ron_um * $gate_cap / ($pullup_share * $tsw)))}]
-    set anode_cap [expr {$anode_coupling + abs([dict get $typical pass_cdd]) / 10 * $pass_width + [dict get $record cj0_f]}]
+    set anode_cap [expr {$anode_coupling + [dict get $typical pass_drain] / 10 * $pass_width + [dict get $record cj0_f]}]
     set cathode_cap [expr {$cathode_bypass + [dict get $record cj0_f]}]
     set anode_pulldown [expr {max($least_width, ceil($n_ron_um * $anode_cap / (0.1 * $tsw)))}]
     set cathode_pullup [expr {max($least_width, ceil($pu_ron_um * $cathode_cap / (0.25 * $tsw)))}]
@@ -994,24 +1188,33 @@ proc ragbias::driver::main {arguments} {
     set ion_predicted [expr {($drop - $offset) / $rsense}]
     set unity [expr {$mirror_gain * [dict get $typical pair_gm] * $degeneration / (2 * acos(-1) * $gate_cap)}]
 
-    # Settling from the macromodel
-    set source_lag [expr {abs([dict get $typical load_cgg]) * (1 + $mirror_gain) / [dict get $typical load_gm]}]
-    set sink_lag [expr {abs([dict get $typical load_cgg]) * 2 / [dict get $typical load_gm] + abs([dict get $typical sink_cgg]) * (1 + $mirror_gain) / [dict get $typical sink_gm]}]
+    # Settling from the macromodel, with the junction's saturation current taken from the array's
+    # drop at the prediction's temperature, because the unit record holds it at the card's
+    set thermal [expr {[dict get $unit_record n] * 1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set saturation [expr {$ion / ([dict get $array cells] * (exp([dict get $typical array_v] / $thermal) - 1))}]
+    set source_lag [expr {[dict get $typical load_cap] * (1 + $mirror_gain) / [dict get $typical load_gm]}]
+    set mirror_lag [expr {[dict get $typical load_cap] * 2 / [dict get $typical load_gm]}]
+    set sink_lag [expr {[dict get $typical sink_cap] * (1 + $mirror_gain) / [dict get $typical sink_gm]}]
     set model [dict create vdd $vdd temp $temp vr $vr ion $ion_predicted pass_table $table pass_width $pass_width \
-        rsense $rsense pair_gm [dict get $typical pair_gm] tail [expr {$tail_units * $iref / $input_units}] mirror_gain $mirror_gain \
-        source_lag $source_lag sink_lag $sink_lag pullup_res [expr {$pu_ron_um / $pullup_width}] \
+        rsense $rsense pair_gm [dict get $typical pair_gm] tail [expr {$tail_units * $iref / $input_units}] \
+        tail_dc [expr {$tail_units * $iref / $input_units}] ota_table [dict get $typical ota_table] mirror_gain $mirror_gain \
+        source_lag $source_lag mirror_lag $mirror_lag sink_lag $sink_lag pullup_res [expr {$pu_ron_um / $pullup_width}] \
         pullup_current [expr {abs([dict get $typical pu_sat]) / 10 * $pullup_width}] \
-        ideality [dict get $unit_record n] saturation [dict get $unit_record is_a] cells [dict get $array cells] \
+        ideality [dict get $unit_record n] saturation $saturation cells [dict get $array cells] \
         anode_cap $anode_cap cathode_cap $cathode_cap rgnd [expr {$n_ron_um / $ground_width}] \
-        cathode_res [expr {$pu_ron_um / $cathode_pullup}] pulldown_res [expr {$n_ron_um / $anode_pulldown}] \
+        cathode_res [expr {$pu_ron_um / $cathode_pullup}] switch_table [dict get $typical switch_table] pulldown_width $anode_pulldown \
         gate_on $gate_on]
-    set fixed [expr {$gate_cap - abs([dict get $typical pass_cgg]) / 10 * $pass_width}]
+    set fixed [expr {$gate_cap - [gate_capacitance $gate_caps $vsg_on]}]
     dict set model gate_fixed $fixed
-    dict set model gate_caps [lmap key {pass_cgg0 pass_cgg1 pass_cgg} {expr {abs([dict get $typical $key]) / 10 * $pass_width}}]
+    dict set model gate_caps $gate_caps
+    dict set model gate_drain_caps [lmap key {pass_cgd0 pass_cgd1 pass_cgd2} {expr {[dict get $typical $key] / 10 * $pass_width}}]
     dict set model cathode_kick [dict get $timing cathode_kick]
-    set sink_charge [expr {abs([dict get $typical sink_cgg]) * (1 + $mirror_gain) * [dict get $typical sink_vgs]}]
-    set load_charge [expr {abs([dict get $typical load_cgg]) * 2 * ($vdd - [dict get $typical load_vsg]) / 2}]
-    dict set model dead [expr {($sink_charge + $load_charge) / $tail_kick}]
+
+    # Dead time of the ON edge, while the kicked tail brings the sinking mirrors' gates from their
+    # OFF levels to where they start to conduct
+    set load_charge [expr {[dict get $typical load_cap] * 2 * ($vdd - [dict get $typical load_vth])}]
+    set sink_charge [expr {[dict get $typical sink_cap] * (1 + $mirror_gain) * [dict get $typical sink_vth]}]
+    dict set model dead [expr {($load_charge + $sink_charge) / $tail_kick}]
     set on_model [dict merge $model [dict create span [expr {3 * $tsw}] tail $tail_kick \
         en_delay [expr {[dict get $timing en_rise] - [dict get $timing on_rise]}] \
         gsw_delay [expr {[dict get $timing gsw_rise] - [dict get $timing on_rise]}] \
@@ -1026,8 +1229,9 @@ proc ragbias::driver::main {arguments} {
     set chosen ""
     for {set candidate $least_compensation} {$candidate <= $most_compensation + 1e-15} {set candidate [expr {$candidate + $compensation_step}]} {
         dict set on_model gate_fixed [expr {$base + $candidate}]
+        dict set on_model ceiling [expr {(1 + $overshoot) * $ion_predicted}]
         lassign [settling $on_model on] ton peak reached
-        if {$peak <= (1 + $overshoot) * $ion_predicted} {
+        if {$ton ne ""} {
             set chosen $candidate
             break
         }
@@ -1036,7 +1240,7 @@ proc ragbias::driver::main {arguments} {
         ragbias::fail "$command: no compensation up to [format %.2f [expr {$most_compensation * 1e12}]] pF keeps the predicted overshoot within [expr {100 * $overshoot}]%"
     }
     set compensation $chosen
-    set gate_cap [expr {$base + $compensation + abs([dict get $typical pass_cgg]) / 10 * $pass_width}]
+    set gate_cap [expr {$base + $compensation + [gate_capacitance $gate_caps $vsg_on]}]
     dict set off_model gate_fixed [expr {$base + $compensation}]
     if {$reached eq ""} {
         ragbias::fail "$command: the pass gate never swings three quarters of the way to its ON level in the predicted OFF-to-ON transient"
@@ -1051,6 +1255,7 @@ proc ragbias::driver::main {arguments} {
     ragbias::say $command [format "compensation %.2f pF, predicted overshoot %.1f%%" [expr {$compensation * 1e12}] [expr {100 * ($peak / $ion_predicted - 1)}]]
     if {$keep} {
         set handle [open [file join $job model.txt] w]
+        puts $handle "# Macromodels of the two edges, written by ragbias $command [join $arguments]"
         puts $handle [list on $on_model off $off_model timing $timing]
         close $handle
     }

@@ -232,7 +232,7 @@ proc ragbias::tile::magic_version {} {
 
 # Command line of ragbias tile
 proc ragbias::tile::main {arguments} {
-    set options [ragbias::options tile $arguments {leaf "" n "" cols "" name ""}]
+    set options [ragbias::options tile $arguments]
     set leaf [dict get $options leaf]
     if {$leaf eq ""} {
         ragbias::fail "tile: -leaf CELL is required"

@@ -21,12 +21,17 @@ The project needs these tools of the machine image: Magic 8.3, ngspice, Netgen, 
 bin/ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]
 bin/ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]
 bin/ragbias arm size -cells N -unit WxL [-device D] [-corner C]
-bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [-cells N]
+bin/ragbias driver size -ion I -vdd V -tsw T [-iref I] [-device D] [-corner C] [-cells N] [-name CELL] [-keep 1]
+bin/ragbias help [COMMAND]
 ```
+
+`bin/ragbias help` prints every command's options with their defaults and units, and `-help` after a command prints its own.
 
 `tile` reads mag/CELL.mag, places N copies at the leaf's abutment pitch in rows of C (by default the square root of N, rounded up), straps the leaf's ports and writes build/mag/ARRAY.mag and build/netlist/ARRAY.spice. The array is named after the leaf (diode_unit gives diode_array).
 
 `diode extract` simulates one diode unit of the kit with its access network in ngspice, fits Is, n, the junction law and Rs, and writes a record of the unit to build/records. `arm size` gives the Rs, Cj0 and fco of an array of N units from that record and the wiring that `tile` draws. `make records` runs both for the block's 38 units. `driver size` sizes the regulated driver of the arm from the array record, writes its netlist to build/netlist/driver.spice and a prediction of its ON current, settling and OFF figures to build/records/driver.json, and `make driver` runs it for the block. Defaults come from ragbias.settings. The command `varactor fit` is not built yet. The user guide in doc/guide.rst describes the commands and cells, doc/reference.rst the block's current reference, and doc/block.rst the whole block, its dc, switch and startup benches and its figures. The block's schematic is netlist/arm_bias.spice. Its layout is built from source: mag/driver.tcl draws the driver from the device list in the driver record, mag/arm_bias.tcl assembles the top cell, and `make lef` writes its abstract, build/lef/arm_bias.lef, which is committed as lef/arm_bias.lef. Sign-off holds every row to the extracted netlist of the top cell.
+
+CI also runs `make proof-sweep`, the project's own check of the driver prediction. It sizes the driver at 0.5, 1.5, 2, 3 and 5 mA, each point in its own copy of the project under build/sweep, runs the driver_proof bench on each at tt, and fails when fewer than four points hold the ON current and both edges within 20% of the prediction or when a missed point is not listed in tests/misses.
 
 Three more targets run studies outside the sign-off, each with `signoff sim` on all cores:
 
