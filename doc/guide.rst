@@ -246,7 +246,7 @@ The following is the output of ``make driver`` in the CI run of this commit::
 
 The gate slew is the swing of ``pg`` from ``vdd`` to its ON level at the rate of the swing's middle half. A hand calculation, C dV/(2 Itail) with the gate's capacitance at its ON level and the kicked tail current of the record, gives 2.68 ns (test driver-5.2). The macromodel's 2.94 ns is 10% slower, because the input pair does not steer the whole kicked tail and the sourcing output still sources part of it. The OFF supply current is the Rref copy and the pass device's leakage. The reference's own current comes on top of it.
 
-The command prints its wall time and the part of it that its ngspice runs took. Two runs of ``make driver`` at this commit, with nothing else running on the machine, printed 21.28 s of 22.34 s and 24.36 s of 25.29 s, a ratio of 1.05 and 1.04. Before the mend the command spent as long again outside ngspice: the macromodel took 2 to 5 s a transient in 2 ps steps, with a bisection of the sense node in every step and a whole run for each compensation candidate, and the model files of the two thick-oxide MOS devices were parsed in full, about 1 s each, to find which files the decks include. The macromodel now takes about 0.3 s a transient, stops a candidate once it overshoots, and the files are found by a search for the subcircuit's name.
+The command prints its wall time and the part of it that its ngspice runs took. A run of ``make driver`` at this commit, with nothing else running on the machine, printed 28.10 s of 29.43 s, a ratio of 1.05. Before the mend the command spent as long again outside ngspice: the macromodel took 2 to 5 s a transient in 2 ps steps, with a bisection of the sense node in every step and a whole run for each compensation candidate, and the model files of the two thick-oxide MOS devices were parsed in full, about 1 s each, to find which files the decks include. The macromodel now takes about 0.4 s a transient, stops a candidate once it overshoots, and the files are found by a search for the subcircuit's name.
 
 On bad input the command prints one line and exits with 1: a missing or garbled ``-ion``, ``-vdd`` or ``-tsw``, a value of zero or below, a ``-vdd`` above the 5.5 V rating of the g5v0d10v5 devices, an ``-ion`` that is not a whole multiple of ``-iref`` of 2 or more, an unknown device or corner (no array record), two array records that could serve, or a ``-keep`` other than 0 or 1.
 

@@ -102,7 +102,7 @@ test driver-3.10 {a garbled array record fails in one line} -body {
 set table [ragbias::driver::even_table {{0.0 0.0} {0.5 1e-6} {1.0 1e-5} {1.5 4e-5}}]
 
 test driver-4.1 {the pass table interpolates and holds its ends} -body {
-    lmap drop {-0.2 0.25 1.25 2.0} {format %.3g [ragbias::driver::pass_current $table $drop]}
+    lmap drop {-0.2 0.25 1.25 2.0} {format %.3g [ragbias::driver::table_value $table $drop]}
 } -result {0 5e-07 2.5e-05 4e-05}
 
 test driver-4.2 {the drop for a current inverts the table, in both directions of search} -body {

@@ -329,7 +329,7 @@ proc ragbias::driver::devices {command folder kit device temp vdd array sizes} {
     set rows [ragbias::spice::table $command [file join $folder switch.txt] 2]
     dict set figures switch_table [even_table [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] / 10.0}]}]]
 
-    # OTA output currents against the input difference, in columns of the two tails
+    # OTA output currents against the input difference, a column for each tail and output level
     set rows [ragbias::spice::table $command [file join $folder ota.txt] 9]
     set columns {}
     foreach column {1 2 3 4 5 6 7 8} {
@@ -340,10 +340,11 @@ proc ragbias::driver::devices {command folder kit device temp vdd array sizes} {
     return $figures
 }
 
-# Pass current per um at a gate-source drop, from the evenly swept table
-proc ragbias::driver::pass_current {table vsg} {
+# Value of an evenly swept table, such as the pass current per um at a gate-source drop,
+# held at the table's ends
+proc ragbias::driver::table_value {table x} {
     lassign $table first step values
-    set position [expr {($vsg - $first) / $step}]
+    set position [expr {($x - $first) / $step}]
     if {$position <= 0} {
         return [lindex $values 0]
     }
@@ -642,21 +643,16 @@ proc ragbias::driver::loop_transient {model} {
     set on [expr {$edge eq "on"}]
     lassign $pass_table first spacing currents
     set last [expr {[llength $currents] - 1}]
-    lassign $switch_table switch_first switch_spacing switch_currents
-    set switch_last [expr {[llength $switch_currents] - 1}]
-    lassign $gate_caps c0 c1 c2
-    lassign $gate_drain_caps d0 d1 d2
     set wide [expr {$rsense * $pass_width}]
 
     # Output currents of the OTA at this tail, between those simulated on the DC tail and on twice it,
     # with the output at the gate's ON level and near vdd
     lassign $ota_table ota_first ota_spacing single_source single_sink double_source double_sink high_single_source high_single_sink high_double_source high_double_sink
     set kick [expr {$tail / $tail_dc - 1}]
-    set source_currents [lmap one $single_source two $double_source {expr {$one + ($two - $one) * $kick}}]
-    set sink_currents [lmap one $single_sink two $double_sink {expr {($one + ($two - $one) * $kick) / $mirror_gain}}]
-    set high_source_currents [lmap one $high_single_source two $high_double_source {expr {$one + ($two - $one) * $kick}}]
-    set high_sink_currents [lmap one $high_single_sink two $high_double_sink {expr {($one + ($two - $one) * $kick) / $mirror_gain}}]
-    set ota_last [expr {[llength $source_currents] - 1}]
+    foreach {name single double divisor} [list source $single_source $double_source 1 sink $single_sink $double_sink $mirror_gain \
+            high_source $high_single_source $high_double_source 1 high_sink $high_single_sink $high_double_sink $mirror_gain] {
+        set ${name}_table [list $ota_first $ota_spacing [lmap one $single two $double {expr {($one + ($two - $one) * $kick) / $divisor}}]]
+    }
     set level_span [expr {$vdd - 0.1 - $gate_on}]
 
     # Shorten the mirror lags as the mirrors' gm rises with the kicked tail current, square-law
@@ -676,9 +672,8 @@ proc ragbias::driver::loop_transient {model} {
         set vc $vdd
     } else {
         set pg $gate_on
-        set balance [expr {int(round(-$ota_first / $ota_spacing))}]
-        set sourced [lindex $source_currents $balance]
-        set mirrored [lindex $sink_currents $balance]
+        set sourced [table_value $source_table 0.0]
+        set mirrored [table_value $sink_table 0.0]
         set sunk [expr {$mirror_gain * $mirrored}]
         set vc [expr {$ion * $rgnd}]
         set va [expr {$vc + $vt * log($ion / $leak + 1)}]
@@ -753,18 +748,12 @@ proc ragbias::driver::loop_transient {model} {
         set source_target 0.0
         set inverting 0.0
         if {$enabled} {
-            set position [expr {min($ota_last, max(0.0, ($sense - $vb - $ota_first) / $ota_spacing))}]
-            set below [expr {min($ota_last - 1, int($position))}]
-            set fraction [expr {$position - $below}]
+            set difference [expr {$sense - $vb}]
             set level [expr {min(1.0, max(0.0, ($pg - $gate_on) / $level_span))}]
-            set picked {}
-            foreach list [list $source_currents $sink_currents $high_source_currents $high_sink_currents] {
-                set lower [lindex $list $below]
-                lappend picked [expr {$lower + ([lindex $list [expr {$below + 1}]] - $lower) * $fraction}]
-            }
-            lassign $picked low_source low_sink high_source high_sink
-            set source_target [expr {$low_source + ($high_source - $low_source) * $level}]
-            set inverting [expr {$low_sink + ($high_sink - $low_sink) * $level}]
+            set low [table_value $source_table $difference]
+            set source_target [expr {$low + ([table_value $high_source_table $difference] - $low) * $level}]
+            set low [table_value $sink_table $difference]
+            set inverting [expr {$low + ([table_value $high_sink_table $difference] - $low) * $level}]
         }
         set sourced [expr {$sourced + ($source_target - $sourced) * $source_share}]
         set mirrored [expr {$mirrored + ($inverting - $mirrored) * $mirror_share}]
@@ -776,16 +765,8 @@ proc ragbias::driver::loop_transient {model} {
 
         # Gate: the source and bulk part of the pass device's capacitance follows the sense node,
         # and the drain part the anode, each a step behind
-        set drop [expr {min(1.4, max(0.0, $sense - $pg))}]
-        if {$drop < 0.7} {
-            set blend [expr {$drop / 0.7}]
-            set cgg [expr {$c0 + ($c1 - $c0) * $blend}]
-            set cgd [expr {$d0 + ($d1 - $d0) * $blend}]
-        } else {
-            set blend [expr {($drop - 0.7) / 0.7}]
-            set cgg [expr {$c1 + ($c2 - $c1) * $blend}]
-            set cgd [expr {$d1 + ($d2 - $d1) * $blend}]
-        }
+        set cgg [gate_capacitance $gate_caps [expr {$sense - $pg}]]
+        set cgd [gate_capacitance $gate_drain_caps [expr {$sense - $pg}]]
         set charge [expr {($sourced - $sunk + $pullup) * $step + ($cgg - $cgd) * $sense_change + $cgd * $anode_change}]
         set gate [expr {min($vdd, max(0.0, $pg + $charge / ($gate_fixed + $cgg)))}]
         set gate_change [expr {$gate - $pg}]
@@ -801,17 +782,7 @@ proc ragbias::driver::loop_transient {model} {
         }
         set ipulldown 0.0
         if {$on ? $time < $pd_delay : $time >= $pd_delay} {
-            set position [expr {(abs($va) - $switch_first) / $switch_spacing}]
-            if {$position <= 0} {
-                set current [lindex $switch_currents 0]
-            } elseif {$position >= $switch_last} {
-                set current [lindex $switch_currents end]
-            } else {
-                set below [expr {int($position)}]
-                set lower [lindex $switch_currents $below]
-                set current [expr {$lower + ([lindex $switch_currents [expr {$below + 1}]] - $lower) * ($position - $below)}]
-            }
-            set ipulldown [expr {($va < 0 ? -$current : $current) * $pulldown_width}]
+            set ipulldown [expr {($va < 0 ? -1 : 1) * [table_value $switch_table [expr {abs($va)}]] * $pulldown_width}]
         }
         if {$grounded} {
             set iground [expr {$vc / $rgnd}]
@@ -1056,7 +1027,7 @@ proc ragbias::driver::main {arguments} {
         ragbias::fail "$command: [format %.3f $headroom] V of headroom at $slow, $cold C leaves Vr [format %.3f $vr] V, under [lindex $vr_limits 0] V"
     }
     set gate_drop [expr {$low - $vr * (1 + $resistor_margin) - $gate_floor}]
-    set per_um [pass_current [dict get $coldest pass_table] $gate_drop]
+    set per_um [table_value [dict get $coldest pass_table] $gate_drop]
     if {$per_um <= 0} {
         ragbias::fail "$command: the pass device carries nothing at a [format %.3f $gate_drop] V gate drop at $slow, $cold C"
     }
@@ -1093,7 +1064,7 @@ proc ragbias::driver::main {arguments} {
             ragbias::fail "$command: the pass device cannot carry [format %g $ion] A at corner $corner"
         }
         set gate_on [expr {$vdd - $vr - $vsg_on}]
-        set pass_gm [expr {([pass_current $table [expr {$vsg_on + 0.01}]] - [pass_current $table [expr {$vsg_on - 0.01}]]) / 0.02 * $pass_width}]
+        set pass_gm [expr {([table_value $table [expr {$vsg_on + 0.01}]] - [table_value $table [expr {$vsg_on - 0.01}]]) / 0.02 * $pass_width}]
         lassign [resistor_line $typical r1 r2] offset slope
         set unit_length [expr {round(($vr / ($iref * $reference_units) - $offset) / $slope * 100) / 100.0}]
         set unit_res [expr {$offset + $slope * $unit_length}]
@@ -1261,7 +1232,7 @@ proc ragbias::driver::main {arguments} {
     }
 
     # OFF state
-    set leak [expr {[pass_current $table 0.0] * $pass_width}]
+    set leak [expr {[table_value $table 0.0] * $pass_width}]
     set ioff [expr {$iref + $leak}]
     set vrev $vdd
     set rgnd [expr {$n_ron_um / $ground_width}]
