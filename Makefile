@@ -22,15 +22,15 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records driver ringcheck attempts mc crossings proof-sweep test signoff setup clean
+.PHONY: all lef mag gds netlist records varactors driver ringcheck attempts mc crossings proof-sweep test signoff setup clean
 .DELETE_ON_ERROR:
 
-all: mag gds netlist records driver lef
+all: mag gds netlist records varactors driver lef
 
 setup:
 	bash .ci/setup
 
-mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag
+mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag build/mag/varactor_hvt.mag
 
 netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice
 
@@ -54,6 +54,18 @@ build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/ref
 	MAG_OUT=build/mag $(MAGIC) mag/reference.tcl < /dev/null > build/mag/reference.log 2>&1 || { tail -20 build/mag/reference.log; exit 1; }
 	@grep -q '^reference: 0 DRC errors in Magic' build/mag/reference.log || { echo "reference: Magic reported DRC errors, see build/mag/reference.log"; exit 1; }
 	@echo "mag: wrote build/mag/reference.mag"
+
+# Varactor cells of the model check, drawn with the kit's generators
+# Magic's full rules count the lvt varactor's gate region as a tap (licon.16), which the kit's generator
+# and KLayout's deck do not, so that one error is let through here and listed in signoff/pending.
+build/mag/varactor_hvt.mag build/mag/varactor_lvt.mag &: mag/varactor.tcl mag/draw.tcl
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) mag/varactor.tcl < /dev/null > build/mag/varactor.log 2>&1 || { tail -20 build/mag/varactor.log; exit 1; }
+	@grep -q '^varactor_hvt: 0 DRC errors in Magic' build/mag/varactor.log && \
+		grep -q '^varactor_lvt: 1 DRC errors in Magic' build/mag/varactor.log && \
+		grep -q '^varactor_lvt: 1 x All taps must be contacted (licon.16)$$' build/mag/varactor.log || \
+		{ echo "varactor: Magic reported DRC errors, see build/mag/varactor.log"; exit 1; }
+	@echo "mag: wrote build/mag/varactor_hvt.mag and build/mag/varactor_lvt.mag"
 
 # Driver, drawn from its record
 DRIVER_CELLS = mag/driver.tcl mag/driver_resistors.tcl mag/draw.tcl lib/ragbias/wiring.tcl mag/mirror_unit.mag \
@@ -91,6 +103,15 @@ $(UNIT_RECORD): $(TOOL)
 
 $(ARM_RECORD): $(UNIT_RECORD) mag/diode_unit.mag netlist/diode_unit.spice ragbias.settings
 	bin/ragbias arm size -cells $(CELLS_IN_ARM) -unit $(UNIT) -device $(DIODE) -corner $(CORNER)
+
+# Varactor models and their compiled views
+VARACTORS = sky130_fd_pr__cap_var_hvt sky130_fd_pr__cap_var_lvt
+VARACTOR_UNIT = 5x0.5
+
+varactors: $(VARACTORS:%=build/va/%.osdi)
+
+build/va/%.osdi build/records/%-$(VARACTOR_UNIT)-$(CORNER).json &: $(TOOL)
+	bin/ragbias varactor fit -device $* -w $(word 1,$(subst x, ,$(VARACTOR_UNIT))) -l $(word 2,$(subst x, ,$(VARACTOR_UNIT))) -corner $(CORNER)
 
 # Driver netlist and its prediction
 driver: $(DRIVER_RECORD)

@@ -6,7 +6,8 @@ package require ragbias
 package require json
 source [file join $root lib ragbias diode.tcl]
 
-set devices {sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pd2nw_05v5}
+# Every kit diode that the tool can take, the unit's own devices first
+set devices [ragbias::unit::supported]
 
 proc stop {message} {
     puts stderr "diode_proof: $message"
@@ -122,7 +123,7 @@ foreach device $devices crossing $crossings {
             is_error_pct [dict get $record is_a] [dict get $card is] \
             n_error_pct [dict get $record n] [dict get $card n] \
             cj_error_pct [dict get $record cj0_f] [dict get $card cj0] \
-            mj_error_pct [dict get $record mj] [dict get $card mj] \
+            mj_error_pct [dict get $record bottom mj] [dict get $card mj] \
             fco_error_pct [dict get $record fco_hz] $crossing] {
         puts [format "%s = %.4f" $figure [expr {100.0 * abs($extracted - $expected) / abs($expected)}]]
     }

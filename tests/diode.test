@@ -333,6 +333,99 @@ test diode-6.5 {a C-V sweep of five points, one short of the least, is refused} 
     user_error {ragbias::fit::junction {0 0.5 1 1.5 2} {1e-15 9e-16 8e-16 7e-16 6e-16}}
 } -result {a C-V sweep needs 6 or more points of reverse voltage and capacitance, not 5 and 5}
 
+# Variants of the kit's diodes
+test diode-8.1 {the lvt and hvt variants take their unit's access network and say so} -body {
+    lmap device {sky130_fd_pr__diode_pd2nw_05v5_lvt sky130_fd_pr__diode_pd2nw_05v5_hvt sky130_fd_pr__diode_pw2nd_05v5_lvt} {
+        list [ragbias::unit::family $device] [regexp {^\S+ shares the diffusion, well and contacts of \S+ and adds the (low|high)-Vt implant} [ragbias::unit::shared $device]]
+    }
+} -result [list [list $pd2nw 1] [list $pd2nw 1] [list $pw2nd 1]]
+
+test diode-8.2 {the units' own devices need no line about sharing} -body {
+    list [ragbias::unit::family $pd2nw] [ragbias::unit::shared $pd2nw] [ragbias::unit::shared $pw2nd]
+} -result [list $pd2nw {} {}]
+
+test diode-8.3 {the supported devices are the two units and their three thin-oxide variants} -body {
+    lsort [ragbias::unit::supported]
+} -result {sky130_fd_pr__diode_pd2nw_05v5 sky130_fd_pr__diode_pd2nw_05v5_hvt sky130_fd_pr__diode_pd2nw_05v5_lvt sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__diode_pw2nd_05v5_lvt}
+
+foreach {name device layer} {
+    8.4 sky130_fd_pr__diode_pd2nw_11v0 {thick-oxide p+ diffusion (Magic's mvpdiode, under HVI)}
+    8.5 sky130_fd_pr__diode_pw2nd_11v0 {thick-oxide n+ diffusion (Magic's mvndiode, under HVI)}
+    8.6 sky130_fd_pr__diode_pw2nd_05v5_nvt {native thick-oxide n+ diffusion (Magic's nndiode, under HVI)}
+} {
+    test diode-$name "$device stops in one line naming the layer that differs" -body {
+        lassign [failed_run [list diode extract -device $device -unit 0.64x0.64 -corner tt] $device-0.64x0.64-tt.json] status lines message kept
+        list $status $lines [string match "*its diffusion is $layer, not the unit's thin-oxide*so no access network is known for it" $message] $kept
+    } -result {1 1 1 earlier}
+}
+
+test diode-8.7 {a kit diode of no unit's family stops in one line} -body {
+    lrange [failed_run {diode extract -device sky130_fd_pr__photodiode -unit 0.64x0.64 -corner tt} sky130_fd_pr__photodiode-0.64x0.64-tt.json] 0 1
+} -result {1 1}
+
+test diode-8.8 {a card with rs_int is zeroed on the instance, one without it is copied with rs = 0} -body {
+    set kit [ragbias::card::load tt]
+    lassign [ragbias::card::series_free $kit $pd2nw] own own_copy own_settings
+    lassign [ragbias::card::series_free $kit sky130_fd_pr__diode_pd2nw_05v5_lvt] name copy settings
+    set lines [split $copy \n]
+    list $own $own_copy $own_settings $name $settings [llength [lsearch -all -regexp $lines {^\+\s*rs\s*=}]] \
+        [lsearch -inline -regexp $lines {^\+\s*rs\s*=}] [lindex [regexp -all -inline {\S+} [lsearch -inline -regexp $lines {^\.subckt}]] 1] \
+        [lsearch -inline -regexp $lines {^\.ends}]
+} -result [list $pd2nw {} rs_int=0 ragbias_diode_pd2nw_05v5_lvt_rs0 {} 1 {+ rs = 0} ragbias_diode_pd2nw_05v5_lvt_rs0 {.ends ragbias_diode_pd2nw_05v5_lvt_rs0}]
+
+test diode-8.9 {an lvt unit is extracted through its copy and matches its card} -body {
+    set variant [scratch_project]
+    set device sky130_fd_pr__diode_pd2nw_05v5_lvt
+    lassign [ragbias_run $variant [list diode extract -device $device -unit 0.64x0.64 -corner tt]] code text
+    set record [ragbias::record::load [file join $variant build records $device-0.64x0.64-tt.json]]
+    set card [ragbias::card::diode [ragbias::card::load tt] $device 0.4096 2.56 30]
+    list $code [regexp {takes that unit's access network} $text] [regexp {copy of its subcircuit with rs = 0} $text] \
+        [near [dict get $record is_a] [dict get $card is] 0.01] [near [dict get $record bottom mj] [dict get $card mj] 0.01]
+} -result {0 1 1 1 1}
+
+# Bottom and sidewall apart
+proc junction_pair {area perimeter} {
+    set capacitances {}
+    foreach reverse {0 0.5 1 1.5 2 2.5 3 3.3} {
+        lappend capacitances [expr {$area * 1e-15 / (1 + $reverse / 0.7) ** 0.35 + $perimeter * 0.2e-15 / (1 + $reverse / 0.8) ** 0.25}]
+    }
+    return [list $area $perimeter $capacitances]
+}
+
+test diode-9.1 {two junctions of unequal perimeter give back the laws of the bottom and the sidewall} -body {
+    lassign [ragbias::diode::separate [junction_pair 0.4096 2.56] [junction_pair 0.4096 5.44]] bottom sidewall
+    set reverses {0 0.5 1 1.5 2 2.5 3 3.3}
+    set checks {}
+    foreach reverse $reverses a $bottom s $sidewall {
+        lappend checks [expr {[near $a [expr {1e-15 / (1 + $reverse / 0.7) ** 0.35}] 1e-9] && [near $s [expr {0.2e-15 / (1 + $reverse / 0.8) ** 0.25}] 1e-9]}]
+    }
+    set fit [ragbias::fit::junction $reverses $bottom]
+    list [lsort -unique $checks] [format %.4f [dict get $fit mj]] [format %.4f [dict get $fit vbi]]
+} -result {1 0.3500 0.7000}
+
+test diode-9.2 {the junctions may come in either order} -body {
+    lassign [ragbias::diode::separate [junction_pair 0.4096 5.44] [junction_pair 0.4096 2.56]] bottom sidewall
+    list [near [lindex $bottom 0] 1e-15 1e-9] [near [lindex $sidewall 0] 0.2e-15 1e-9]
+} -result {1 1}
+
+test diode-9.3 {two junctions of the same perimeter over area are refused} -body {
+    user_error {ragbias::diode::separate [junction_pair 0.4096 2.56] [junction_pair 0.8192 5.12]}
+} -result {two junctions of the same perimeter over area cannot separate the bottom from the sidewall}
+
+test diode-9.4 {sweeps of unequal length are refused} -body {
+    user_error {ragbias::diode::separate [junction_pair 0.4096 2.56] [list 0.4096 5.44 {1e-15 2e-15}]}
+} -result {the two C-V sweeps hold 8 and 2 points}
+
+test diode-9.5 {the strip keeps the unit's area at a quarter of its shorter side} -body {
+    list [ragbias::diode::strip 0.64 0.64] [ragbias::diode::strip 1.0 0.5]
+} -result {{0.4096 5.44} {0.5 8.25}}
+
+test diode-9.6 {the recorded bottom mj is the card's, where the unit's single law is not} -body {
+    set record [ragbias::record::load [file join $project build records $pd2nw-0.64x0.64-tt.json]]
+    list [near [dict get $record bottom mj] [dict get $record card mj] 0.01] [near [dict get $record mj] [dict get $record card mj] 0.05] \
+        [near [dict get $record sidewall mj] [dict get $record card mjsw] 0.01]
+} -result {1 0 1}
+
 # Proof bench outside sign-off
 proc proof_bench {netlist} {
     global root env

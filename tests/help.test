@@ -36,12 +36,12 @@ proc quiet_run {folder arguments} {
 test help-1.1 {ragbias help lists every command with its synopsis} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [lsearch -all -inline [split $output \n] usage:*]
-} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit (not built yet)} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
+} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]} {usage: ragbias distributor size (not built yet)} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
 
 test help-1.2 {ragbias help holds the option table of every built command} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [llength [option_rows $output]] [llength [lsearch -all [split $output \n] {  option *}]]
-} -result {0 23 4}
+} -result {0 31 5}
 
 # Option tables, with defaults from the folder's settings
 set folder [help_project "device nokit\ncorner ff"]
@@ -53,6 +53,10 @@ foreach {name command rows} {
     2.2 {diode extract} {
         {-device required word} {-unit required um} {-corner {ff from ragbias.settings} word}
         {-vr 3.3 V} {-temp {the card's reference temperature} C} {-keep 0 word}
+    }
+    2.9 {varactor fit} {
+        {-device required word} {-w 5 um} {-l 0.5 um} {-corner {ff from ragbias.settings} word}
+        {-temp {the card's reference temperature} C} {-vmin -3 V} {-vmax 3 V} {-keep 0 word}
     }
     2.3 {arm size} {
         {-cells required count} {-unit required um} {-device {nokit from ragbias.settings} word}
@@ -71,11 +75,11 @@ foreach {name command rows} {
 }
 
 test help-2.5 {only driver size says that its values take SI suffixes} -body {
-    lmap command {tile {diode extract} {arm size} {driver size}} {
+    lmap command {tile {diode extract} {varactor fit} {arm size} {driver size}} {
         lassign [ragbias_run $folder [concat help $command]] code output
         regexp {SI suffixes \(2m, 20n\)} $output
     }
-} -result {0 0 0 1}
+} -result {0 0 0 0 1}
 
 test help-2.6 {without settings the device default is none and the corner is tt} -body {
     lassign [ragbias_run [help_project] {help arm size}] code output
@@ -86,20 +90,20 @@ test help-2.7 {every row of a table has a description} -body {
     lassign [ragbias_run $folder help] code output
     set rows [lsearch -all -inline -regexp [split $output \n] {^  -}]
     list [llength $rows] [llength [lsearch -all -inline -regexp $rows {^  -\S+\s{2,}.+?\s{2,}\S+\s{2,}\S}]]
-} -result {23 23}
+} -result {31 31}
 
 test help-2.8 {a garbled settings file stops the help in one line} -body {
     quiet_run [help_project "device"] {help driver size}
 } -result {1 {ragbias: ragbias.settings line 1: write a setting as 'name value', not 'device'} 0}
 
 # -help of each command
-foreach {name command} {3.1 tile 3.2 {diode extract} 3.3 {varactor fit} 3.4 {arm size} 3.5 {driver size}} {
+foreach {name command} {3.1 tile 3.2 {diode extract} 3.3 {varactor fit} 3.9 {distributor size} 3.4 {arm size} 3.5 {driver size}} {
     test help-$name "$command -help prints its usage and runs nothing" -body {
         lassign [ragbias_run $folder [concat help $command]] code expected
         set project [help_project "device nokit\ncorner ff"]
         lassign [quiet_run $project [concat $command -help]] code output written
         list $code [expr {$output eq $expected}] $written [lindex [split $output \n] 0]
-    } -result [list 0 1 0 "usage: ragbias $command[expr {$command eq {varactor fit} ? { (not built yet)} : { *}}]"] -match glob
+    } -result [list 0 1 0 "usage: ragbias $command[expr {$command eq {distributor size} ? { (not built yet)} : { *}}]"] -match glob
 }
 
 test help-3.6 {-help after other options still prints the usage} -body {
@@ -129,11 +133,12 @@ foreach {name arguments message} {
     4.10 {diode extract -unit 0.64x0.64 -device} {ragbias: diode extract: options come in pairs of -name value}
     4.11 {tile -leaf diode_unit -n 4 extra} {ragbias: tile: stray word 'extra' where an option belongs (known: -leaf -n -cols -name)}
     4.12 {driver size 2m -vdd 3.3 -tsw 20n} {ragbias: driver size: stray word '2m' where an option belongs (known: -ion -vdd -tsw -iref -cells -device -corner -name -keep)}
-    4.13 {help nokit} {ragbias: help: unknown command 'nokit' (known: tile, diode extract, varactor fit, arm size, driver size)}
-    4.14 {help driver} {ragbias: help: unknown command 'driver' (known: tile, diode extract, varactor fit, arm size, driver size)}
-    4.15 {help tile -leaf} {ragbias: help: unknown command 'tile -leaf' (known: tile, diode extract, varactor fit, arm size, driver size)}
-    4.16 {varactor fit -n 3} {ragbias: 'varactor fit' is not built yet}
-    4.17 {nokit} {ragbias: usage: ragbias COMMAND ... where COMMAND is tile, diode extract, varactor fit, arm size, driver size or help}
+    4.13 {help nokit} {ragbias: help: unknown command 'nokit' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
+    4.14 {help driver} {ragbias: help: unknown command 'driver' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
+    4.15 {help tile -leaf} {ragbias: help: unknown command 'tile -leaf' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
+    4.16 {distributor size -varactors 4} {ragbias: 'distributor size' is not built yet}
+    4.18 {varactor fit -device nokit -n 3} {ragbias: varactor fit: unknown option -n (known: -device -w -l -corner -temp -vmin -vmax -keep)}
+    4.17 {nokit} {ragbias: usage: ragbias COMMAND ... where COMMAND is tile, diode extract, varactor fit, distributor size, arm size, driver size or help}
 } {
     test help-$name "$arguments fails in one line" -body {
         quiet_run [help_project] $arguments

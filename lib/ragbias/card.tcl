@@ -851,6 +851,29 @@ proc ragbias::card::diode {kit device area perimeter {temperature ""}} {
     return $result
 }
 
+# How the tool's decks take a diode with no series resistance: {name subcircuit settings}
+proc ragbias::card::series_free {kit device} {
+    set subckt [Device $kit $device]
+    if {[dict exists $subckt parameters rs_int]} {
+        return [list $device "" rs_int=0]
+    }
+
+    # Copy the subcircuit under a name of the tool's, with rs zeroed in its model, because a card that
+    # fixes rs at a few nano-ohms inside its model stalls the dc solve and takes no rs_int from the instance
+    set relative [dict get $subckt file]
+    set text [Slurp [file join [dict get $kit folder] $relative]]
+    set start [SubcktStart $text $device]
+    regexp -nocase -indices -start $start {\n[ \t]*\.ends\M[^\n]*} $text end
+    set body [string range $text $start [lindex $end 1]]
+    set copy ragbias_[regsub {^sky130_fd_pr__} $device {}]_rs0
+    if {[regsub -all -line -nocase {^(\+\s*rs\s*=\s*)\S.*$} $body {\10} body] != 1} {
+        ragbias::fail "$relative line [dict get $subckt line]: $device has no rs_int and not exactly one rs line in its model"
+    }
+    regsub -nocase "^(\\s*\\.subckt\\s+)$device\\M" $body "\\1$copy" body
+    regsub -nocase {\.ends\M[^\n]*$} $body ".ends $copy" body
+    return [list $copy "* $copy: $device of $relative with rs = 0, written by ragbias\n$body" ""]
+}
+
 # Lines of a minimal deck for one device
 proc ragbias::card::includes {kit device} {
     set file [Holder $kit $device]
@@ -864,6 +887,75 @@ proc ragbias::card::includes {kit device} {
         }
     }
     return $lines
+}
+
+# A device kept in the corner's own files rather than the continuous models, such as a varactor:
+# its parsed subcircuit and the lines of a minimal deck for it
+proc ragbias::card::corner_device {kit device} {
+    set found ""
+    set parameters {}
+    set pending {}
+    foreach step [dict get $kit section] {
+        if {[dict get $step role] eq "other"} {
+            lappend pending [dict get $step path]
+        }
+    }
+
+    # Walk the corner's files, keeping those of parameters alone and the one that holds the device
+    set seen {}
+    while {[llength $pending]} {
+        set pending [lassign $pending path]
+        if {$path in $seen} {
+            continue
+        }
+        lappend seen $path
+        set text [Slurp $path]
+        if {$found eq "" && [regexp {^[a-z0-9_]+$} $device] && [SubcktStart $text $device] >= 0} {
+            set found $path
+        }
+        if {[string first /corners/ $path] < 0} {
+            continue
+        }
+        set keywords {}
+        foreach statement [Statements $text [file tail $path]] {
+            set keyword [Keyword $statement]
+            lappend keywords $keyword
+            if {$keyword eq ".include"} {
+                set words [regexp -all -inline {\S+} [dict get $statement text]]
+                lappend pending [file normalize [file join [file dirname $path] [string trim [lindex $words 1] {"'}]]]
+            }
+        }
+        if {[llength $keywords] && [lsort -unique $keywords] eq ".param"} {
+            lappend parameters $path
+        }
+    }
+    if {$found eq ""} {
+        ragbias::fail "unknown device $device (no such subcircuit in the files of the [dict get $kit corner] corner of the kit's library)"
+    }
+
+    # Parse the subcircuit, named relative to the library's folder
+    set text [Slurp $found]
+    set start [SubcktStart $text $device]
+    set first [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
+    if {![regexp -nocase -indices -start $start {\n[ \t]*\.ends\M[^\n]*} $text end]} {
+        ragbias::fail "$found line $first: the subcircuit $device has no .ends"
+    }
+    set subckt [Subckt [file tail $found] $first [string range $text $start [lindex $end 1]]]
+
+    # Deck lines: the section's parameters, its parameter and rescap files, the corner's parameter files, the device
+    set lines {}
+    foreach step [dict get $kit section] {
+        set role [dict get $step role]
+        if {$role eq "param"} {
+            lappend lines {*}[dict get $step lines]
+        } elseif {$role in {parameters rescap}} {
+            lappend lines ".include \"[dict get $step path]\""
+        }
+    }
+    foreach path [concat $parameters [list $found]] {
+        lappend lines ".include \"$path\""
+    }
+    return [dict create subckt $subckt includes $lines file $found]
 }
 
 # Access-network resistances at a temperature

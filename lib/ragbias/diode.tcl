@@ -33,30 +33,33 @@ proc ragbias::diode::control {} {
 }
 
 # Forward sweep of the unit's junction behind the series resistance of its one-port
-proc ragbias::diode::dc_deck {includes temp device area perimeter element rs} {
+proc ragbias::diode::dc_deck {includes temp device area perimeter element rs {settings rs_int=0}} {
     variable forward
     lassign $forward low high step
     set probe "@d.xunit.$element\[id\]"
     set lines [head "ragbias diode extract: forward sweep of one unit" $includes $temp]
     lappend lines "Vport port 0 0" [format "Rseries port junction %.6g" $rs]
-    lappend lines [format "Xunit junction 0 %s area=%.6g perim=%.6g rs_int=0" $device $area $perimeter]
+    lappend lines [string trimright [format "Xunit junction 0 %s area=%.6g perim=%.6g %s" $device $area $perimeter $settings]]
     lappend lines ".save $probe"
     lappend lines {*}[control]
     lappend lines "dc Vport $low $high $step" "wrdata dc.txt $probe"
     return [concat $lines [ragbias::spice::finish]]
 }
 
-# Reverse C-V sweep, one biased copy of the diode a point
-proc ragbias::diode::cv_deck {includes temp device area perimeter reverses} {
+# Reverse C-V sweep, one biased copy of the diode a point, for each junction of a list of {area perimeter}
+proc ragbias::diode::cv_deck {includes temp device junctions reverses {settings rs_int=0}} {
     variable cv_frequency
-    set lines [head "ragbias diode extract: reverse C-V sweep of one unit" $includes $temp]
+    set lines [head "ragbias diode extract: reverse C-V sweep of the unit and its strip" $includes $temp]
     set currents {}
     set index 0
-    foreach reverse $reverses {
-        lappend lines [format "Vbias%d bias%d 0 dc %.6g ac 1" $index $index [expr {-$reverse}]]
-        lappend lines [format "Xdiode%d bias%d 0 %s area=%.6g perim=%.6g rs_int=0" $index $index $device $area $perimeter]
-        lappend currents "i(Vbias$index)"
-        incr index
+    foreach junction $junctions {
+        lassign $junction area perimeter
+        foreach reverse $reverses {
+            lappend lines [format "Vbias%d bias%d 0 dc %.6g ac 1" $index $index [expr {-$reverse}]]
+            lappend lines [string trimright [format "Xdiode%d bias%d 0 %s area=%.6g perim=%.6g %s" $index $index $device $area $perimeter $settings]]
+            lappend currents "i(Vbias$index)"
+            incr index
+        }
     }
     lappend lines {*}[control]
     lappend lines "ac lin 1 $cv_frequency $cv_frequency" "wrdata cv.txt [join $currents]"
@@ -91,6 +94,35 @@ proc ragbias::diode::one_port {row} {
     }
     lassign $impedances diode open short
     return [ragbias::fit::deembed $frequency $diode $open $short]
+}
+
+# Junction of the same area as a unit, drawn as a strip a quarter of the unit's shorter side wide,
+# so that its perimeter separates from its area
+proc ragbias::diode::strip {width length} {
+    set narrow [expr {min($width, $length) / 4.0}]
+    set long [expr {$width * $length / $narrow}]
+    return [list [expr {$width * $length}] [expr {2 * ($narrow + $long)}]]
+}
+
+# Bottom and sidewall capacitance at each bias from two junctions of unequal perimeter:
+# C = a Ca + p Cs, solved for Ca per um2 and Cs per um
+proc ragbias::diode::separate {first second} {
+    lassign $first area1 perimeter1 capacitances1
+    lassign $second area2 perimeter2 capacitances2
+    if {[llength $capacitances1] != [llength $capacitances2]} {
+        ragbias::fail "the two C-V sweeps hold [llength $capacitances1] and [llength $capacitances2] points"
+    }
+    set determinant [expr {double($area1) * $perimeter2 - double($area2) * $perimeter1}]
+    if {abs($determinant) < 1e-3 * $area1 * $perimeter1} {
+        ragbias::fail "two junctions of the same perimeter over area cannot separate the bottom from the sidewall"
+    }
+    set bottom {}
+    set sidewall {}
+    foreach c1 $capacitances1 c2 $capacitances2 {
+        lappend bottom [expr {($perimeter2 * $c1 - $perimeter1 * $c2) / $determinant}]
+        lappend sidewall [expr {($area1 * $c2 - $area2 * $c1) / $determinant}]
+    }
+    return [list $bottom $sidewall]
 }
 
 # Cut-off frequencies
@@ -151,11 +183,21 @@ proc ragbias::diode::main {arguments} {
         set temp [number $command -temp $temp]
         set card [ragbias::card::diode $kit $device $area $perimeter $temp]
     }
-    ragbias::unit::device_layers $device
+    set shared [ragbias::unit::shared $device]
     set sheets [ragbias::card::resistance $kit $temp]
     set includes [ragbias::card::includes $kit $device]
-    set network [ragbias::unit::network $device $geometry $sheets ragbias_unit rs_int=0]
+    lassign [ragbias::card::series_free $kit $device] model copy instance
+    set network [ragbias::unit::network $device $geometry $sheets ragbias_unit $instance $model]
+    if {$copy ne ""} {
+        set network "$copy\n$network"
+    }
     ragbias::say $command "$device, unit $width x $length um, corner $corner, [format %g $temp] C"
+    if {$shared ne ""} {
+        ragbias::say $command $shared
+    }
+    if {$copy ne ""} {
+        ragbias::say $command "$device fixes a series resistance of nano-ohms inside its model card, so the runs take a copy of its subcircuit with rs = 0 ($model)"
+    }
     ragbias::say $command "access: [dict get $geometry island_contacts] island and [dict get $geometry ring_contacts] ring contacts"
 
     # Simulate, a run folder each
@@ -171,10 +213,11 @@ proc ragbias::diode::main {arguments} {
         ragbias::fail "$command: the one-port gives Rs [format %.4g $rs] ohm and Cj0 [format %.4g $cj0] F, see [file join $job ac ac.log]"
     }
     ragbias::say $command "forward sweep in [file join $job dc]"
-    ragbias::spice::run $command [file join $job dc] dc [dc_deck $includes $temp $device $area $perimeter [dict get $card element] $rs] {dc.txt}
+    ragbias::spice::run $command [file join $job dc] dc [dc_deck [concat $includes [list $copy]] $temp $model $area $perimeter [dict get $card element] $rs $instance] {dc.txt}
     set reverses [reverse_points $vr]
-    ragbias::say $command "reverse C-V sweep to $vr V in [file join $job cv]"
-    ragbias::spice::run $command [file join $job cv] cv [cv_deck $includes $temp $device $area $perimeter $reverses] {cv.txt}
+    set junctions [list [list $area $perimeter] [strip $width $length]]
+    ragbias::say $command "reverse C-V sweep to $vr V of the unit and of a strip of its area, [format %g [lindex $junctions 1 1]] um around, in [file join $job cv]"
+    ragbias::spice::run $command [file join $job cv] cv [cv_deck [concat $includes [list $copy]] $temp $model $junctions $reverses $instance] {cv.txt}
 
     # Fit the forward sweep
     set rows [lrange [ragbias::spice::table $command [file join $job dc dc.txt] 2] 1 end]
@@ -183,13 +226,20 @@ proc ragbias::diode::main {arguments} {
     set forward [ragbias::fit::forward $volts $currents $temp]
 
     # Fit the junction law
-    set rows [ragbias::spice::table $command [file join $job cv cv.txt] [expr {1 + 2 * [llength $reverses]}]]
+    set count [llength $reverses]
+    set rows [ragbias::spice::table $command [file join $job cv cv.txt] [expr {1 + 4 * $count}]]
     set pi [expr {acos(-1)}]
-    set capacitances {}
+    set all {}
     foreach {real imaginary} [lrange [lindex $rows 0] 1 end] {
-        lappend capacitances [expr {-$imaginary / (2 * $pi * $ragbias::diode::cv_frequency)}]
+        lappend all [expr {-$imaginary / (2 * $pi * $ragbias::diode::cv_frequency)}]
     }
+    set capacitances [lrange $all 0 $count-1]
     set junction [ragbias::fit::junction $reverses $capacitances]
+
+    # Fit the bottom and the sidewall apart
+    lassign [separate [list $area $perimeter $capacitances] [concat [lindex $junctions 1] [list [lrange $all $count end]]]] per_area per_edge
+    set bottom [ragbias::fit::junction $reverses $per_area]
+    set sidewall [ragbias::fit::junction $reverses $per_edge]
 
     set cutoff [fco $rs $cj0]
     lassign [fcd $rs $junction $vr] dynamic smin smax
@@ -200,15 +250,17 @@ proc ragbias::diode::main {arguments} {
         [list n [format %.4f [dict get $forward n]] [format %.4f [dict get $card n]] ""] \
         [list Cj0 [format %.4f [expr {$cj0 * 1e15}]] [format %.4f [expr {[dict get $card cj0] * 1e15}]] fF] \
         [list Cj [format %.4f [expr {[dict get $junction cj] * 1e15}]] "" fF] \
-        [list mj [format %.4f [dict get $junction mj]] [format %.4f [dict get $card mj]] ""] \
+        [list mj [format %.4f [dict get $junction mj]] "" ""] \
         [list Vbi [format %.4f [dict get $junction vbi]] "" V] \
         [list Cp [format %.4f [expr {[dict get $junction cp] * 1e15}]] "" fF] \
+        [list "mj bottom" [format %.4f [dict get $bottom mj]] [format %.4f [dict get $card mj]] ""] \
+        [list "mj side" [format %.4f [dict get $sidewall mj]] [format %.4f [dict get $card mjsw]] ""] \
         [list Rs [format %.2f $rs] "" ohm] \
         [list fco [format %.4f [expr {$cutoff / 1e12}]] "" THz] \
         [list fcd [format %.4f [expr {$dynamic / 1e12}]] "" THz]]
-    puts [format "  %-5s %12s %12s  %s" figure extracted "kit card" unit]
+    puts [format "  %-9s %12s %12s  %s" figure extracted "kit card" unit]
     foreach row $rows {
-        puts [format "  %-5s %12s %12s  %s" {*}$row]
+        puts [format "  %-9s %12s %12s  %s" {*}$row]
     }
     lassign [dict get $forward window] first last
     ragbias::say $command "forward window [format %.3f $first] to [format %.3f $last] V, [dict get $forward points] points"
@@ -231,9 +283,13 @@ proc ragbias::diode::main {arguments} {
         {*}[ragbias::record::figures [list cj0_f $cj0 cj_f [dict get $junction cj] mj [dict get $junction mj] \
             vbi_v [dict get $junction vbi] cp_f [dict get $junction cp] rs_ohm $rs fco_hz $cutoff fcd_hz $dynamic \
             smin_per_f $smin smax_per_f $smax frequency_hz $frequency]] \
+        bottom [json::write object {*}[ragbias::record::figures [list cj_f_per_um2 [dict get $bottom cj] mj [dict get $bottom mj] \
+            vbi_v [dict get $bottom vbi]]]] \
+        sidewall [json::write object {*}[ragbias::record::figures [list cj_f_per_um [dict get $sidewall cj] mj [dict get $sidewall mj] \
+            vbi_v [dict get $sidewall vbi]]]] \
         network [ragbias::record::text [file tail $network_path]] \
         card [json::write object {*}[ragbias::record::figures [list is_a [dict get $card is] n [dict get $card n] \
-            cj0_f [dict get $card cj0] mj [dict get $card mj]]]] \
+            cj0_f [dict get $card cj0] mj [dict get $card mj] mjsw [dict get $card mjsw]]]] \
         access [json::write object {*}[ragbias::record::figures [dict filter $geometry key *_contacts *_mcons]]]]
     set temporary [ragbias::record::write $record_path $text]
     file rename -force $network_path.tmp $network_path

@@ -29,7 +29,21 @@ namespace eval ragbias {
                 {-keep 1 {value 0} word {1 keeps the run folders}}
             }
         }
-        {varactor fit} {}
+        {varactor fit} {
+            file varactor.tcl
+            procedure ragbias::varactor::main
+            options {
+                {-device D required word {kit varactor}}
+                {-w W {value 5} um {gate width}}
+                {-l L {value 0.5} um {gate length}}
+                {-corner C {settings corner} word {process corner}}
+                {-temp T {computed {the card's reference temperature}} C {temperature of the runs}}
+                {-vmin V {value -3} V {lowest gate-to-well bias of the sweep}}
+                {-vmax V {value 3} V {highest gate-to-well bias of the sweep}}
+                {-keep 1 {value 0} word {1 keeps the run folders}}
+            }
+        }
+        {distributor size} {}
         {arm size} {
             file arm.tcl
             procedure ragbias::arm::main

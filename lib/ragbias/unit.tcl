@@ -23,6 +23,29 @@ namespace eval ragbias::unit {
         }
     }
 
+    # Variants of the kit's diodes: the unit whose access network they share and the layer they add,
+    # or the layer that keeps them off the unit's network
+    variable variants {
+        sky130_fd_pr__diode_pd2nw_05v5_lvt {
+            unit sky130_fd_pr__diode_pd2nw_05v5 adds {the low-Vt implant (LVTN)}
+        }
+        sky130_fd_pr__diode_pd2nw_05v5_hvt {
+            unit sky130_fd_pr__diode_pd2nw_05v5 adds {the high-Vt implant (HVTP)}
+        }
+        sky130_fd_pr__diode_pw2nd_05v5_lvt {
+            unit sky130_fd_pr__diode_pw2nd_05v5 adds {the low-Vt implant (LVTN)}
+        }
+        sky130_fd_pr__diode_pw2nd_05v5_nvt {
+            unit sky130_fd_pr__diode_pw2nd_05v5 differs {its diffusion is native thick-oxide n+ diffusion (Magic's nndiode, under HVI), not the unit's thin-oxide n+ diffusion}
+        }
+        sky130_fd_pr__diode_pd2nw_11v0 {
+            unit sky130_fd_pr__diode_pd2nw_05v5 differs {its diffusion is thick-oxide p+ diffusion (Magic's mvpdiode, under HVI), not the unit's thin-oxide p+ diffusion}
+        }
+        sky130_fd_pr__diode_pw2nd_11v0 {
+            unit sky130_fd_pr__diode_pw2nd_05v5 differs {its diffusion is thick-oxide n+ diffusion (Magic's mvndiode, under HVI), not the unit's thin-oxide n+ diffusion}
+        }
+    }
+
     # Target mesh pitch, um
     variable pitch 0.04
 }
@@ -43,10 +66,48 @@ proc ragbias::unit::tag {width length} {
 
 proc ragbias::unit::device_layers {device} {
     variable devices
-    if {![dict exists $devices $device]} {
-        ragbias::fail "no access network is known for $device (known: [join [dict keys $devices] {, }])"
+    return [dict get $devices [family $device]]
+}
+
+# Unit whose access network a device shares
+proc ragbias::unit::family {device} {
+    variable devices
+    variable variants
+    if {[dict exists $devices $device]} {
+        return $device
     }
-    return [dict get $devices $device]
+    if {![dict exists $variants $device]} {
+        set known [lsort [concat [dict keys $devices] [dict keys $variants]]]
+        ragbias::fail "no access network is known for $device (known: [join $known {, }])"
+    }
+    set variant [dict get $variants $device]
+    if {[dict exists $variant differs]} {
+        ragbias::fail "$device does not share the layers of [dict get $variant unit]: [dict get $variant differs], so no access network is known for it"
+    }
+    return [dict get $variant unit]
+}
+
+# Line that says how a device comes by its access network, or nothing for a unit's own device
+proc ragbias::unit::shared {device} {
+    variable variants
+    set unit [family $device]
+    if {$unit eq $device} {
+        return ""
+    }
+    return "$device shares the diffusion, well and contacts of $unit and adds [dict get $variants $device adds], so it takes that unit's access network"
+}
+
+# Devices that diode extract can take
+proc ragbias::unit::supported {} {
+    variable devices
+    variable variants
+    set result [dict keys $devices]
+    dict for {device variant} $variants {
+        if {![dict exists $variant differs]} {
+            lappend result $device
+        }
+    }
+    return $result
 }
 
 # Count contact cuts in a run of the given length
@@ -126,8 +187,11 @@ proc ragbias::unit::sheet {tag sizes_x sizes_y sheet} {
 }
 
 # Access network and junction of one unit as a subcircuit
-proc ragbias::unit::network {device geometry sheets name {instance ""}} {
+proc ragbias::unit::network {device geometry sheets name {instance ""} {model ""}} {
     set layers [device_layers $device]
+    if {$model eq ""} {
+        set model $device
+    }
     dict with geometry {}
     set island_sheet [dict get $sheets [dict get $layers island]]
     set well_sheet [dict get $sheets [dict get $layers well]]
@@ -183,7 +247,7 @@ proc ragbias::unit::network {device geometry sheets name {instance ""}} {
             } else {
                 set terminals "$bottom $top"
             }
-            lappend lines [string trimright [format "Xd_%d_%d %s %s area=%.6g perim=%.6g %s" $i $j $terminals $device [expr {$dx * $dy}] $perimeter $instance]]
+            lappend lines [string trimright [format "Xd_%d_%d %s %s area=%.6g perim=%.6g %s" $i $j $terminals $model [expr {$dx * $dy}] $perimeter $instance]]
         }
     }
 
