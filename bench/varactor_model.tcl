@@ -65,7 +65,7 @@ set currents {}
 set index 0
 foreach volt $volts {
     foreach tag {kit model} {
-        lappend deck [format "V%s%d %s%d 0 dc %.6g ac 1" $tag $index $tag $index $volt]
+        lappend deck [format "V%s%d %s%d 0 dc %.10g ac 1" $tag $index $tag $index $volt]
         lappend currents i(V$tag$index)
     }
     lappend deck [format "Xkit%d kit%d 0 0 %s w=%s l=%s" $index $index $device $width $length]

@@ -36,7 +36,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - Against the capacitance-weighted mj of 0.377, a correct single-junction fit gives 0.324 to 0.330, because the sidewall is a nearly constant 14% of Cj0.
      - misses diode_mj
      - The fit is CT = Cj0/(1+VR/Vbi)^mj + Cp, compared with the bottom junction's mj, on both devices.
-     - The diode_proof bench, row diode_mj, on both devices. In the sign-off run of ``bash .ci/run`` the fit gave mj 7.0% under the card's bottom mj for pd2nw_05v5 and 0.14% for pw2nd_05v5.
+     - The diode_proof bench, row diode_mj, on both devices and on their three lvt and hvt variants. The unit's single law gave mj 7.0% under the card's bottom mj for pd2nw_05v5 and 0.14% for pw2nd_05v5, and 10.4% under it for pd2nw_05v5_hvt, whose sidewall grades too. The bottom is now fitted apart, from the unit and a strip of the same area (the user guide, diode extract), and gives the card's bottom mj on all five devices in ``signoff sim signoff/arm_bias.toml diode_proof --corner tt --schematic``.
    * - 5
      - The fco proof cannot measure, or compares the tool with itself.
      - The kit diode's RS is about 1.5e-9 ohm a unit, so the unit alone reaches a Q of 1 only near 2e23 Hz. With the tool's own access network added, a factor of 2 in the spreading term would still pass.

@@ -102,29 +102,73 @@ The diode extract command
      - the kit diode behind the Rs just found, 0 to 1.0 V in 5 mV steps
      - Is and n from the ideal-diode law, from 3kT/q up to where the local ideality leaves its low-current value by more than 0.5%
    * - reverse C-V sweep
-     - one copy of the kit diode for each reverse bias from 0 to ``-vr`` (3.3 V by default) in steps of about 50 mV, at 1 MHz
-     - Cj, mj, Vbi and Cp of CT = Cj / (1 + VR/Vbi)^mj + Cp, with Cp held at zero or above
+     - one copy of the kit diode for each reverse bias from 0 to ``-vr`` (3.3 V by default) in steps of about 50 mV, at 1 MHz, for the unit and for a strip of the unit's area a quarter of its shorter side wide
+     - Cj, mj, Vbi and Cp of the unit's CT = Cj / (1 + VR/Vbi)^mj + Cp, with Cp held at zero or above, and the bottom and sidewall laws apart
 
 The access network is drawn from the unit's geometry. The island, its contacts and a contacted ring 0.27 um away follow the rules of the drawn leaf, so a 0.64 x 0.64 um unit gets the 4 island contacts and 16 ring contacts that mag/diode_unit.mag has. The well under and around the island is a resistor mesh of cells of about 0.04 um, drained at the ring's inner edge, and the island's own diffusion is a second mesh over it. The junction is split over the island's cells as kit diodes whose areas and perimeters add up to the unit's. Sheet and contact resistances are the kit's own figures for the corner (rnw, sw_pw_rs, sw_rdp, sw_rdn, rcp, rcn and rcl1), taken at the run's temperature with the kit's temperature coefficients.
 
 The command prints a table of the extracted figures beside the kit card's, with fco = 1/(2 pi Rs Cj0) and fcd = (Smax - Smin)/(2 pi Rs), where Smin is the elastance at zero bias and Smax the elastance at ``-vr``, both from the fitted junction law. It runs at the card's reference temperature (30 C for the kit's diodes) unless you give ``-temp``. The record is named after the device, unit and corner, for example build/records/sky130_fd_pr__diode_pd2nw_05v5-0.64x0.64-tt.json, and the access network is kept beside it as a SPICE subcircuit ``ragbias_unit`` so that you can simulate the same one-port again. ``-keep 1`` keeps the run folders with their decks and logs.
 
-The following is the output of ``bin/ragbias diode extract -device sky130_fd_pr__diode_pd2nw_05v5 -unit 0.64x0.64 -corner tt``, as ``make records`` runs it::
+The unit's single junction law lumps the bottom and the sidewall together. Where the sidewall grades as the bottom does, its mj lies under the bottom's: on pd2nw_05v5, whose sidewall is 45% of Cj0 and grades at 0.298, the unit's mj is 0.3221 against the card's bottom mj of 0.3463, 7% under it. The strip has the same area and about twice the perimeter, so the two sweeps give the bottom capacitance per um2 and the sidewall capacitance per um at each bias (C = A Ca + P Cs, solved for Ca and Cs), and each is fitted with the junction law on its own. The record holds both, as ``bottom`` and ``sidewall``, beside the unit's law, which fcd uses.
 
-      figure    extracted     kit card  unit
-      Is      2.0686e-15   2.0670e-15  A
-      n           1.3633       1.3632
-      Cj0         0.5587       0.5587  fF
-      Cj          0.5587               fF
-      mj          0.3221       0.3463
-      Vbi         0.6817               V
-      Cp          0.0000               fF
-      Rs          347.94               ohm
-      fco         0.8187               THz
-      fcd         0.6268               THz
+The following is the output of ``bin/ragbias diode extract -device sky130_fd_pr__diode_pd2nw_05v5 -unit 0.64x0.64 -corner tt``, as ``make records`` runs it, at this commit::
+
+      figure       extracted     kit card  unit
+      Is          2.0686e-15   2.0670e-15  A
+      n               1.3633       1.3632
+      Cj0             0.5587       0.5587  fF
+      Cj              0.5587               fF
+      mj              0.3221
+      Vbi             0.6817               V
+      Cp              0.0000               fF
+      mj bottom       0.3463       0.3463
+      mj side         0.2978       0.2978
+      Rs              347.94               ohm
+      fco             0.8187               THz
+      fcd             0.6268               THz
     diode extract: forward window 0.080 to 0.690 V, 123 points
 
-The same command on ``sky130_fd_pr__diode_pw2nd_05v5`` gives Rs = 544.7 ohm, Cj0 = 0.6464 fF, mj = 0.4394 against the card's 0.44, Cp = 0.0914 fF and fco = 0.452 THz, because its p-well spreads the current at 3816 ohm/sq. The fitted mj of pd2nw_05v5 lies 7% under the card's bottom mj, because the card's sidewall, 45% of Cj0, grades at 0.298. The diode_proof bench of the sign-off compares these figures with the kit's cards and with the frequency at which an AC run of the saved one-port has a Q of 1.
+The same command on ``sky130_fd_pr__diode_pw2nd_05v5`` gives Rs = 544.7 ohm, Cj0 = 0.6464 fF, mj = 0.4394 and a bottom mj of 0.4400 against the card's 0.44, Cp = 0.0914 fF and fco = 0.452 THz, because its p-well spreads the current at 3816 ohm/sq. The diode_proof bench of the sign-off compares these figures with the kit's cards, the bottom mj with the card's mj, and fco with the frequency at which an AC run of the saved one-port has a Q of 1.
+
+Devices
+~~~~~~~
+
+The access network is that of the drawn unit, so the command takes the unit's own two devices and the variants that share their diffusion, well and contacts and differ only by an implant. For a variant it says so in one line of its progress. The thick-oxide devices are drawn in a diffusion of their own under HVI, with their own rules, and the command stops on them in one line that names the layer. Any other device of the kit stops it too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - access network
+     - what differs from the unit
+   * - sky130_fd_pr__diode_pd2nw_05v5
+     - its own
+     -
+   * - sky130_fd_pr__diode_pd2nw_05v5_lvt
+     - pd2nw_05v5's
+     - the low-Vt implant (LVTN)
+   * - sky130_fd_pr__diode_pd2nw_05v5_hvt
+     - pd2nw_05v5's
+     - the high-Vt implant (HVTP)
+   * - sky130_fd_pr__diode_pw2nd_05v5
+     - its own
+     -
+   * - sky130_fd_pr__diode_pw2nd_05v5_lvt
+     - pw2nd_05v5's
+     - the low-Vt implant (LVTN)
+   * - sky130_fd_pr__diode_pw2nd_05v5_nvt
+     - none, refused
+     - native thick-oxide n+ diffusion (nndiode)
+   * - sky130_fd_pr__diode_pd2nw_11v0
+     - none, refused
+     - thick-oxide p+ diffusion (mvpdiode)
+   * - sky130_fd_pr__diode_pw2nd_11v0
+     - none, refused
+     - thick-oxide n+ diffusion (mvndiode)
+
+The cards of the three variants fix their series resistance of a few nano-ohms inside their model and take no ``rs_int``, and the forward sweep's operating point does not converge with it (see Simulator settings). The command therefore simulates a copy of the variant's subcircuit, renamed ``ragbias_diode_..._rs0``, with only its ``rs`` set to 0, and says so. The copy is written into the run decks and into the saved access network, never into the project.
+
+The diode_proof bench extracts all five devices on the unit of diode_unit. In ``signoff sim signoff/arm_bias.toml diode_proof --corner tt --schematic`` at this commit every one of them is within 0.09% of its card in Is, 0.02% in n and 0.002% in CJ0, its bottom mj is the card's to the four decimals that the bench prints, and fco is within 2.8% of the Q of 1 of the saved one-port.
 
 The model-card reader
 ~~~~~~~~~~~~~~~~~~~~~
@@ -140,6 +184,93 @@ Limits of the model
 ~~~~~~~~~~~~~~~~~~~
 
 The one-port holds no wiring capacitance. Magic's extraction of diode_unit (``signoff extract signoff/arm_bias.toml diode_unit``) gives 0.41 fF between the anode and cathode metal, which adds to Cp in silicon. The well mesh uses one sheet resistance under the island and under the trench isolation, and the parasitic substrate transistor of the unit is not modelled.
+
+The varactor fit command
+------------------------
+
+``bin/ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]`` characterises one of the kit's MOS varactors, ``sky130_fd_pr__cap_var_hvt`` or ``sky130_fd_pr__cap_var_lvt``, at a gate width and length (5 um and 0.5 um by default) and fits it with a charge model of one tanh, after chapter 5 of the CMOS diode dissertation:
+
+    Q(V) = C0 V + C1 V1 ln(cosh((V - V0) / V1)), so C(V) = C0 + C1 tanh((V - V0) / V1)
+
+V is the gate-to-well bias, from ``-vmin`` to ``-vmax`` (-3 to 3 V by default). The command writes the record build/records/DEVICE-WxL-CORNER.json, with the fit, the sweep it was made from and the series resistance, and a Verilog-A view of the fit, build/va/DEVICE.va, which it compiles with OpenVAF into build/va/DEVICE.osdi. All three are written under temporary names and renamed at the end, so a run that fails leaves the earlier ones in place. ``make varactors`` runs it for both varactors at 5 x 0.5 um and tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - what is taken from it
+   * - C-V sweep
+     - one copy of the kit varactor for each bias in steps of about 20 mV, gate against the well, the well and the substrate terminal at AC ground, at 1 MHz
+     - C(V) from the AC current, and Cmin and Cmax with the biases where they fall
+   * - one-port
+     - two copies, at the biases of Cmin and of Cmax, at 1 GHz
+     - the series resistance at each end, as the real part of the impedance
+   * - load
+     - the compiled view at ``-vmin``, V0 and ``-vmax``
+     - a check that ngspice loads the view and that it gives the fit's C within 0.1%
+
+The decks include only the kit's files that the varactor needs: the corner's parameter files, its resistor and capacitor file, and the varactor's model file. The run temperature is the card's reference temperature, 30 C, unless you give ``-temp``. The kit states a gate limit of 2.301 V for the varactors (2.071 V for 100 ns), and the command says so when the range passes it, because the ends of the sweep are then the model's and not safe operation.
+
+The fit is made on C(V), the derivative of the charge, because the model check holds C(V). It starts from a least-squares fit and then refits with weights that grow with the residual to the power 2 and 6, which approaches the fit of the least worst difference, and keeps whichever fit has the least. The charge of the sweep, integrated by the trapezoid rule, is compared with the fitted Q(V) as a further figure, the rms difference in % of the charge's swing. The series resistance of the view runs from its value at Cmin to its value at Cmax along the same tanh. Because the sweep puts the card's 0.15 fF from gate to substrate across the port, the resistance is that of the two-terminal device, about 5% under the card's own rg at Cmin (test varactor-3.4 holds both ends to a hand calculation from the card within 1%).
+
+The following is the output of ``bin/ragbias varactor fit -device sky130_fd_pr__cap_var_hvt -corner tt``, as ``make varactors`` runs it, at this commit::
+
+      figure                value  unit
+      C0                  13.7139  fF
+      C1                   8.0531  fF
+      V0                   0.2273  V
+      V1                   0.2385  V
+      Cmin                 5.1269  fF
+      Cmax                22.2338  fF
+      Cmax/Cmin            4.3367
+      Cmax/Cmin fit        3.8452
+      Rs at Cmin           260.36  ohm
+      Rs at Cmax           285.20  ohm
+      worst dC              2.401  % of Cmax
+      ratio error          11.334  %
+      charge error          0.561  % of swing, rms
+    varactor fit: fit: reweighted, power 4; worst difference of C at -3 V
+
+The same command on ``sky130_fd_pr__cap_var_lvt`` gives C0 = 13.188 fF, C1 = 8.942 fF, V0 = 0.2815 V, V1 = 0.1813 V, Cmax/Cmin = 5.205 against the fit's 5.2125, Rs of 245.87 and 298.61 ohm, and a worst difference of 1.542% of Cmax at 0.3 V, where the least-squares start is already the best.
+
+The model check
+~~~~~~~~~~~~~~~
+
+The views are held to the kit by the sign-off. Two cells, varactor_hvt and varactor_lvt, each hold one varactor of 5 x 0.5 um drawn with the kit's Magic generator (mag/varactor.tcl, built by ``make mag``), with ports ``gate``, ``well`` and ``vss``. The bench varactor_model (bench/varactor_model.tcl) reads the varactor and its size from the cell's netlist, schematic or extracted, finds the record of that size and corner, and sweeps the kit device and the compiled view side by side over the record's biases at its temperature, in one ngspice run under the sign-off's models. The compiled views reach ngspice through the configuration's ``[spice] osdi``. It prints the worst difference of C(V) in % of the kit's Cmax, ``cv_error_pct``, and the difference of the two Cmax/Cmin ratios in % of the kit's, ``ratio_error_pct``, and the project's rows varactor_hvt_cv, varactor_lvt_cv (3% at most) and varactor_hvt_ratio, varactor_lvt_ratio (2% at most) hold them at tt. This is the second simulation of the view: its figures equal the ones that ``varactor fit`` prints from the fit itself (2.4015% and 11.334% for hvt, 1.542% and 0.1439% for lvt, ``signoff sim signoff/arm_bias.toml varactor_model_hvt varactor_model_lvt --corner tt --schematic`` at this commit).
+
+The ratio of cap_var_hvt misses its row. Below -0.8 V its card adds a depletion term whose capacitance falls linearly, by 1.0 fF (4.5% of Cmax) from -0.8 to -3 V, which no single tanh follows. A fit that follows the tail's end for the ratio leaves the plateau above it, and the other way round. ``tclsh doc/varactor_fits.tcl build/records/sky130_fd_pr__cap_var_hvt-5x0.5-tt.json`` prints three fits of the same sweep:
+
+.. list-table:: Three fits of cap_var_hvt, 5 x 0.5 um, tt, 30 C, -3 to 3 V
+   :header-rows: 1
+
+   * - fit
+     - V0
+     - V1
+     - worst difference of C, of Cmax
+     - Cmax/Cmin error
+   * - least squares
+     - 0.239 V
+     - 0.261 V
+     - 2.634% at -3 V
+     - 10.48%
+   * - the tool's, reweighted
+     - 0.227 V
+     - 0.238 V
+     - 2.401% at -3 V
+     - 11.33%
+   * - the tool's V0 and V1, C0 and C1 pinned to the kit's Cmin and Cmax
+     - 0.227 V
+     - 0.238 V
+     - 4.589% at -0.42 V
+     - 0.00%
+
+The tool keeps the fit that holds C(V), and the ratio row stays open in signoff/pending with these figures. Magic's full rules flag the gate region of the lvt varactor as an uncontacted tap (licon.16), which the kit's generator draws and KLayout's deck passes, so the drc item of varactor_lvt is open too, and ``make mag`` lets that one error through and no other.
+
+What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The view holds one tanh, so the card's two transitions of 0.15 V and 0.35 V width become one, and its dC/dV is less peaked than the card's. The depletion tail below -0.8 V is left out, as above. The view has no temperature term: the card moves only its tail and its resistance with temperature, so refit at the temperature you need. The view has no substrate terminal, so the card's 0.15 fF from each terminal to the substrate is folded into C0 and the resistance, and it has no noise and no gate limit.
 
 The arm size command
 --------------------

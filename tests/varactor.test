@@ -97,6 +97,30 @@ test varactor-2.4 {the ratio error takes the kit's ratio as the reference in eit
         [format %.2f [lindex [ragbias::varactor::ratio_error $model $kit] 0]]
 } -result {25.00 20.00}
 
+# A small device's sweep, on which reweighted fits once wandered to negative capacitances
+test varactor-1.6 {a 1 x 0.18 um cap_var_hvt is fitted with every capacitance positive} -body {
+    set handle [open [file join $root tests cases varactor hvt_1x0.18_tt.txt]]
+    set volts {}
+    set capacitances {}
+    foreach line [split [string trim [read $handle]] \n] {
+        if {[string index $line 0] ne "#"} {
+            lassign $line volt capacitance
+            lappend volts $volt
+            lappend capacitances $capacitance
+        }
+    }
+    close $handle
+    set p [ragbias::varactor::parameters [ragbias::varactor::fit $volts $capacitances]]
+    set model [lmap volt $volts {ragbias::varactor::capacitance $p $volt}]
+    list [llength $volts] [expr {[lindex [ragbias::varactor::extremes $model] 0] > 0}] \
+        [expr {[lindex [ragbias::varactor::deviation $volts $capacitances $model] 0] < 3.0}]
+} -result {151 1 1}
+
+test varactor-1.7 {biases given as whole numbers are spread evenly} -body {
+    set volts [ragbias::varactor::biases -1 2]
+    list [llength $volts] [lindex $volts 0] [format %.3f [lindex $volts 50]] [lindex $volts end]
+} -result {151 -1.0 0.000 2.0}
+
 foreach {name volts capacitances message} {
     2.5 {0 1 2 3 4 5 6 7} {1 1 1 1 1 1 1} {a C-V sweep needs eight or more biases with a capacitance each, not 8 biases and 7 capacitances}
     2.6 {0 1 2 3 4 5 7 6} {1 1 1 1 1 1 1 1} {a C-V sweep needs rising biases, not 6 V after 7 V}
@@ -242,6 +266,8 @@ foreach {name arguments message} {
     4.12 {-device sky130_fd_pr__esd_rf_diode_pw2nd_11v0_100} {ragbias: varactor fit: sky130_fd_pr__esd_rf_diode_pw2nd_11v0_100 is not a kit varactor (its subcircuit takes no w and l or sets no cmax)}
     4.7 {-device sky130_fd_pr__cap_var_hvt -keep 2} {ragbias: varactor fit: -keep must be 0 or 1, not '2'}
     4.8 {-w 5} {ragbias: varactor fit: -device D is required}
+    4.13 {-device sky130_fd_pr__cap_var_hvt -vmax nan} {ragbias: varactor fit: -vmax must be a number, not 'nan'}
+    4.14 {-device sky130_fd_pr__cap_var_hvt -vmin -inf} {ragbias: varactor fit: -vmin must be a number, not '-inf'}
 } {
     test varactor-$name "bad input fails in one line: $arguments" -body {
         failed_run [concat {varactor fit -corner tt} $arguments] $hvt-5x0.5-tt.json

@@ -138,13 +138,6 @@ proc ragbias::diode::fcd {rs junction vr} {
     return [list [expr {($smax - $smin) / (2 * $pi * $rs)}] $smin $smax]
 }
 
-proc ragbias::diode::number {command name value} {
-    if {![string is double -strict $value]} {
-        ragbias::fail "$command: $name must be a number, not '$value'"
-    }
-    return [expr {double($value)}]
-}
-
 # Command line of ragbias diode extract
 proc ragbias::diode::main {arguments} {
     variable frequency
@@ -156,7 +149,7 @@ proc ragbias::diode::main {arguments} {
         ragbias::fail "$command: -device D is required"
     }
     lassign [ragbias::unit::size $command [dict get $options unit]] width length
-    set vr [number $command -vr [dict get $options vr]]
+    set vr [ragbias::number $command -vr [dict get $options vr]]
     if {$vr <= 0} {
         ragbias::fail "$command: -vr must be above zero, not '[dict get $options vr]'"
     }
@@ -180,7 +173,7 @@ proc ragbias::diode::main {arguments} {
     if {$temp eq ""} {
         set temp [dict get $card tref]
     } else {
-        set temp [number $command -temp $temp]
+        set temp [ragbias::number $command -temp $temp]
         set card [ragbias::card::diode $kit $device $area $perimeter $temp]
     }
     set shared [ragbias::unit::shared $device]

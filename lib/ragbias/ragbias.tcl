@@ -155,6 +155,13 @@ proc ragbias::options {command arguments {settings {}}} {
     return $result
 }
 
+proc ragbias::number {command name value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number] || abs($number) == Inf} {
+        fail "$command: $name must be a number, not '$value'"
+    }
+    return $number
+}
+
 proc ragbias::positive_integer {command name value} {
     if {![string is digit -strict $value] || [scan $value %d] < 1} {
         fail "$command: $name must be a positive integer, not '$value'"

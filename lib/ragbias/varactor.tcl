@@ -218,6 +218,14 @@ proc ragbias::varactor::descend {volts capacitances weights p} {
     return $p
 }
 
+proc ragbias::varactor::largest_error {volts capacitances p} {
+    set largest 0.0
+    foreach volt $volts capacitance $capacitances {
+        set largest [expr {max($largest, abs([capacitance $p $volt] - $capacitance))}]
+    }
+    return $largest
+}
+
 proc ragbias::varactor::weighted_cost {volts capacitances weights p} {
     set sum 0.0
     foreach volt $volts capacitance $capacitances weight $weights {
@@ -237,17 +245,20 @@ proc ragbias::varactor::fit {volts capacitances} {
     set scaled [lmap value $capacitances {expr {$value / $scale}}]
     set weights [lrepeat [llength $volts] 1.0]
     set p [descend $volts $scaled $weights [guess $volts $scaled]]
-    set best [list [lindex [deviation $volts $scaled [lmap volt $volts {capacitance $p $volt}]] 0] $p least-squares]
+    set best [list [largest_error $volts $scaled $p] $p least-squares]
     foreach exponent $exponents {
+        set p [lindex $best 1]
         for {set round 0} {$round < $reweights} {incr round} {
             set errors [lmap volt $volts value $scaled {expr {abs([capacitance $p $volt] - $value)}}]
             set largest [lindex [lsort -real $errors] end]
             if {$largest == 0} {
                 break
             }
-            set weights [lmap error $errors {expr {max(($error / $largest) ** ($exponent - 2), 1e-12)}}]
+
+            # Floor the weights, so that no point is let go and the fit cannot wander where it is not held
+            set weights [lmap error $errors {expr {max(($error / $largest) ** ($exponent - 2), 1e-4)}}]
             set p [descend $volts $scaled $weights $p]
-            set worst [lindex [deviation $volts $scaled [lmap volt $volts {capacitance $p $volt}]] 0]
+            set worst [largest_error $volts $scaled $p]
             if {$worst < [lindex $best 0]} {
                 set best [list $worst $p "reweighted, power $exponent"]
             }
@@ -281,7 +292,7 @@ proc ragbias::varactor::biases {vmin vmax} {
     set count [expr {max(8, int(round(($vmax - $vmin) / $step)))}]
     set result {}
     for {set index 0} {$index <= $count} {incr index} {
-        lappend result [expr {$vmin + ($vmax - $vmin) * $index / $count}]
+        lappend result [expr {$vmin + double($vmax - $vmin) * $index / $count}]
     }
     return $result
 }
@@ -302,7 +313,7 @@ proc ragbias::varactor::cv_deck {includes temp device width length volts} {
     set currents {}
     set index 0
     foreach volt $volts {
-        lappend lines [format "Vbias%d gate%d 0 dc %.6g ac 1" $index $index $volt]
+        lappend lines [format "Vbias%d gate%d 0 dc %.10g ac 1" $index $index $volt]
         lappend lines [format "Xvar%d gate%d 0 0 %s w=%.6g l=%.6g" $index $index $device $width $length]
         lappend currents i(Vbias$index)
         incr index
@@ -316,7 +327,7 @@ proc ragbias::varactor::port_deck {includes temp device width length low high} {
     variable port_frequency
     set lines [head "ragbias varactor fit: one-port of $device at least and most capacitance" $includes $temp]
     foreach {tag volt} [list low $low high $high] {
-        lappend lines [format "V%s gate_%s 0 dc %.6g ac 1" $tag $tag $volt]
+        lappend lines [format "V%s gate_%s 0 dc %.10g ac 1" $tag $tag $volt]
         lappend lines [format "X%s gate_%s 0 0 %s w=%.6g l=%.6g" $tag $tag $device $width $length]
     }
     lappend lines {*}[control] "ac lin 1 $port_frequency $port_frequency" "wrdata port.txt i(Vlow) i(Vhigh)"
@@ -330,7 +341,7 @@ proc ragbias::varactor::load_deck {osdi module volts} {
     set currents {}
     set index 0
     foreach volt $volts {
-        lappend lines [format "Vbias%d gate%d 0 dc %.6g ac 1" $index $index $volt] "Nvar$index gate$index 0 fitted"
+        lappend lines [format "Vbias%d gate%d 0 dc %.10g ac 1" $index $index $volt] "Nvar$index gate$index 0 fitted"
         lappend currents i(Vbias$index)
         incr index
     }
@@ -374,13 +385,6 @@ proc ragbias::varactor::compile {command source target} {
     return $log
 }
 
-proc ragbias::varactor::number {command name value} {
-    if {![string is double -strict $value]} {
-        ragbias::fail "$command: $name must be a number, not '$value'"
-    }
-    return [expr {double($value)}]
-}
-
 # Command line of ragbias varactor fit
 proc ragbias::varactor::main {arguments} {
     variable cv_frequency
@@ -394,13 +398,13 @@ proc ragbias::varactor::main {arguments} {
         ragbias::fail "$command: -device D is required"
     }
     foreach name {w l} {
-        set $name [number $command -$name [dict get $options $name]]
+        set $name [ragbias::number $command -$name [dict get $options $name]]
         if {[set $name] <= 0} {
             ragbias::fail "$command: -$name must be above zero, not '[dict get $options $name]'"
         }
     }
-    set vmin [number $command -vmin [dict get $options vmin]]
-    set vmax [number $command -vmax [dict get $options vmax]]
+    set vmin [ragbias::number $command -vmin [dict get $options vmin]]
+    set vmax [ragbias::number $command -vmax [dict get $options vmax]]
     if {$vmin >= $vmax} {
         ragbias::fail "$command: -vmin ([format %g $vmin] V) must lie below -vmax ([format %g $vmax] V)"
     }
@@ -433,7 +437,7 @@ proc ragbias::varactor::main {arguments} {
         }
         set temp [ragbias::card::Calculate $kit [dict get $subckt parameters tref] {} {}]
     } else {
-        set temp [number $command -temp $temp]
+        set temp [ragbias::number $command -temp $temp]
     }
     set unit [format %gx%g $w $l]
     set includes [dict get $found includes]
