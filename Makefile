@@ -182,12 +182,12 @@ crossings: setup all
 SWEEP = 0.5m 1.5m 2m 3m 5m
 SWEEP_HOLD = 4
 
-proof-sweep: setup records
+proof-sweep: setup records varactors
 	rm -rf build/sweep
 	$(MAKE) -j $(CORES) $(SWEEP:%=build/sweep/%/proof.txt)
 	tclsh checks/proof_sweep.tcl -hold $(SWEEP_HOLD) $(SWEEP:%=build/sweep/%)
 
-build/sweep/%/proof.txt: $(UNIT_RECORD) $(ARM_RECORD) checks/sweep_point.sh
+build/sweep/%/proof.txt: $(UNIT_RECORD) $(ARM_RECORD) $(VARACTORS:%=build/va/%.osdi) checks/sweep_point.sh
 	SWEEP_VDD=$(VDD) SWEEP_TSW=$(TSW) SWEEP_DEVICE=$(DIODE) bash checks/sweep_point.sh $* $(UNIT_RECORD) $(ARM_RECORD)
 
 test: setup all

@@ -6,11 +6,12 @@ folder=build/sweep/$current
 shift
 records=("$@")
 
-# Copy the sources and the array's records into the point's own folder
+# Copy the sources, the array's records and the compiled varactor views, which every simulation of the configuration loads, into the point's own folder
 rm -rf "$folder"
-mkdir -p "$folder/build/records"
+mkdir -p "$folder/build/records" "$folder/build/va"
 cp -r bin lib bench netlist mag signoff ragbias.settings "$folder"/
 cp "${records[@]}" "$folder/build/records/"
+cp build/va/*.osdi "$folder/build/va/"
 cd "$folder"
 
 # Size the driver, tile its mirrors and run the proof bench at tt

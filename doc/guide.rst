@@ -228,7 +228,7 @@ The following is the output of ``bin/ragbias varactor fit -device sky130_fd_pr__
       Rs at Cmin           260.36  ohm
       Rs at Cmax           285.20  ohm
       worst dC              2.401  % of Cmax
-      ratio error          11.334  %
+      ratio error          11.333  %
       charge error          0.561  % of swing, rms
     varactor fit: fit: reweighted, power 4; worst difference of C at -3 V
 
@@ -237,7 +237,7 @@ The same command on ``sky130_fd_pr__cap_var_lvt`` gives C0 = 13.188 fF, C1 = 8.9
 The model check
 ~~~~~~~~~~~~~~~
 
-The views are held to the kit by the sign-off. Two cells, varactor_hvt and varactor_lvt, each hold one varactor of 5 x 0.5 um drawn with the kit's Magic generator (mag/varactor.tcl, built by ``make mag``), with ports ``gate``, ``well`` and ``vss``. The bench varactor_model (bench/varactor_model.tcl) reads the varactor and its size from the cell's netlist, schematic or extracted, finds the record of that size and corner, and sweeps the kit device and the compiled view side by side over the record's biases at its temperature, in one ngspice run under the sign-off's models. The compiled views reach ngspice through the configuration's ``[spice] osdi``. It prints the worst difference of C(V) in % of the kit's Cmax, ``cv_error_pct``, and the difference of the two Cmax/Cmin ratios in % of the kit's, ``ratio_error_pct``, and the project's rows varactor_hvt_cv, varactor_lvt_cv (3% at most) and varactor_hvt_ratio, varactor_lvt_ratio (2% at most) hold them at tt. This is the second simulation of the view: its figures equal the ones that ``varactor fit`` prints from the fit itself (2.4015% and 11.334% for hvt, 1.542% and 0.1439% for lvt, ``signoff sim signoff/arm_bias.toml varactor_model_hvt varactor_model_lvt --corner tt --schematic`` at this commit).
+The views are held to the kit by the sign-off. Two cells, varactor_hvt and varactor_lvt, each hold one varactor of 5 x 0.5 um drawn with the kit's Magic generator (mag/varactor.tcl, built by ``make mag``), with ports ``gate``, ``well`` and ``vss``. The bench varactor_model (bench/varactor_model.tcl) reads the varactor and its size from the cell's netlist, schematic or extracted, finds the record of that size and corner, and sweeps the kit device and the compiled view side by side over the record's biases at its temperature, in one ngspice run under the sign-off's models. The compiled views reach ngspice through the configuration's ``[spice] osdi``. It prints the worst difference of C(V) in % of the kit's Cmax, ``cv_error_pct``, and the difference of the two Cmax/Cmin ratios in % of the kit's, ``ratio_error_pct``, and the project's rows varactor_hvt_cv, varactor_lvt_cv (3% at most) and varactor_hvt_ratio, varactor_lvt_ratio (2% at most) hold them at tt. This is the second simulation of the view. In ``signoff sim signoff/arm_bias.toml varactor_model_hvt varactor_model_lvt --corner tt --schematic`` at this commit the bench gives 2.4015% and 11.3335% for hvt and 1.542% and 0.1439% for lvt, where ``varactor fit`` prints 2.401%, 11.333%, 1.542% and 0.144% from the fit alone.
 
 The ratio of cap_var_hvt misses its row. Below -0.8 V its card adds a depletion term whose capacitance falls linearly, by 1.0 fF (4.5% of Cmax) from -0.8 to -3 V, which no single tanh follows. A fit that follows the tail's end for the ratio leaves the plateau above it, and the other way round. ``tclsh doc/varactor_fits.tcl build/records/sky130_fd_pr__cap_var_hvt-5x0.5-tt.json`` prints three fits of the same sweep:
 
