@@ -603,18 +603,27 @@ proc ragbias::card::SubcktStart {text name} {
     return -1
 }
 
-# Find a subcircuit in one file
-proc ragbias::card::FindSubckt {kit relative name} {
-    set text [Slurp [file join [dict get $kit folder] $relative]]
+# Text of a subcircuit in one file and the number of its first line, or nothing
+proc ragbias::card::SubcktText {path label name} {
+    set text [Slurp $path]
     set start [SubcktStart $text $name]
     if {$start < 0} {
         return ""
     }
     set first [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
     if {![regexp -nocase -indices -start $start {\n[ \t]*\.ends\M[^\n]*} $text end]} {
-        ragbias::fail "$relative line $first: the subcircuit $name has no .ends"
+        ragbias::fail "$label line $first: the subcircuit $name has no .ends"
     }
-    return [Subckt $relative $first [string range $text $start [lindex $end 1]]]
+    return [list $first [string range $text $start [lindex $end 1]]]
+}
+
+# Find a subcircuit in one file
+proc ragbias::card::FindSubckt {kit relative name} {
+    set found [SubcktText [file join [dict get $kit folder] $relative] $relative $name]
+    if {$found eq ""} {
+        return ""
+    }
+    return [Subckt $relative {*}$found]
 }
 
 # Parse a subcircuit's parameters, elements and models
@@ -861,10 +870,7 @@ proc ragbias::card::series_free {kit device} {
     # Copy the subcircuit under a name of the tool's, with rs zeroed in its model, because a card that
     # fixes rs at a few nano-ohms inside its model stalls the dc solve and takes no rs_int from the instance
     set relative [dict get $subckt file]
-    set text [Slurp [file join [dict get $kit folder] $relative]]
-    set start [SubcktStart $text $device]
-    regexp -nocase -indices -start $start {\n[ \t]*\.ends\M[^\n]*} $text end
-    set body [string range $text $start [lindex $end 1]]
+    set body [lindex [SubcktText [file join [dict get $kit folder] $relative] $relative $device] 1]
     set copy ragbias_[regsub {^sky130_fd_pr__} $device {}]_rs0
     if {[regsub -all -line -nocase {^(\+\s*rs\s*=\s*)\S.*$} $body {\10} body] != 1} {
         ragbias::fail "$relative line [dict get $subckt line]: $device has no rs_int and not exactly one rs line in its model"
@@ -933,14 +939,8 @@ proc ragbias::card::corner_device {kit device} {
         ragbias::fail "unknown device $device (no such subcircuit in the files of the [dict get $kit corner] corner of the kit's library)"
     }
 
-    # Parse the subcircuit, named relative to the library's folder
-    set text [Slurp $found]
-    set start [SubcktStart $text $device]
-    set first [expr {[regexp -all {\n} [string range $text 0 $start]] + 1}]
-    if {![regexp -nocase -indices -start $start {\n[ \t]*\.ends\M[^\n]*} $text end]} {
-        ragbias::fail "$found line $first: the subcircuit $device has no .ends"
-    }
-    set subckt [Subckt [file tail $found] $first [string range $text $start [lindex $end 1]]]
+    # Parse the subcircuit, named by its file
+    set subckt [Subckt [file tail $found] {*}[SubcktText $found [file tail $found] $device]]
 
     # Deck lines: the section's parameters, its parameter and rescap files, the corner's parameter files, the device
     set lines {}
