@@ -22,7 +22,7 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records varactors driver ringcheck attempts mc crossings proof-sweep test signoff setup clean
+.PHONY: all lef mag gds netlist records varactors driver ringcheck antenna attempts mc crossings proof-sweep test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records varactors driver lef
@@ -138,6 +138,10 @@ ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
 	$(PYTHON) checks/guard_ring.py build/gds/diode_unit.gds
 	$(PYTHON) checks/guard_ring.py build/gds/diode_array.gds
 
+# Check the kit's antenna rules on every laid-out cell of the configurations, which signoff does not
+antenna: mag
+	tclsh checks/antenna.tcl signoff/arm_bias.toml
+
 # Earlier ON-current attempts of the reference
 CORNERS = tt ss ff sf fs ss_rlow ff_rhigh
 
@@ -193,7 +197,7 @@ build/sweep/%/proof.txt: $(UNIT_RECORD) $(ARM_RECORD) $(VARACTORS:%=build/va/%.o
 test: setup all
 	bash tests/run
 
-signoff: setup all ringcheck
+signoff: setup all ringcheck antenna
 	signoff run signoff/arm_bias.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Findings 13 and 14 come from probes of the reference's plan, and findings 19 and 20 from a review of the built reference and driver assembled with the array. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. The block's figures named below come from its schematic, because its top cell is not laid out yet (the block guide). Severity says which row of the specification the finding endangers.
+The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Findings 13 and 14 come from probes of the reference's plan, findings 19 and 20 from a review of the built reference and driver assembled with the array, and finding 26 from a check of the laid-out block with the kit's antenna rules. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. The block's figures of findings 1 to 20 come from its schematic, because they were taken before its top cell was laid out. Severity says which row of the specification the finding endangers.
 
 .. list-table:: First review
    :header-rows: 1
@@ -194,3 +194,21 @@ No simulation was run for the second review's cases when they were found. The ru
      - cosmetic in the reference bench, would fail startup in the block bench
      - The copy's drain is held at max(``vdd`` - 0.75 V, 0) in the reference bench and in the block's dc and startup benches.
      - A probe of the reference bench at ff, 3.6 V and -40 C on the schematic cells, measuring the largest copy current over the ramp: 7.31 mA at the ramp's start with the old 0.75 V source, 10.3 uA with the held drain. (The extracted mirror unit, whose drain areas are given, showed 10.5 uA both ways.) The reference's rows are met after the change: ref_current 9.83 to 10.28 uA, ref_startup 0 at all 28 points, ref_settled at most 0.016%, ref_supply at most 13.80 uA and ref_spread 1.56%, after extraction (``signoff sim signoff/arm_bias.toml reference``). The block's startup bench ends within 0.23% of the dc values at all 28 points.
+
+
+.. list-table:: The laid-out block
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - The trim pins break the kit's antenna rules.
+     - Magic's ``antennacheck`` with the kit's tech file finds the three trim gates of the reference in the top cell at a ratio of 536.4 on metal3 against 400. Each gate (1/0.5 um) sees only its trim pin's riser, 158.34 x 0.34 um of metal3 from the reference to the top edge.
+     - breaks a rule of the kit that no check of the project ran
+     - Each trim spine of the reference carries an n+ diode of 0.42 x 0.42 um (``diode_pw2nd_05v5``) to ``vss``, drawn by the project and listed in the reference's schematic. ``make antenna`` checks every laid-out cell of the configuration with ``antennacheck``.
+     - ``make antenna`` passes on all 12 cells in CI, and LVS of the reference and the top cell is clean with the diodes. The planted fault antenna_diodes_removed draws the reference without them and is caught by ``make antenna``. Test antenna-4.1 compares the fault's ratio with a hand calculation from the riser and the gate, and tests antenna-1.1 to antenna-5.3 cover the reading of the report.

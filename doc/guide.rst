@@ -648,6 +648,13 @@ An anode island is diffusion, psdm and n-well that touches areaid.diode (81/23).
    * - 2
      - the check cannot decide (missing or unreadable file, unknown cell, no anode island, or no ``vss`` label)
 
+The antenna check
+-----------------
+
+``make antenna`` runs ``tclsh checks/antenna.tcl signoff/arm_bias.toml``. It takes every cell of the configuration that has a Magic layout, extracts it with the kit's Magic set-up in a run folder of its own under build/antenna, and runs ``antennacheck`` on it, which applies the kit's partial antenna model to every gate. It prints one line a gate over its limit, with the cell, the layer, the ratio and its limit, the gate's rectangle in um and the placed cell that holds the gate, then a line a cell and a summary that names the worst gate, the one furthest past its own limit. The last line is ``antenna: PASS`` or ``antenna: FAIL``. Name more configurations on the command line to check their cells too. A cell named in two of them must have the same layout in both.
+
+The check fails on any violation, on a cell whose layout is missing or that Magic cannot read or loads empty, on a run of ``antennacheck`` that does not reach its end, on any line of its report that it cannot read, and on a reported violation whose ratio is not above its limit. Note that the check reads Magic's verdict and applies no rule of its own. A gate is protected when its net reaches diffusion of a non-FET type, such as a diode or a tap, on the layer being checked or below, and the kit then lifts the limit by the diode's area. signoff's drc runs no antenna rules.
+
 Tests and planted faults
 ------------------------
 
@@ -664,6 +671,9 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - guard_ring_removed
      - deletes the guard ring's tap and contacts in diode_unit
      - ``make ringcheck``
+   * - antenna_diodes_removed
+     - draws the reference without the diodes of its trim gates
+     - ``make antenna``, which finds the three trim gates of the top cell at a ratio of 536.4 on metal3
    * - open_diode_units
      - leaves four units off the tiler's straps
      - LVS of diode_array
@@ -688,3 +698,6 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - startup_removed
      - draws the reference with both start-up devices held off
      - the spec row ref_settled after extraction
+   * - v1_halved
+     - halves the fitted V1 that ``varactor fit`` writes into the record and the Verilog-A view
+     - the spec row varactor_hvt_cv

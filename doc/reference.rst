@@ -61,6 +61,9 @@ The design has no amplifier, so it has no amplifier offset to budget and no comp
    * - trim switches
      - 1/0.5 um NMOS
      - in series with the drains of the switched units, out of the precision path
+   * - trim diodes
+     - 0.42 x 0.42 um ``diode_pw2nd_05v5``
+     - one from each trim input to ``vss``, the antenna protection of the switches' gates
    * - start-up
      - see below
      - draws leakage only once the reference is up
@@ -192,6 +195,7 @@ The cell is assembled by mag/reference.tcl, which ``make mag`` runs into build/m
 - M1 and M2 are each split into two strips placed crosswise (M1 M2 over M2 M1), inside a p+ ring on ``vss``.
 - The MIM capacitor has ``k`` on its top plate.
 - The resistor row lies along the bottom, turned so that its ports face the routing channel, with the NMOS group, PNP pair and MIM in one column above it and the mirror units and PMOS group in the other.
+- Each trim spine has an n+ diode to the substrate under it, 0.9 um below the top edge. The trim pins of the block reach its top edge on metal3 risers 158 um long, which would otherwise put the gates of the trim switches over the kit's antenna ratio (the block guide gives the figures).
 
 The cell is 127.4 x 112.8 um (14406 um2 in ``signoff run``), with the ports on metal1 at the top edge. It is clean in drc, lvs and pex in ``signoff run``. A first floor plan that stacked the blocks over the resistor row took 22188 um2.
 

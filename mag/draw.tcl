@@ -241,6 +241,19 @@ proc mos_strip {parameters type x0 y0 width length nodes gates} {
     return [list $pins $x2]
 }
 
+# Draw an n+ diode to the substrate under a metal1 line, contacted at its centre
+proc antenna_diode {parameters x y size} {
+    dict with parameters {}
+    set half [expr {$contact / 2.0}]
+    set li_half [expr {$half + $li_end}]
+    paint_pad ndiode $x $y $size
+    paint_pad ndic $x $y $contact
+    paint_pad locali $x $y [expr {2 * $li_half}]
+    paint_pad viali $x $y $contact
+    paint_box metal1 [expr {$x - $half - $m1_enclosure}] [expr {$y - $half - $m1_end}] \
+        [expr {$x + $half + $m1_enclosure}] [expr {$y + $half + $m1_end}]
+}
+
 # Nets of one kind of pin in a row, in order of first use
 proc row_nets {strips direction} {
     set nets {}

@@ -32,6 +32,8 @@ set top_parameters [dict create \
     join_pitch 0.62 \
     port_inset 0.60 \
     strap 1.00 \
+    diode 0.42 \
+    diode_drop 0.90 \
     port_reach 0.30 \
     mim 16.0 \
     mim_surround 0.20 \
@@ -311,6 +313,11 @@ proc reference_draw {parameters mos band ring pmos_rows nmos_rows nmos_spines pm
             dict set port_x $net $x
         }
         wire metal1 $spine $x [tcl::mathfunc::min {*}$ys] $x $high
+    }
+
+    # Tie each trim gate to an n+ diode, because the trim pins reach the top edge of the block on long metal3
+    foreach net {trim0 trim1 trim2} {
+        antenna_diode $mos [dict get $port_x $net] [expr {$top - $diode_drop}] $diode
     }
     set index 1
     foreach net $port_nets {

@@ -70,6 +70,10 @@ XTc2b t2 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 XS0 nbias trim0 t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XS1 nbias trim1 t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XS2 nbias trim2 t2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+* antenna diodes of the trim gates
+XDt0 vss trim0 sky130_fd_pr__diode_pw2nd_05v5 area=0.1764 perim=1.68
+XDt1 vss trim1 sky130_fd_pr__diode_pw2nd_05v5 area=0.1764 perim=1.68
+XDt2 vss trim2 sky130_fd_pr__diode_pw2nd_05v5 area=0.1764 perim=1.68
 Xn0 nbias nbias vss mirror_unit
 Xn1 nbias nbias vss mirror_unit
 * start-up

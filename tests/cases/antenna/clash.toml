@@ -1,0 +1,3 @@
+[[cell]]
+name = "reference"
+layout = "mag/reference.mag"

@@ -1,0 +1,5 @@
+[[cell]]
+name = "reference"
+
+[[bench]]
+name = "dc"

@@ -1,0 +1,5 @@
+[library]
+mag_path = ["mag", "build/mag"]
+
+[[cell]]
+layout = "build/mag/reference.mag"
