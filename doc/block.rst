@@ -75,7 +75,37 @@ The three benches of the block are ngspice decks in bench/ that signoff runs thr
      - runs the dc deck at the same point, then ramps ``vdd`` from 0 over 10 us with ``on`` tied to ``vdd`` and runs 4 us on. The ON current and the bench copy of ``nbias`` must both end within 5% of their dc values. The figure is the time after the ramp of the later last entry into those bands, zero when both are inside before the ramp ends, and no figure is printed for a run that ends outside a band.
      - tstart_us, current_end_pct, reference_end_pct, current_peak_pct
 
-The switch bench steps at 0.05 ns at most. At ff_rhigh, 3.6 V and 125 C the ON current overshoots to 1.0989 times its final value, 0.1% under the band's edge, so a coarser step moves the figure: 0.1 ns steps gave 4.85 ns against 3.78 ns, while 0.025 ns steps gave 3.7783 ns against 3.7778 ns. A switch run takes about 46 s on the schematic, a dc run 2 s and a start-up run 2 to 5 s.
+The switch bench runs ``tran 0.05n 2.2u 0 2n``, so ngspice chooses its own step up to 2 ns, and two sources of the bench set the timepoints across the edges. Vgrid_on has a corner every 0.05 ns over the first 25 ns after the ON edge, and Vgrid_off one every 0.2 ns over the first 25 ns after the OFF edge. They drive 1 kohm in series, on nodes that nothing of the block touches. ngspice places a timepoint on every corner and shortens the steps after it, so in the runs named below the step was at most 0.027 ns across the ON edge and 0.107 ns across the OFF edge. Both grids reach past the row's 20 ns, so every figure that meets the row is timed on them.
+
+The ON edge needs the fine step because the ON current's overshoot can peak just under the band's edge. After extraction it peaks at 1.0996 times its final value at fs, 3.0 V and 125 C, less than 0.5% of the band under the edge, and 0.1 ns steps carry the peak over the edge and move settle_on by 1.7 ns. The OFF edge has no such peak, and its figure moves by under 0.01 ns from 0.025 to 0.1 ns steps. Its grid is coarser on purpose. At 125 C the array current takes an impulse of about 1 fC as the anode falls through 0.31 V, half the kit diode's sidewall potential php at that temperature, and its height grows as the step shrinks. With 0.05 ns corners after the OFF edge, settle_off on the schematic at tt, 3.0 V and 125 C was 3.54 ns against 2.20 ns, set by a spike of 377 uA after a step of 1.7 ps. Corners 0.2 ns apart make such short steps rarer, but cannot rule them out. If you move a grid or the 2 ns limit, repeat the study of the table below at fs, 3.0 V and 125 C, the point nearest the band's edge.
+
+.. list-table:: settle_on and settle_off after extraction, ns, by step
+   :header-rows: 1
+
+   * - point
+     - 0.025 ns
+     - 0.05 ns
+     - 0.1 ns
+     - bench
+   * - fs, 3.0 V, 125 C
+     - 6.3416, 3.0878
+     - 6.3391, 3.0896
+     - 8.0174, 3.0946
+     - 6.3411, 3.0895
+   * - ss_rlow, 3.0 V, 125 C
+     - 8.7536, 3.3914
+     - 8.7520, 3.3935
+     - 8.7439, 3.4012
+     - 8.7531, 3.3924
+   * - ff_rhigh, 3.6 V, 125 C
+     - 7.0868, 2.2713
+     - 7.0855, 2.2730
+     - 7.0894, 2.2741
+     - 7.0854, 2.2722
+
+The windows stay at 1 us, because the ON current reaches its dc value slowly. The ON edge lifts the gate of the OTA's tail, behind its isolation resistor, by about 0.2 V, and it recovers over microseconds. At ff, 3.6 V and -40 C the ON current is 32% of the band above its dc value 25 ns after the edge, 18% after 300 ns and 13% at the end of the window, and at ss_rlow, 3.0 V and 125 C it is 12%, 10% and 9%. Between the grids the bench follows this tail within 0.01% of the band of a run at 0.05 ns throughout, and the planted fault tail_isolation_removed gives 257 ns on the schematic with either bench.
+
+A switch run takes 24 to 35 s after extraction and 6 to 10 s on the schematic, against 307 to 374 s and 54 to 91 s with 0.05 ns steps throughout, four runs at a time on 8 cores. A dc run takes about 2 s on the schematic and 4 to 9 s after extraction, and a start-up run 2 to 5 s. Every settle_on and settle_off of the bench lies within 0.02 ns of the 0.05 ns bench at all 28 points, after extraction and on the schematic. The figures come from ``signoff sim signoff/arm_bias.toml switch -j 4``, with and without ``--schematic``, on each bench, and from copies of the extracted decks at the points of the table with the step or the grids changed and ``v(xdut.nbias)`` and the tail's gate saved.
 
 A flat extraction of the block holds no ``mirror_unit`` subcircuit, so the bench appends the schematic's (netlist/mirror_unit.spice) for its own copy of ``nbias``, which is test equipment and not part of the block. Magic's resistance extraction fails on the top cell (``parasitics = "rc"`` gave a third pnp device and an extra net), so the block is extracted with capacitance only and its netlist holds no wiring resistance. The dc bench then adds the ground path's wiring to ``rgnd_ohm`` from the calculation that ``make mag`` writes to build/mag/arm_bias.rgnd, and says so in its log. The driver proof bench measures the driver alone and adds nothing.
 
@@ -169,7 +199,7 @@ Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The 
 Results after extraction
 ------------------------
 
-``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. Every binding row of the block is met at the seven corners in the sign-off run of ``bash .ci/run`` at this commit, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes about 5 minutes against about 46 s on the schematic.
+``signoff run signoff/arm_bias.toml`` extracts every cell with Magic (capacitance only) and runs every row on the extracted netlists. Every binding row of the block is met at the seven corners in the sign-off run of ``bash .ci/run`` at this commit, and the tables below hold its figures. The switch bench is the slow one after extraction: a run takes 24 to 35 s against 6 to 10 s on the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -107,7 +107,7 @@ The plan of arm_bias and ragbias was reviewed once before any design work, a sec
      - With a hold capacitor too small, the kick raises the current by 25% and decays in 300 ns. Against the current at the end of a 50 ns pulse the figure passes, while against 2.0 mA it is about 275 ns. A short OFF pulse before the ON edge also hides the fault.
      - passes a slow block
      - The switch bench holds OFF until the mirror gate has settled before the ON edge, and takes the dc ON current at the same corner, supply and temperature as the final value.
-     - The switch bench starts from the OFF operating point and holds OFF for 1 us before the ON edge, holds ON for 1 us, and times both edges against the dc bench's currents at the same corner, supply and temperature, which it runs first (tests block-7.x and block-10.1 of the measurement). On the schematic the ON current stays inside its band from at most 6.95 ns after the edge to the end of the 1 us window at all 28 points. The planted fault tail_isolation_removed feeds the OTA tail's gate from ``nbias`` without its isolation resistor, so the tail's turn-on kicks the Iref copy: at ss_rlow, 3.0 V and 125 C the ON current rises to 2.43 mA about 80 ns after the edge and decays over some 300 ns, and the bench gives 222 ns there, missing row settle_on on the schematic. Timed against the current at the end of a 50 ns pulse (2.39 mA), the same waveform would have given about 15 ns and passed.
+     - The switch bench starts from the OFF operating point and holds OFF for 1 us before the ON edge, holds ON for 1 us, and times both edges against the dc bench's currents at the same corner, supply and temperature, which it runs first (tests block-7.x and block-10.1 of the measurement). On the schematic the ON current stays inside its band from at most 6.95 ns after the edge to the end of the 1 us window at all 28 points. The planted fault tail_isolation_removed feeds the OTA tail's gate from ``nbias`` without its isolation resistor, so the tail's turn-on kicks the Iref copy: at ss_rlow, 3.0 V and 125 C the ON current rises to 2.43 mA about 80 ns after the edge and decays over some 300 ns, and the bench gave 222 ns there on the driver of that review (257 ns on the present driver, with the bench of either step), missing row settle_on on the schematic. Timed against the current at the end of a 50 ns pulse (2.39 mA), the same waveform would have given about 15 ns and passed.
 
 No simulation was run for the second review's cases when they were found. The runs named above came with the block's benches.
 

@@ -594,7 +594,7 @@ The unity-gain frequency is the prediction's weakest figure, 9.3% high at the bl
 
 The ON current's spread is 0.861% sigma over the mean in the 30 samples of driver_mc on the schematic (``signoff sim signoff/arm_bias.toml driver_mc --schematic --corner tt --samples 30`` at this commit), so the driver takes 2.6% of the block's 10% at 3 sigma, within its 4% share. The sign-off run gives 1.25% sigma on the extracted driver, 3.7% at 3 sigma. The samples hold the mismatch of the copy (two units a side), the OTA and the resistor units. The kit's diode cards carry none.
 
-The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. The block's own switch bench, which holds OFF for 1 us and ON for 1 us, takes about 46 s a run, and the block guide gives the CI time that its benches set.
+The kit library loads in about 0.4 s a run through signoff's header of the kit's combined models, against the 9 to 15 s that the probes spent on the kit's own library file. The block's own switch bench, which holds OFF for 1 us and ON for 1 us, takes 6 to 10 s a run on the schematic and 24 to 35 s after extraction, because it steps finely only across the edges, and the block guide gives the CI time that its benches set.
 
 The block benches
 ~~~~~~~~~~~~~~~~~
