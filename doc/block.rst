@@ -562,7 +562,7 @@ The pnp terms are active in the samples: a probe of two single pnp_05v5_W3p40L3p
 Run time
 --------
 
-The block's benches set the time of CI. In the ``bash .ci/run`` of commit a30871d, on a fresh clone with 8 cores, CI=true and an empty HOME, the whole job took 1896 s against the limit of 60 minutes. At this commit the job also runs the proof sweep of the user guide after the sign-off, five points in parallel, which adds about 4 minutes. A run of the job on this commit's tree, while other simulations shared the cores, took 3144 s, and sign-off printed 2319 s for the spec check, 658 s for the planted faults and 53, 13 and 12 s for drc, lvs and pex. The switch bench on the extracted block takes most of the spec check, at about 5 minutes a run. Before the layout, on the schematic, the job took 457 s. The planted fault tail_isolation_removed is caught by one switch run on the schematic at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core.
+The block's benches set the time of CI. In the ``bash .ci/run`` of commit bd42377, on a fresh clone with 8 cores, CI=true and an empty HOME, the whole job took 1221 s against the limit of 60 minutes, with the proof sweep of the user guide and the antenna check after the sign-off. Sign-off printed 441 s for the spec check, 597 s for the planted faults and 48, 11 and 10 s for drc, lvs and pex. A switch run on the extracted block took 27.3 to 35.2 s there. Before the switch bench stepped finely only across its edges, a run took 269 to 374 s, the spec check 1398 to 1616 s and the whole job 1939 to 2301 s. The planted fault tail_isolation_removed is caught by one switch run on the schematic at ss_rlow, 3.0 V and 125 C, because signoff reruns a faulted row on one core.
 
 ON-current attempts
 -------------------
