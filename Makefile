@@ -22,17 +22,17 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records varactors driver ringcheck antenna attempts mc crossings proof-sweep test signoff setup clean
+.PHONY: all lef mag gds netlist records varactors driver distributor ringcheck antenna attempts mc crossings proof-sweep test signoff setup clean
 .DELETE_ON_ERROR:
 
-all: mag gds netlist records varactors driver lef
+all: mag gds netlist records varactors driver distributor lef
 
 setup:
 	bash .ci/setup
 
 mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag build/mag/varactor_hvt.mag
 
-netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice
+netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice build/netlist/distributor.spice
 
 gds: $(CELLS:%=build/gds/%.gds)
 
@@ -119,6 +119,16 @@ driver: $(DRIVER_RECORD)
 $(DRIVER_RECORD) build/netlist/driver.spice &: $(ARM_RECORD) netlist/mirror_unit.spice ragbias.settings $(TOOL)
 	bin/ragbias driver size -ion $(ION) -vdd $(VDD) -tsw $(TSW) -device $(DIODE) -corner $(CORNER)
 
+# Distributor of varactor_bias, from the varactor record and the reference's schematic
+VARACTOR = sky130_fd_pr__cap_var_hvt
+DISTRIBUTOR_RECORD = build/records/distributor.json
+
+distributor: $(DISTRIBUTOR_RECORD)
+
+$(DISTRIBUTOR_RECORD) build/netlist/distributor.spice &: build/records/$(VARACTOR)-$(VARACTOR_UNIT)-$(CORNER).json \
+		netlist/reference.spice netlist/pnp_pair.spice netlist/mirror_unit.spice $(TOOL)
+	bin/ragbias distributor size -varactors 4 -device $(VARACTOR) -center 1.2 -step 0.55 -ivaractor 2.925u
+
 # GDS from Magic
 build/gds/%.gds: mag/write_gds.tcl
 	@mkdir -p build/gds
@@ -140,7 +150,7 @@ ringcheck: build/gds/diode_unit.gds build/gds/diode_array.gds
 
 # Check the kit's antenna rules on every laid-out cell of the configurations, which signoff does not
 antenna: mag
-	tclsh checks/antenna.tcl signoff/arm_bias.toml
+	tclsh checks/antenna.tcl signoff/arm_bias.toml signoff/varactor_bias.toml
 
 # Earlier ON-current attempts of the reference
 CORNERS = tt ss ff sf fs ss_rlow ff_rhigh
@@ -199,6 +209,7 @@ test: setup all
 
 signoff: setup all ringcheck antenna
 	signoff run signoff/arm_bias.toml
+	signoff run signoff/varactor_bias.toml
 
 clean:
 	rm -rf build

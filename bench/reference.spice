@@ -9,7 +9,7 @@ Et0 trim0 0 vdd 0 0
 Et1 trim1 0 vdd 0 0
 Et2 trim2 0 vdd 0 0
 
-Xref vdd 0 nbias trim0 trim1 trim2 reference
+Xref vdd 0 nbias trim0 trim1 trim2 gp gc reference
 
 * one-to-one copy of the output into a node 0.75 V below the supply, never below ground
 Bcopy copy 0 v = max(v(vdd) - 0.75, 0)

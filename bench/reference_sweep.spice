@@ -7,7 +7,7 @@ Vt0 trim0 0 0
 Vt1 trim1 0 0
 Et2 trim2 0 vdd 0 1
 
-Xref vdd 0 nbias trim0 trim1 trim2 reference
+Xref vdd 0 nbias trim0 trim1 trim2 gp gc reference
 
 * one-to-one copy of the output into a node 0.75 V below the supply
 Vcopy vdd drain 0.75

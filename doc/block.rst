@@ -257,7 +257,7 @@ Results after extraction
      - 3.426 to 4.148 ohm, with 2.593 ohm of calculated wiring
    * - area (stretch)
      - at most 20000 um2
-     - 84427 um2, missed
+     - 100760 um2, missed
      - the top cell's bounding box
      -
 
@@ -469,7 +469,7 @@ The calculation of the driver was compared once with a second simulation. Magic'
 Area
 ~~~~
 
-The top cell is 310.0 x 272.0 um in Magic and 84427 um2 in sign-off's GDS bounding box (each cell's area below is its GDS bounding box in the same run), four times the stretch row's 20000 um2. The driver takes the most, 44560 um2, then the reference, 14406 um2, of which its resistor array is 7209 um2. The array is 651 um2. The rest is the routing channel above the cells and the space above the reference beside the tall driver. In the driver, the column of MOS groups (248 um tall, set by the ground switch's 114 um) and the channel of 21 spines take more area than the devices. The mended prediction of the tool widened the driver by 12 um, because its tail array grew from 22 to 27 units and its compensation capacitor from 0.35 to 0.40 pF.
+The top cell is 370.0 x 272.0 um in Magic and 100760 um2 in sign-off's GDS bounding box (each cell's area below is its GDS bounding box in the same run), five times the stretch row's 20000 um2. The driver takes the most, 44560 um2, then the reference, 22519 um2, of which its resistor array is 7209 um2. The reference grew from 14406 um2 when its PMOS unit went from 1/10 to 2/20 um for the distributor (the distributor guide). The array is 651 um2. The rest is the routing channel above the cells and the space above the reference beside the tall driver. In the driver, the column of MOS groups (248 um tall, set by the ground switch's 114 um) and the channel of 21 spines take more area than the devices. The mended prediction of the tool widened the driver by 12 um, because its tail array grew from 22 to 27 units and its compensation capacitor from 0.35 to 0.40 pF.
 
 Proof rows after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

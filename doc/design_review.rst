@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Findings 13 and 14 come from probes of the reference's plan, findings 19 and 20 from a review of the built reference and driver assembled with the array, and finding 26 from a check of the laid-out block with the kit's antenna rules. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. The block's figures of findings 1 to 20 come from its schematic, because they were taken before its top cell was laid out. Severity says which row of the specification the finding endangers.
+The plan of arm_bias and ragbias was reviewed once before any design work, a second review of the plan added two cases for the benches, and a third reviewed the regulated driver that replaced the switched mirror. Findings 13 and 14 come from probes of the reference's plan, findings 19 and 20 from a review of the built reference and driver assembled with the array, findings 21 to 25 from a review of the distributor's plan, and finding 26 from a check of the laid-out block with the kit's antenna rules. Each finding is kept below with the case that fails, its severity, the fix taken into the design, and the test or run that covers it. Where the part is not built yet, the row of signoff/pending that stands until it is built is named instead. The block's figures of findings 1 to 20 come from its schematic, because they were taken before its top cell was laid out. Severity says which row of the specification the finding endangers.
 
 .. list-table:: First review
    :header-rows: 1
@@ -195,6 +195,47 @@ No simulation was run for the second review's cases when they were found. The ru
      - The copy's drain is held at max(``vdd`` - 0.75 V, 0) in the reference bench and in the block's dc and startup benches.
      - A probe of the reference bench at ff, 3.6 V and -40 C on the schematic cells, measuring the largest copy current over the ramp: 7.31 mA at the ramp's start with the old 0.75 V source, 10.3 uA with the held drain. (The extracted mirror unit, whose drain areas are given, showed 10.5 uA both ways.) The reference's rows are met after the change: ref_current 9.83 to 10.28 uA, ref_startup 0 at all 28 points, ref_settled at most 0.016%, ref_supply at most 13.80 uA and ref_spread 1.56%, after extraction (``signoff sim signoff/arm_bias.toml reference``). The block's startup bench ends within 0.23% of the dc values at all 28 points.
 
+
+.. list-table:: The distributor's plan
+   :header-rows: 1
+   :widths: 4 22 26 10 22 16
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - The top tap's spread cannot meet its row with the reference as it was.
+     - A flat tap takes a PTAT share of about 0.38, so the core's mismatch reaches the tap nearly at full weight, against about half in the reference's own flat current.
+     - misses tap_spread
+     - The spread of tap3 is split into its sources over 30 samples (doc/tap_split.tcl). The PMOS units that feed M1 and M2 set the PTAT term, so the shared reference's PMOS unit grew from 1/10 to 2/20 um. Growing M1 and M2 to 40/20 um alone moved the spread from 1.267% to 1.258% sigma.
+     - Row tap_spread on the schematic at tt: 0.754% sigma (2.26% at 3 sigma) against 1.267% before, in ``signoff run signoff/varactor_bias.toml``. arm_bias's rows, its spread among them, run again with the grown reference in CI. The split's runs are in the distributor guide.
+   * - 22
+     - Whole reference segments cannot make the taps.
+     - One 27.9 kohm segment below tap0 puts it 8% to 18% low, and two put it far high.
+     - misses tap0 or iladder
+     - ``distributor size`` cuts strips of the segment's width to their own length from the sheet and end resistance of two strips: 140.2 um below tap0 and 206.2 um between taps, the ends at most 0.85% of a strip.
+     - Rows tap0 to tap3 and iladder on the schematic at the seven corners: taps within 2.0% of their targets, iladder 9.38 to 14.07 uA. Tests distributor-1.3 to 1.6.
+   * - 23
+     - The ladder's start-up takes microseconds, not the 50 ns first budgeted.
+     - Each 1 pF bypass charges through the ladder below its tap, 0.35 to 0.39 us, and the reference is still high at the end of the ramp at ss and -40 C.
+     - degrades startup
+     - The startup bench times every tap into 2% of its operating point after a 10 us ramp, and was run at ss, 3.0 V and -40 C first.
+     - Row startup on the schematic: 1.64 us at ss, 3.0 V and -40 C, but 2.42 us at ss, 3.6 V and 125 C, where the reference ends the ramp 3.9% high, so the row is missed and listed in signoff/pending. Tests taps-3.1 to 3.5 cover the figure.
+   * - 24
+     - No row could fail for a wrong varactor fit.
+     - The composite's width hardly moves with the fitted V1, and the block's fixed step bypasses it.
+     - a proof row that cannot fail
+     - The proof row compares the whole predicted C-V with the bench's, and the varactor_model rows hold the fit to the card.
+     - The varactor_model rows and the fault v1_halved. The row distributor_cv and its cv and distributor_proof benches are not built yet: ``varactor_bias:spec:distributor_cv`` in signoff/pending.
+   * - 25
+     - The ladder current had too little margin inside its row.
+     - At low resistance and -40 C the ladder runs 0.826 of nominal, so 12 uA with a tap 5% high passes 15 uA.
+     - degrades iladder
+     - A nominal of 11.7 uA, 2.925 uA a varactor (``-ivaractor 2.925u``), from which the whole leg counts give 11.51 uA at tt and 27 C.
+     - Row iladder on the schematic at the seven corners: 9.38 to 14.07 uA against 9 to 15 uA.
 
 .. list-table:: The laid-out block
    :header-rows: 1

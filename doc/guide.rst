@@ -272,6 +272,30 @@ What the model leaves out
 
 The view holds one tanh, so the card's two transitions of 0.15 V and 0.35 V width become one, and its dC/dV is less peaked than the card's. The depletion tail below -0.8 V is left out, as above. The view has no temperature term: the card moves only its tail and its resistance with temperature, so refit at the temperature you need. The view has no substrate terminal, so the card's 0.15 fF from each terminal to the substrate is folded into C0 and the resistance, and it has no noise and no gate limit.
 
+The distributor size command
+----------------------------
+
+``bin/ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-corner C] [-keep 1]`` sizes the distributor of varactor_bias: the legs that copy the reference's PTAT and CTAT currents into a ladder, the ladder's strips, the feeds from its taps to the varactors' wells, and a bypass capacitor a well. It reads the record that ``varactor fit`` wrote for the device at the size ``-unit`` (5x0.5 by default) and corner, and stops in one line, naming the command that writes it, when there is none. The reference is read from netlist/reference.spice with its cells netlist/pnp_pair.spice and netlist/mirror_unit.spice, and the legs repeat its PMOS unit.
+
+The N taps are centred on ``-center`` a step apart, and the step is twice the fitted V1 unless you give it. The ladder current is N times ``-ivaractor`` (2.925 uA by default). The command stops in one line when the lowest tap would lie at or below ``vss``, when the top tap lies above the lowest supply of 3.0 V, and when a leg unit at 3.0 V gives more than 1% less current with its drain at the top tap than 0.5 V deeper in saturation, at any of the three temperatures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - what is taken from it
+   * - reference units, at -40, 27 and 125 C
+     - the reference at 3.3 V and at 3.0 V, each with a PMOS unit on ``gp`` and one on ``gc`` with their drains held at the top tap and 0.5 V below it, and two strips of 10 and 120 um
+     - the unit currents, the reference's supply current, the legs' headroom, and the strips' resistance
+   * - MIM capacitors, at 27 C
+     - squares of 10 and 30 um at 1 MHz
+     - the capacitance per area and per perimeter
+
+The taps are a resistor ratio times the sum of the unit currents weighted by the unit counts, times the strip's resistance over its value at 27 C. The command finds the ratio of the two counts for which that sum is the same at -40 and 125 C, scales it to the ladder current at 27 C, and then tries the whole counts around it that keep the current within 15% of its target, keeping the one whose largest drift over the three temperatures, plus a quarter of its miss of the current, is least. The strips are cut to the resistance below each tap at the resulting current, from the sheet and end resistance of the two strips, and the feeds to 1.2 kohm in the same way. Each bypass is 11 times the varactor's Cmax (M devices of the record's size), rounded up to 0.1 pF.
+
+It writes build/netlist/distributor.spice, the subcircuit ``distributor`` with pins ``vdd vss gp gc``, the taps and the wells, and the record build/records/distributor.json, which holds the targets, the unit counts, the strips in ohm and um, the feed and bypass, and the predicted taps, ladder current and supply current at each temperature. ``make distributor`` runs it for varactor_bias, and the distributor guide (doc/distributor.rst) gives its output and the block's figures.
+
 The arm size command
 --------------------
 
@@ -698,6 +722,9 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
    * - startup_removed
      - draws the reference with both start-up devices held off
      - the spec row ref_settled after extraction
+   * - ctat_legs_removed
+     - has ``distributor size`` put every leg unit on ``gp`` and none on ``gc``
+     - the spec row tap3 of varactor_bias, as the taps rise with temperature
    * - v1_halved
      - halves the fitted V1 that ``varactor fit`` writes into the record and the Verilog-A view
      - the spec row varactor_hvt_cv

@@ -25,6 +25,9 @@ Pins
    * - ``trim0`` to ``trim2``
      - input
      - trim code, 3.3-V CMOS level, ``trim2`` the most significant bit; ``trim[2:0]`` of the block
+   * - ``gp``, ``gc``
+     - output
+     - the gates of the PTAT and CTAT PMOS units, for copies outside the cell; open in arm_bias, the legs of the distributor in varactor_bias
 
 Operation
 ---------
@@ -41,8 +44,8 @@ The design has no amplifier, so it has no amplifier offset to budget and no comp
      - size
      - note
    * - PMOS unit
-     - 1/10 um
-     - two in parallel for each core branch, every output leg built of units
+     - 2/20 um
+     - two in parallel for each core branch, every output leg built of units; 2/20 rather than 1/10 um, because the distributor of varactor_bias copies ``gp`` and ``gc`` and the units' mismatch set the spread of its top tap (the distributor guide)
    * - M1, M2
      - 20/10 um each
      - matched pair, their offset goes straight into the PTAT voltage
@@ -191,13 +194,13 @@ The cell is assembled by mag/reference.tcl, which ``make mag`` runs into build/m
 
 - The PNP pair is a 3 x 3 array with the single device in the middle, inside a p+ collector ring on ``vss``.
 - The 27 resistor segments lie in one row with R1's two segments near its middle and a dummy segment at each end, inside a p+ ring.
-- The PMOS units share one n-well with an n+ ring on ``vdd``, with gp and gc units interleaved and a dummy at each end of every row.
+- The PMOS units share one n-well with an n+ ring on ``vdd``, with gp and gc units interleaved and a dummy at each end of every row. Three n+ bars cross the well between its rows, because the 2/20 um units make rows long and tall enough that a p+ diffusion would otherwise lie over 15 um from a tap (LU.3).
 - M1 and M2 are each split into two strips placed crosswise (M1 M2 over M2 M1), inside a p+ ring on ``vss``.
 - The MIM capacitor has ``k`` on its top plate.
 - The resistor row lies along the bottom, turned so that its ports face the routing channel, with the NMOS group, PNP pair and MIM in one column above it and the mirror units and PMOS group in the other.
 - Each trim spine has an n+ diode to the substrate under it, 0.9 um below the top edge. The trim pins of the block reach its top edge on metal3 risers 158 um long, which would otherwise put the gates of the trim switches over the kit's antenna ratio (the block guide gives the figures).
 
-The cell is 127.4 x 112.8 um (14406 um2 in ``signoff run``), with the ports on metal1 at the top edge. It is clean in drc, lvs and pex in ``signoff run``. A first floor plan that stacked the blocks over the resistor row took 22188 um2.
+The cell is 187.4 x 119.9 um (22519 um2 in ``signoff run``), with the ports on metal1 at the top edge, ``gp`` and ``gc`` among them for the distributor. With the 1/10 um unit it was 127.4 x 112.8 um (14406 um2). It is clean in drc, lvs and pex in ``signoff run``. A first floor plan that stacked the blocks over the resistor row took 22188 um2.
 
 ON-current attempts
 -------------------

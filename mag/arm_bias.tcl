@@ -33,6 +33,9 @@ set trunk_width [dict create cathode ground anode power vss power vdd power nbia
 set wide_risers {{cathode driver} {vss driver}}
 set power_nets {vdd vss anode cathode}
 
+# Reference pins that the block leaves open, the PTAT and CTAT gates that the distributor taps
+set open_pins {gp gc}
+
 # Find the saved file of a cell in the search folders
 proc cell_file {cell} {
     global folders
@@ -108,7 +111,7 @@ proc via_area {layer grid inset x1 y1 x2 y2} {
 }
 
 proc arm_bias_draw {parameters} {
-    global trunk_nets trunk_layer trunk_width wide_risers power_nets via3_grid tech_file source env
+    global trunk_nets trunk_layer trunk_width wide_risers power_nets open_pins via3_grid tech_file source env
     dict with parameters {}
     fresh_cell arm_bias
 
@@ -172,6 +175,9 @@ proc arm_bias_draw {parameters} {
     set via1_y [expr {$reference_top + $via1_rise}]
     set via2_y [expr {$reference_top + $via2_rise}]
     dict for {net port} $reference_ports {
+        if {$net in $open_pins} {
+            continue
+        }
         lassign [box_to_top $reference_place {*}[lrange $port 1 end]] x1 y1 x2 y2
         set x [on_grid [expr {($x1 + $x2) / 2}]]
         paint_box metal1 $x1 $y1 $x2 [expr {$via1_y + 0.16}]

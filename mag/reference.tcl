@@ -40,6 +40,10 @@ set top_parameters [dict create \
     mim_contact_surround 0.20 \
     mim_tab 3.00]
 
+# PMOS unit, um: 2/20, because the copies of gp and gc into the distributor's legs set the spread of its top tap
+set unit_width 2
+set unit_length 20
+
 # PMOS rows: pairs share a drain, quads are the series trim stacks
 set pmos_rows {
     {{gp nbias gc} {gc t1 gp}}
@@ -65,10 +69,11 @@ set nmos_rows {
 # resistor array neither cross nor crowd each other.
 set nmos_spines {a b k c trim0 trim1 trim2 vss gp gc gn nbias t0 t1 t2}
 set pmos_spines {vdd vss gp gc gn t0 t1 t2 nbias}
-set port_nets {vdd vss nbias trim0 trim1 trim2}
+set port_nets {vdd vss nbias trim0 trim1 trim2 gp gc}
 
 # Expand the PMOS pair list of a row into one strip with a dummy at each end
 proc pmos_strip_of {row} {
+    global unit_width unit_length
     set nodes {vdd vdd}
     set gates {vdd}
     foreach pair $row {
@@ -83,7 +88,7 @@ proc pmos_strip_of {row} {
     }
     lappend gates vdd
     lappend nodes vdd
-    return [list 1 10 $nodes $gates]
+    return [list $unit_width $unit_length $nodes $gates]
 }
 
 # Pick a free height for a metal3 line that lands on a spine
@@ -144,7 +149,7 @@ proc reference_draw {parameters mos band ring pmos_rows nmos_rows nmos_spines pm
         lappend pmos_strips [list [pmos_strip_of $row]]
     }
     lappend pmos_strips {{0.42 8 {gp vss} {gn}}}
-    lassign [mos_group_draw ref_pmos p $pmos_strips vdd $pmos_gap 0 {4} $mos $band $ring] pmos_size pmos_tracks
+    lassign [mos_group_draw ref_pmos p $pmos_strips vdd $pmos_gap 0 {1 4 6} $mos $band $ring] pmos_size pmos_tracks
     lassign [mos_group_draw ref_nmos n $nmos_rows vss $nmos_gap 2 {} $mos $band $ring] nmos_size nmos_tracks
     fresh_cell reference
 

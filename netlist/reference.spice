@@ -1,19 +1,19 @@
 * reference schematic
 * Self-biased PTAT plus CTAT current reference with a 3-bit trim of its output legs
-.subckt reference vdd vss nbias trim0 trim1 trim2
+.subckt reference vdd vss nbias trim0 trim1 trim2 gp gc
 * ptat core
-XMa0 gn gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XMa1 gn gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XMb0 gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XMb1 gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
+XMa0 gn gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XMa1 gn gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XMb0 gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XMb1 gp gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
 XM1 gn gn a vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
 XM2 gp gn b vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
 XR1_0 b r1_1 vss sky130_fd_pr__res_high_po w=1.41 l=120
 XR1_1 r1_1 e8 vss sky130_fd_pr__res_high_po w=1.41 l=120
 XQ a e8 vss pnp_pair
 * ctat branch
-XMc0 gc gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XMc1 gc gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
+XMc0 gc gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XMc1 gc gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
 XM3 gc gn c vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2
 XR2_0 c r2_1 vss sky130_fd_pr__res_high_po w=1.41 l=120
 XR2_1 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=1.41 l=120
@@ -41,32 +41,32 @@ XR2_22 r2_22 r2_23 vss sky130_fd_pr__res_high_po w=1.41 l=120
 XR2_23 r2_23 r2_24 vss sky130_fd_pr__res_high_po w=1.41 l=120
 XR2_24 r2_24 vss vss sky130_fd_pr__res_high_po w=1.41 l=120
 * output legs
-XOp0 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp1 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp2 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp3 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp4 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp5 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp6 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOp7 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTp0a s0p gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTp0b t0 gp s0p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTp1 t1 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTp2a t2 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTp2b t2 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc0 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc1 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc2 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc3 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc4 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc5 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc6 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XOc7 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTc0a s0c gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTc0b t0 gc s0c vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTc1 t1 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTc2a t2 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
-XTc2b t2 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
+XOp0 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp1 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp2 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp3 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp4 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp5 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp6 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOp7 nbias gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTp0a s0p gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTp0b t0 gp s0p vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTp1 t1 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTp2a t2 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTp2b t2 gp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc0 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc1 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc2 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc3 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc4 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc5 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc6 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XOc7 nbias gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTc0a s0c gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTc0b t0 gc s0c vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTc1 t1 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTc2a t2 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
+XTc2b t2 gc vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20
 XS0 nbias trim0 t0 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XS1 nbias trim1 t1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 XS2 nbias trim2 t2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5

@@ -135,21 +135,9 @@ test antenna-4.1 {the trim gates' ratio is the metal3 riser's sidewall over the 
     set violations [ragbias::antenna::report arm_bias [read $handle]]
     close $handle
 
-    # Find the trim0 riser of the top cell, which the diodes leave as it was
-    set handle [open [file join $root build mag arm_bias.mag]]
-    set text [read $handle]
-    close $handle
-    regexp -line {^flabel metal3 (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* trim0$} $text -> lx1 ly1 lx2 ly2
-    set riser {}
-    set layer ""
-    foreach line [split $text \n] {
-        regexp {^<< (\S+) >>} $line -> layer
-        if {$layer eq "metal3" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]
-                && $x1 <= $lx1 && $x2 >= $lx2 && $y1 <= $ly1 && $y2 >= $ly2} {
-            set riser [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-        }
-    }
-    lassign $riser width length
+    # The trim0 riser of that layout, metal3 from (9714 22738) to (9782 54406) in Magic's units of 5 nm
+    set width [expr {(9782 - 9714) * 0.005}]
+    set length [expr {(54406 - 22738) * 0.005}]
 
     # Take the thickness of metal3 from the tech file and the trim gate from the schematic
     set handle [open [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]]

@@ -37,13 +37,13 @@ foreach {name text value} {
     1.6 2e-3 2e-3
 } {
     test driver-$name "$text reads as $value" -body {
-        near [ragbias::driver::quantity test -x $text] $value
+        near [ragbias::quantity test -x $text] $value
     } -result 1
 }
 
 foreach {name text} {1.7 2mA 1.8 fast 1.9 {} 1.10 2..1m} {
     test driver-$name "'$text' is refused in one line" -body {
-        user_error {ragbias::driver::quantity "driver size" -tsw $text}
+        user_error {ragbias::quantity "driver size" -tsw $text}
     } -result "driver size: -tsw must be a number such as 2m or 2e-3, not '$text'"
 }
 

@@ -36,12 +36,12 @@ proc quiet_run {folder arguments} {
 test help-1.1 {ragbias help lists every command with its synopsis} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [lsearch -all -inline [split $output \n] usage:*]
-} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]} {usage: ragbias distributor size (not built yet)} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
+} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]} {usage: ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-corner C] [-keep 1]} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
 
 test help-1.2 {ragbias help holds the option table of every built command} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [llength [option_rows $output]] [llength [lsearch -all [split $output \n] {  option *}]]
-} -result {0 31 5}
+} -result {0 40 6}
 
 # Option tables, with defaults from the folder's settings
 set folder [help_project "device nokit\ncorner ff"]
@@ -90,7 +90,7 @@ test help-2.7 {every row of a table has a description} -body {
     lassign [ragbias_run $folder help] code output
     set rows [lsearch -all -inline -regexp [split $output \n] {^  -}]
     list [llength $rows] [llength [lsearch -all -inline -regexp $rows {^  -\S+\s{2,}.+?\s{2,}\S+\s{2,}\S}]]
-} -result {31 31}
+} -result {40 40}
 
 test help-2.8 {a garbled settings file stops the help in one line} -body {
     quiet_run [help_project "device"] {help driver size}
@@ -103,7 +103,7 @@ foreach {name command} {3.1 tile 3.2 {diode extract} 3.3 {varactor fit} 3.9 {dis
         set project [help_project "device nokit\ncorner ff"]
         lassign [quiet_run $project [concat $command -help]] code output written
         list $code [expr {$output eq $expected}] $written [lindex [split $output \n] 0]
-    } -result [list 0 1 0 "usage: ragbias $command[expr {$command eq {distributor size} ? { (not built yet)} : { *}}]"] -match glob
+    } -result [list 0 1 0 "usage: ragbias $command *"] -match glob
 }
 
 test help-3.6 {-help after other options still prints the usage} -body {
@@ -136,7 +136,7 @@ foreach {name arguments message} {
     4.13 {help nokit} {ragbias: help: unknown command 'nokit' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
     4.14 {help driver} {ragbias: help: unknown command 'driver' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
     4.15 {help tile -leaf} {ragbias: help: unknown command 'tile -leaf' (known: tile, diode extract, varactor fit, distributor size, arm size, driver size)}
-    4.16 {distributor size -varactors 4} {ragbias: 'distributor size' is not built yet}
+    4.16 {distributor size -varactors 4 -center} {ragbias: distributor size: options come in pairs of -name value}
     4.18 {varactor fit -device nokit -n 3} {ragbias: varactor fit: unknown option -n (known: -device -w -l -corner -temp -vmin -vmax -keep)}
     4.17 {nokit} {ragbias: usage: ragbias COMMAND ... where COMMAND is tile, diode extract, varactor fit, distributor size, arm size, driver size or help}
 } {

@@ -24,7 +24,7 @@ proc bench_body {} {
 proc stand_in_reference {current} {
     set code "(v(trim0) + 2 * v(trim1) + 4 * v(trim2)) / max(v(vdd), 1)"
     set expression [string map [list CODE "($code)"] $current]
-    return ".subckt reference vdd vss nbias trim0 trim1 trim2\nBout nbias vss v = ($expression) / 2u\n.ends\n"
+    return ".subckt reference vdd vss nbias trim0 trim1 trim2 gp gc\nBout nbias vss v = ($expression) / 2u\n.ends\n"
 }
 
 # Run the bench on a stand-in at one supply and temperature

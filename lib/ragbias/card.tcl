@@ -690,7 +690,7 @@ proc ragbias::card::Holder {kit device} {
         return $holders($key)
     }
     set found ""
-    if {[regexp {^[a-z0-9_]+$} $device]} {
+    if {[regexp {^[A-Za-z0-9_]+$} $device]} {
         foreach relative [Candidates $kit] {
             if {[SubcktStart [Slurp [file join [dict get $kit folder] $relative]] $device] >= 0} {
                 set found $relative

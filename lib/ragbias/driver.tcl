@@ -74,28 +74,6 @@ namespace eval ragbias::driver {
     variable mirror_array mirror_array
 }
 
-# Read a number with an optional SI suffix
-proc ragbias::driver::quantity {command name text} {
-    set suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
-    set lower [string tolower [string trim $text]]
-    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $lower -> number suffix]} {
-        ragbias::fail "$command: $name must be a number such as 2m or 2e-3, not '$text'"
-    }
-    set value [expr {double($number)}]
-    if {$suffix ne ""} {
-        set value [expr {$value * [dict get $suffixes $suffix]}]
-    }
-    return $value
-}
-
-proc ragbias::driver::positive {command name text} {
-    set value [quantity $command $name $text]
-    if {$value <= 0} {
-        ragbias::fail "$command: $name must be above zero, not '$text'"
-    }
-    return $value
-}
-
 # Array records of a device and corner
 proc ragbias::driver::arrays {folder corner device cells} {
     set found {}
@@ -852,10 +830,10 @@ proc ragbias::driver::inputs {arguments settings} {
             ragbias::fail "$command: -$name is required"
         }
     }
-    set ion [positive $command -ion [dict get $options ion]]
-    set vdd [positive $command -vdd [dict get $options vdd]]
-    set tsw [positive $command -tsw [dict get $options tsw]]
-    set iref [positive $command -iref [dict get $options iref]]
+    set ion [ragbias::positive $command -ion [dict get $options ion]]
+    set vdd [ragbias::positive $command -vdd [dict get $options vdd]]
+    set tsw [ragbias::positive $command -tsw [dict get $options tsw]]
+    set iref [ragbias::positive $command -iref [dict get $options iref]]
     if {$vdd > $rating} {
         ragbias::fail "$command: -vdd [dict get $options vdd] is above the $rating V rating of the g5v0d10v5 devices"
     }

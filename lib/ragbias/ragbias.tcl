@@ -43,7 +43,22 @@ namespace eval ragbias {
                 {-keep 1 {value 0} word {1 keeps the run folders}}
             }
         }
-        {distributor size} {}
+        {distributor size} {
+            file distributor.tcl
+            procedure ragbias::distributor::main
+            options {
+                {-varactors N required count {varactors on the ladder, a tap each}}
+                {-device D required word {kit varactor of the record of varactor fit}}
+                {-center V required V {mean of the taps}}
+                {-step V {computed {twice the fitted V1}} V {step between taps}}
+                {-ivaractor I {value 2.925u} A {ladder current for each varactor}}
+                {-units M {value 4} count {devices of the record's size in each varactor}}
+                {-unit WxL {value 5x0.5} um {device size of the varactor record}}
+                {-corner C {settings corner} word {process corner}}
+                {-keep 1 {value 0} word {1 keeps the run folders}}
+            }
+            note {Values in A and V take SI suffixes (2.925u).}
+        }
         {arm size} {
             file arm.tcl
             procedure ragbias::arm::main
@@ -160,6 +175,28 @@ proc ragbias::number {command name value} {
         fail "$command: $name must be a number, not '$value'"
     }
     return $number
+}
+
+# Read a number with an optional SI suffix
+proc ragbias::quantity {command name text} {
+    set suffixes {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    set lower [string tolower [string trim $text]]
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $lower -> number suffix]} {
+        fail "$command: $name must be a number such as 2m or 2e-3, not '$text'"
+    }
+    set value [expr {double($number)}]
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $suffixes $suffix]}]
+    }
+    return $value
+}
+
+proc ragbias::positive {command name text} {
+    set value [quantity $command $name $text]
+    if {$value <= 0} {
+        fail "$command: $name must be above zero, not '$text'"
+    }
+    return $value
 }
 
 proc ragbias::positive_integer {command name value} {
