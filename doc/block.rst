@@ -125,9 +125,9 @@ Results on the schematic
      - range
    * - ion
      - 1.7 to 2.3 mA
-     - 2.0570 mA
+     - 2.0539 mA
      - ss, 3.6 V, 27 C
-     - 1.9596 to 2.0570 mA
+     - 1.9600 to 2.0539 mA
    * - vrev
      - at least 2.8 V
      - 2.9964 V
@@ -140,22 +140,22 @@ Results on the schematic
      - 3.13 to 6.78 ns
    * - settle_off
      - at most 20 ns
-     - 2.64 ns
+     - 2.65 ns
      - ss, 3.0 V, 125 C
-     - 0.66 to 2.64 ns
+     - 0.66 to 2.65 ns
    * - startup
      - at most 2 us
-     - 0
-     - every point
-     - 0
+     - 0.202 us
+     - ss, 3.0 V, 125 C
+     - 0 to 0.202 us
    * - ioff
      - at most 40 uA
-     - 24.77 uA
+     - 24.72 uA
      - sf, 3.6 V, 125 C
-     - 22.35 to 24.77 uA
+     - 22.34 to 24.72 uA
    * - spread
      - 3 sigma within 10%
-     - 1.57% sigma, 4.72% at 3 sigma
+     - 1.11% sigma, 3.32% at 3 sigma
      - tt, 30 samples
      -
    * - rgnd (stretch)
@@ -172,29 +172,29 @@ Results on the schematic
      - ON current over 3.0 to 3.6 V and -40 to 125 C
    * - tt
      - 4
-     - 1.9715 to 2.0376 mA
+     - 1.9695 to 2.0328 mA
    * - ss
      - 7
-     - 1.9871 to 2.0570 mA
+     - 1.9865 to 2.0539 mA
    * - ff
      - 1
-     - 1.9596 to 2.0258 mA
+     - 1.9600 to 2.0227 mA
    * - sf
      - 4
-     - 1.9772 to 2.0452 mA
+     - 1.9753 to 2.0406 mA
    * - fs
      - 4
-     - 1.9631 to 2.0281 mA
+     - 1.9616 to 2.0232 mA
    * - ss_rlow
      - 1
-     - 1.9654 to 2.0334 mA
+     - 1.9668 to 2.0318 mA
    * - ff_rhigh
      - 7
-     - 1.9816 to 2.0490 mA
+     - 1.9796 to 2.0444 mA
 
-The start-up runs end within 0.30% of the dc ON current and 0.46% of the dc reference output at every point. The ON current's peak during the ramp is at most 11.7% over its final value (ff_rhigh, 3.6 V, -40 C), so the block holds the reference's own overshoot of up to 21% without a larger spike in the array.
+The start-up runs end within 0.27% of the dc ON current and 0.41% of the dc reference output at every point. The ON current's peak during the ramp is at most 22.2% over its final value (ss, 3.6 V, 125 C), so the block holds the reference's own overshoot without a larger spike in the array. The reference alone overshoots by up to 25.4% at the same point on the schematic (``signoff sim signoff/arm_bias.toml reference reference_sweep --schematic --samples 0``).
 
-Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The ground path of 1.0225 ohm agrees with the driver_proof bench's 1.0224 ohm, measured there with a single step of 0.1 mA on the driver alone. The OFF supply current of 23.09 uA agrees within 0.2% with the sum of the reference's own supply current after extraction (13.02 uA, reference bench) and the driver's OFF current from a fixed 10 uA (10.03 uA, driver_proof bench). The array current that the benches sum is checked against a forcing source in test block-6.5.
+Two figures were checked against a second simulation at tt, 3.3 V and 27 C. The ground path of 1.0224 ohm agrees with the driver_proof bench's 1.0224 ohm, measured there with a single step of 0.1 mA on the driver alone. The OFF supply current of 23.06 uA agrees within 0.2% with the sum of the reference's own supply current after extraction (13.00 uA, reference bench in the sign-off run below) and the driver's OFF current from a fixed 10 uA (10.03 uA, driver_proof bench). The array current that the benches sum is checked against a forcing source in test block-6.5.
 
 Results after extraction
 ------------------------
@@ -212,9 +212,9 @@ Results after extraction
      - range
    * - ion
      - 1.7 to 2.3 mA
-     - 2.0544 mA
+     - 2.0513 mA
      - ss, 3.6 V, 27 C
-     - 1.9589 to 2.0544 mA
+     - 1.9568 to 2.0513 mA
    * - vrev
      - at least 2.8 V
      - 2.9964 V
@@ -232,17 +232,17 @@ Results after extraction
      - 1.22 to 3.72 ns
    * - startup
      - at most 2 us
-     - 0
-     - every point
-     - 0
+     - 1.043 us
+     - ss, 3.0 V, 125 C
+     - 0 to 1.043 us
    * - ioff
      - at most 40 uA
-     - 24.82 uA
+     - 24.77 uA
      - sf, 3.6 V, 125 C
-     - 22.36 to 24.82 uA
+     - 22.35 to 24.77 uA
    * - spread
      - 3 sigma within 10%
-     - 1.46% sigma, 4.39% at 3 sigma
+     - 1.25% sigma, 3.74% at 3 sigma
      - tt, 30 samples
      -
    * - spread_driver
@@ -261,7 +261,7 @@ Results after extraction
      - the top cell's bounding box
      -
 
-The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its worst point and settle_off from 2.64 to 3.72 ns, both within the row's 20 ns. The dc figures move by under 0.2%, because capacitance does not change the operating points. The tables below give each figure by corner, schematic against extracted, over the row's supplies and temperatures. ``tclsh doc/corner_table.tcl SCHEMATIC EXTRACTED`` printed them from the spec folders of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` and of the sign-off run above.
+The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its worst point and settle_off from 2.65 to 3.72 ns, both within the row's 20 ns. It also slows the start-up at ss, where the block settles 1.043 us after the ramp at 3.0 V and 125 C against 0.202 us on the schematic, within the row's 2 us. The dc figures move by under 0.3%, because capacitance does not change the operating points. The tables below give each figure by corner, schematic against extracted, over the row's supplies and temperatures. ``tclsh doc/corner_table.tcl SCHEMATIC EXTRACTED`` printed them from the spec folders of ``signoff sim signoff/arm_bias.toml dc switch startup --schematic --samples 0`` and of the sign-off run above.
 
 .. list-table:: ion, mA, over the row's supplies and temperatures
    :header-rows: 1
@@ -270,26 +270,26 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 1.9715 to 2.0376
-     - 1.9687 to 2.0356
+     - 1.9695 to 2.0328
+     - 1.9667 to 2.0308
    * - ss
-     - 1.9871 to 2.0570
-     - 1.9839 to 2.0544
+     - 1.9865 to 2.0539
+     - 1.9833 to 2.0513
    * - ff
-     - 1.9596 to 2.0258
-     - 1.9590 to 2.0243
+     - 1.9600 to 2.0227
+     - 1.9589 to 2.0213
    * - sf
-     - 1.9772 to 2.0452
-     - 1.9765 to 2.0453
+     - 1.9753 to 2.0406
+     - 1.9746 to 2.0406
    * - fs
-     - 1.9631 to 2.0281
-     - 1.9589 to 2.0239
+     - 1.9616 to 2.0232
+     - 1.9568 to 2.0196
    * - ss_rlow
-     - 1.9654 to 2.0334
-     - 1.9622 to 2.0297
+     - 1.9668 to 2.0318
+     - 1.9628 to 2.0281
    * - ff_rhigh
-     - 1.9816 to 2.0490
-     - 1.9802 to 2.0480
+     - 1.9796 to 2.0444
+     - 1.9782 to 2.0434
 
 .. list-table:: ioff, uA, over the row's supplies and temperatures
    :header-rows: 1
@@ -298,26 +298,26 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 22.55 to 23.61
-     - 22.56 to 23.63
+     - 22.53 to 23.56
+     - 22.54 to 23.57
    * - ss
-     - 22.45 to 23.32
-     - 22.46 to 23.34
+     - 22.46 to 23.28
+     - 22.47 to 23.29
    * - ff
-     - 22.83 to 24.28
-     - 22.84 to 24.30
+     - 22.84 to 24.23
+     - 22.85 to 24.26
    * - sf
+     - 22.65 to 24.72
      - 22.66 to 24.77
-     - 22.68 to 24.82
    * - fs
-     - 22.40 to 23.26
-     - 22.41 to 23.28
+     - 22.39 to 23.20
+     - 22.40 to 23.22
    * - ss_rlow
-     - 22.95 to 23.97
-     - 22.96 to 23.99
+     - 22.96 to 23.94
+     - 22.98 to 23.96
    * - ff_rhigh
-     - 22.35 to 23.64
-     - 22.36 to 23.67
+     - 22.34 to 23.58
+     - 22.35 to 23.61
 
 .. list-table:: vrev at 3.0 V, V, over the row's supplies and temperatures
    :header-rows: 1
@@ -354,23 +354,23 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - schematic
      - extracted
    * - tt
-     - 3.57 to 5.33
-     - 5.48 to 7.75
+     - 3.58 to 5.33
+     - 5.49 to 7.75
    * - ss
-     - 3.74 to 5.63
-     - 5.67 to 7.38
+     - 3.75 to 5.63
+     - 5.68 to 7.38
    * - ff
-     - 3.48 to 5.13
+     - 3.49 to 5.13
      - 5.88 to 7.77
    * - sf
-     - 4.13 to 6.33
-     - 6.48 to 8.14
+     - 4.15 to 6.33
+     - 6.47 to 8.15
    * - fs
-     - 3.28 to 4.76
-     - 5.57 to 7.50
+     - 3.29 to 4.76
+     - 5.58 to 7.50
    * - ss_rlow
-     - 4.28 to 6.78
-     - 5.49 to 8.75
+     - 4.29 to 6.78
+     - 5.51 to 8.75
    * - ff_rhigh
      - 3.13 to 4.36
      - 5.34 to 7.87
@@ -385,23 +385,23 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - 0.80 to 2.20
      - 1.39 to 3.16
    * - ss
-     - 0.98 to 2.64
+     - 0.97 to 2.65
      - 1.60 to 3.72
    * - ff
      - 0.66 to 1.83
      - 1.22 to 2.68
    * - sf
-     - 0.82 to 2.28
-     - 1.43 to 3.26
+     - 0.81 to 2.28
+     - 1.42 to 3.26
    * - fs
      - 0.79 to 2.15
-     - 1.36 to 3.09
+     - 1.37 to 3.09
    * - ss_rlow
-     - 0.86 to 2.37
+     - 0.85 to 2.37
      - 1.49 to 3.39
    * - ff_rhigh
-     - 0.75 to 2.04
-     - 1.29 to 2.92
+     - 0.74 to 2.03
+     - 1.30 to 2.92
 
 .. list-table:: startup, us, over the row's supplies and temperatures
    :header-rows: 1
@@ -411,10 +411,10 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - extracted
    * - tt
      - 0.0
-     - 0.0
+     - 0.000 to 0.035
    * - ss
-     - 0.0
-     - 0.0
+     - 0.000 to 0.202
+     - 0.280 to 1.043
    * - ff
      - 0.0
      - 0.0
@@ -423,13 +423,13 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - 0.0
    * - fs
      - 0.0
-     - 0.0
+     - 0.000 to 0.073
    * - ss_rlow
      - 0.0
-     - 0.0
+     - 0.000 to 0.065
    * - ff_rhigh
      - 0.0
-     - 0.0
+     - 0.000 to 0.085
 
 .. list-table:: rgnd at 3.0 V, ohm, over the row's supplies and temperatures
    :header-rows: 1
@@ -451,7 +451,7 @@ The extraction slows both edges. settle_on grows from 6.78 to 8.75 ns at its wor
      - 3.426 to 4.006
    * - fs
      - 0.901 to 1.552
-     - 3.496 to 4.147
+     - 3.496 to 4.148
    * - ss_rlow
      - 0.898 to 1.542
      - 3.493 to 4.139
@@ -528,12 +528,12 @@ The tool's proof rows compare the driver proof bench with the prediction in the 
 
 With every wiring capacitor taken out of the first extraction, the same bench gave 4.46 ns and 1.53 ns, 1.6% and 14.9% off the prediction, and with only the capacitors between two signal nets taken out of the second, 4.93 ns and 1.73 ns. The largest of those are intrinsic to a finger layout: 89 fF from the ground switch's gate to its drain contacts and 33 fF from the pass device's drain to its source (``anode`` to ``sa``). No drawing of the same devices removes them. The mended model counts the devices' overlap capacitances, but it still holds no wiring capacitance, so the rows stay listed as missed with the figures of this commit. The intermediate model came closer after extraction, because it chose 0.50 pF of compensation, which the wiring capacitance loads relatively less than the 0.40 pF of the mended model. It is not used, because it predicted the ON edge 20% fast at 3.0 V and 5 mA on the schematic.
 
-The third drawing also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 6.18 ns (``signoff sim signoff/arm_bias.toml switch --corner ff --at vdd=3.6 --at temp=-40`` on the extracted block).
+The third drawing also mended a miss of the binding row settle_on. In the first, the ``nbias`` spine ran between those of ``gsw`` and ``on`` (11.5 and 11.6 fF), and each edge kicked ``nbias``, so the Rref copy moved and the ON current sat 10.8% high for 34 ns at ff, 3.6 V and -40 C (33.7 ns against the row's 20 ns). With ``nbias`` and ``sr`` spaced 3 um from quiet spines, the same point settles in 5.88 ns in the sign-off run of ``bash .ci/run`` at this commit.
 
 Monte Carlo
 -----------
 
-The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.46% sigma over the mean on the extracted block, 4.39% at 3 sigma against the row's 10%, and 1.57% (4.72%) on the schematic (``signoff sim signoff/arm_bias.toml dc --schematic --corner tt --samples 30`` at this commit). The extracted netlist names and orders its devices otherwise, so the same seed need not deal the same samples, and 30 samples estimate a sigma only to about 13%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
+The spread row runs the dc bench on 30 fixed-seed mismatch samples at tt, each trimmed as a part would be (codes 3 to 5). The ON current's spread is 1.25% sigma over the mean on the extracted block (the sign-off run of ``bash .ci/run``), 3.74% at 3 sigma against the row's 10%, and 1.11% (3.32%) on the schematic (``signoff sim signoff/arm_bias.toml dc --schematic --corner tt --samples 30`` at this commit). The extracted netlist names and orders its devices otherwise, so the same seed need not deal the same samples, and 30 samples estimate a sigma only to about 13%. ``make mc SAMPLES=N SEED=S`` runs N samples of every bench that has a Monte Carlo row (dc, reference, driver_mc, mirror_pair) on the draw S, at tt and on all cores, into build/signoff/mc.
 
 The samples hold the kit's mismatch terms of every device in the DC path of the ON current:
 
@@ -567,7 +567,7 @@ The block's benches set the time of CI. In the ``bash .ci/run`` of commit bd4237
 ON-current attempts
 -------------------
 
-The ON current was attempted in the order of the plan: the untrimmed reference, the composite resistor, and the 3-bit trim. ``make attempts`` runs the first two on the block's schematic at the seven corners, with the trim code held at 4, the code that tt takes, and the reference's segments every other one 5.73 um wide for the composite. The third is the dc bench as it stands.
+The ON current was attempted in the order of the plan: the untrimmed reference, the composite resistor, and the 3-bit trim. ``make attempts`` runs the first two on the block's schematic at the seven corners, with the trim code held at 4, the code that tt takes, and the reference's segments every other one 5.73 um wide for the composite. The third is the dc bench as it stands, with the figures of the schematic run of the results above.
 
 .. list-table::
    :header-rows: 1
@@ -578,16 +578,16 @@ The ON current was attempted in the order of the plan: the untrimmed reference, 
      - points outside 1.7 to 2.3 mA
      - where it misses
    * - untrimmed, code held at 4
-     - 1.7371 to 2.3896 mA
-     - 18
-     - ff and ss_rlow at every supply and temperature (2.304 to 2.390 mA), the low-resistance corners
+     - 1.7324 to 2.3831 mA
+     - 17
+     - ff and ss_rlow at all but one supply and temperature (2.301 to 2.383 mA), the low-resistance corners
    * - composite resistor, code held at 4
-     - 1.7451 to 2.3961 mA
+     - 1.7404 to 2.3892 mA
      - 18
-     - the same points (2.319 to 2.396 mA)
+     - ff and ss_rlow at every supply and temperature (2.305 to 2.389 mA)
    * - 3-bit trim, searched at 27 C and 3.3 V
-     - 1.9618 to 2.0590 mA
+     - 1.9600 to 2.0539 mA
      - 0
      -
 
-The high-resistance corners (ss and ff_rhigh) stay inside the row untrimmed, at 1.737 to 1.805 mA, only 2% above its lower limit. The composite resistor cannot cancel the width term in this poly, because res_high_po's width term is 0.8% at 1.41 um and has one sign (the reference guide), and it moved the ON current by under 1%. The figures come from ``make attempts`` at this commit, and the runs are in build/signoff/attempts_block_untrimmed and attempts_block_composite. The same command repeats the reference's own attempts, which gave 8.70 to 11.92 uA untrimmed and 8.75 to 11.94 uA with the composite resistor, as the reference guide records.
+The high-resistance corners (ss and ff_rhigh) stay inside the row untrimmed, at 1.732 to 1.794 mA, only 2% above its lower limit. The composite resistor cannot cancel the width term in this poly, because res_high_po's width term is 0.8% at 1.41 um and has one sign (the reference guide), and it moved the ON current by under 1%. The figures come from ``make attempts`` at this commit, and the runs are in build/signoff/attempts_block_untrimmed and attempts_block_composite. The same command repeats the reference's own attempts, which gave 8.68 to 11.89 uA untrimmed and 8.74 to 11.91 uA with the composite resistor, as the reference guide records.

@@ -83,14 +83,14 @@ Start-up
 
 The start-up has two parts, and neither draws current once the reference is up.
 
-- A PMOS device (0.42/8 um) from ``gp`` to ``vss`` with its gate on ``gn`` conducts whenever ``gp`` is more than a threshold above ``gn``. In the zero-current state ``gp`` sits near ``vdd`` and ``gn`` near ground, so this device pulls ``gp`` down and the core cannot rest at zero. Once the reference is up, ``gp`` stays at most 0.76 V above ``gn`` (ff_rhigh, 3.6 V, 125 C), and the device carries 8.3 pA or less, from an operating point of the schematic at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C.
+- A PMOS device (0.42/8 um) from ``gp`` to ``vss`` with its gate on ``gn`` conducts whenever ``gp`` is more than a threshold above ``gn``. In the zero-current state ``gp`` sits near ``vdd`` and ``gn`` near ground, so this device pulls ``gp`` down and the core cannot rest at zero. Once the reference is up, ``gp`` stayed at most 0.76 V above ``gn`` (ff_rhigh, 3.6 V, 125 C), and the device carried 8.3 pA or less, in operating points of the schematic with the earlier 1/10 um PMOS unit at every corner, at 3.0 and 3.6 V and at -40, 27 and 125 C. These points were not rerun with the 2/20 um unit.
 - A 0.5 pF MIM capacitor couples the supply ramp onto a node ``k``, which turns on an NMOS device (1/1 um) that pulls ``gp`` to ground. A weak NMOS device (0.42/8 um) on ``nbias`` discharges ``k`` as soon as the output flows. This part speeds the start during a ramp and is idle in dc.
 
-Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the output's level, which the CTAT leg alone could reach, and at -40 C the PTAT loop then crept up for over 10 us. The core devices were also made small (PMOS units of 10 um2, M3 of 16 um2) to keep the capacitance on ``gp`` and ``gn`` low.
+Both parts act on ``gp``, the PTAT gate. An early probe released its kick on the output's level, which the CTAT leg alone could reach, and at -40 C the PTAT loop then crept up for over 10 us. The core devices were first made small (PMOS units of 10 um2, M3 of 16 um2) to keep the capacitance on ``gp`` and ``gn`` low. The PMOS units are now 40 um2 each, for the spread of the distributor's taps, and the start-up after extraction is slower for it: 0.96 us at ss, 3.0 V and 125 C against the row's 1 us, where it was zero at every point with the smaller units.
 
-At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist. The slowest point is ss at 3.0 V and -40 C. There the output is zero until 4.5 us, when the supply passes 1.4 V, and the kick lifts it to 7.5 uA at 6 us. It sags to 6.4 uA at 7 us while the PTAT loop takes over, rises to a peak of 11.41 uA (13.6% over its dc value) at 9.0 us, is 4.6% high when the ramp ends, and enters the 5% band for the last time at 9.77 us. The largest overshoot is 21.0%, at ss_rlow, 3.6 V and -40 C. These figures come from ``signoff sim signoff/arm_bias.toml reference --corner C`` for each corner, which prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot. On the schematic the same point enters the band at 9.16 us.
+At every corner, at 3.0 and 3.6 V and at -40 and 125 C, the output comes up during the 10 us ramp on the extracted netlist, but at 20 of these 28 points its overshoot is still outside the 5% band when the ramp ends. The slowest point is ss at 3.0 V and 125 C. There the output is zero until 3.9 us, when the supply passes 1.2 V, and the kick lifts it to 8.24 uA at 6.8 us. It sags to 7.75 uA at 7.2 us while the PTAT loop takes over, rises to a peak of 12.16 uA (21.2% over its dc value) at 8.8 us, is 10.9% high when the ramp ends, and enters the 5% band for the last time at 10.96 us. Its start-up time of 0.96 us is the worst of ref_startup, against the row's 1.0 us. The largest overshoot is 31.4%, at ss, 3.6 V and 125 C. These figures come from the reference runs of the sign-off run of ``bash .ci/run`` at this commit. Each run prints the start-up time, the time of the last entry into the band counted from the start of the ramp (settled_us) and the overshoot, and it keeps the waveform of the ramp in startup.data. On the schematic the same point enters the band at 10.12 us (``signoff sim signoff/arm_bias.toml reference reference_sweep --schematic --samples 0``).
 
-A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient rows do: with both start-up devices held off (the planted fault startup_removed), the output stays under 10 nA through the ramp at every point, while the operating point still lands on the running state and ref_current passes. ref_settled then misses by 99.9% and ref_startup has no figure at any point.
+A supply sweep from zero up to 3.6 V and back down finds one state only. The bench reference_sweep holds the gap between the two sweeps at 3.0, 3.3 and 3.6 V to 1% in the row ref_states, and it stays under 0.001% at every corner, on the schematic and after extraction. Note that the sweep also finds the running state with both start-up devices removed, because ngspice's dc solution at a low supply grows out of leakage and gmin. The sweep therefore finds no second state, but it cannot show that the start-up is needed. The transient rows do: with both start-up devices held off (the planted fault startup_removed), the output stays under 51 nA through the ramp at every point, while the operating point still lands on the running state and ref_current passes (the fault's run in the sign-off run of ``bash .ci/run`` at this commit). ref_settled then misses by 99.9% and ref_startup has no figure at any point.
 
 Benches and rows
 ----------------
@@ -130,7 +130,7 @@ The bench reference (bench/reference.spice) feeds the cell from ``{vdd}``, searc
      - 1% at most
      - -40, 27, 125 C
 
-Figures after extraction, from ``signoff sim signoff/arm_bias.toml reference --corner C`` at each corner. The supply current is at 3.6 V and 125 C, the code and the segment at 27 C and 3.3 V, and the spread is over 30 samples at that corner.
+Figures after extraction, from the sign-off run of ``bash .ci/run`` at this commit. The supply current is at 3.6 V and 125 C, the code and the segment at 27 C and 3.3 V, and the spread is over 30 samples at tt, the only corner at which sign-off runs the Monte Carlo row.
 
 .. list-table::
    :header-rows: 1
@@ -143,49 +143,49 @@ Figures after extraction, from ``signoff sim signoff/arm_bias.toml reference --c
      - spread, sigma/mean
      - segment, kohm
    * - tt
-     - 9.92 to 10.16
+     - 9.91 to 10.13
      - 4
-     - 13.26
-     - 1.56%
+     - 13.23
+     - 1.33%
      - 27.9
    * - ss
-     - 10.04 to 10.28
+     - 10.03 to 10.26
      - 7
-     - 13.00
-     - 1.27%
+     - 12.98
+     - -
      - 31.5
    * - ff
-     - 9.83 to 10.06
+     - 9.83 to 10.05
      - 1
-     - 13.70
-     - 1.57%
+     - 13.68
+     - -
      - 24.0
    * - sf
-     - 9.97 to 10.21
+     - 9.96 to 10.19
      - 4
-     - 13.32
-     - 1.68%
+     - 13.29
+     - -
      - 27.9
    * - fs
-     - 9.85 to 10.09
+     - 9.85 to 10.07
      - 4
-     - 13.19
-     - 1.46%
+     - 13.16
+     - -
      - 27.9
    * - ss_rlow
-     - 9.88 to 10.12
+     - 9.89 to 10.11
      - 1
-     - 13.80
-     - 1.47%
+     - 13.78
+     - -
      - 23.6
    * - ff_rhigh
-     - 9.98 to 10.23
+     - 9.97 to 10.20
      - 7
-     - 12.92
-     - 1.21%
+     - 12.88
+     - -
      - 32.0
 
-The start-up figure is zero at all 28 points. ``signoff run`` judges the same rows on the extracted netlist, with the Monte Carlo row at tt only (1.56%). On the schematic the output spans 9.83 to 10.28 uA and the spread 1.31% to 1.65%. One run of the bench takes about 2.1 s (ngspice on the extracted netlist at ss_rlow, 125 C and 3.0 V, timed alone) and the start-up script 0.08 s, and a corner's 9 points and 30 samples take about 10 s on 8 cores.
+The start-up figure is zero at 8 of the 28 points and at most 0.96 us (ss, 3.0 V, 125 C). On the schematic the output spans 9.83 to 10.26 uA, and the spread at tt is 0.87% (``signoff sim signoff/arm_bias.toml reference reference_sweep --schematic --samples 0``, and ``--corner tt --samples 30`` for the spread). With the earlier 1/10 um PMOS unit, one run of the bench took about 2.1 s (ngspice on the extracted netlist at ss_rlow, 125 C and 3.0 V, timed alone) and the start-up script 0.08 s, and a corner's 9 points and 30 samples about 10 s on 8 cores.
 
 Layout
 ------
@@ -217,17 +217,17 @@ The attempts were made in the architecture's order, and the first one to meet re
      - verdict
    * - 1, untrimmed
      - the reference with its code held at 4, the code the typical corner takes
-     - 8.70 to 11.92 uA (-13.0% to +19.2%)
+     - 8.68 to 11.89 uA (-13.2% to +18.9%)
      - misses at ss, ff, ss_rlow and ff_rhigh
    * - 2, composite resistor
      - as 1, with every other segment of R1 and R2 drawn 5.73 um wide and 487.7 um long for the same value
-     - 8.75 to 11.94 uA
+     - 8.74 to 11.91 uA
      - misses at the same four corners
    * - 3, 3-bit trim
      - the built design, the code searched at 27 C and 3.3 V and then held
-     - 9.83 to 10.28 uA
+     - 9.83 to 10.26 uA
      - met at every corner
 
-The sheet corner of res_high_po (277 to 370 ohm a square around 325) gives nearly all of the untrimmed spread. The resistor's width moves with the MOS corner by only 11 nm, which is 0.8% of a 1.41-um segment, and the two widths of the composite move the same way, so the composite has no width term to cancel and leaves the sheet term as it was. ``make attempts`` reruns the first two at every corner with ``signoff sim signoff/attempts.toml held``, the second through ``-D schematic=build/netlist/reference_composite.spice``. Both decks are made from the built ones by sed, so they cannot drift from them.
+The sheet corner of res_high_po (277 to 370 ohm a square around 325) gives nearly all of the untrimmed spread. The resistor's width moves with the MOS corner by only 11 nm, which is 0.8% of a 1.41-um segment, and the two widths of the composite move the same way, so the composite has no width term to cancel and leaves the sheet term as it was. ``make attempts`` at this commit reruns the first two at every corner with ``signoff sim signoff/attempts.toml held``, the second through ``-D schematic=build/netlist/reference_composite.spice``. Both decks are made from the built ones by sed, so they cannot drift from them. The third row is the schematic output given under Benches and rows.
 
 Note that the combined model set that sign-off simulates moves res_xhigh_po by 15% with its corner, like res_high_po. The reference uses res_high_po only, and the trim range covers the whole corner of that resistor: the high-resistance corners take code 7 and the low ones code 1, at the ends of the range.
