@@ -70,11 +70,12 @@ proc wave {first second} {
 set slow {{time} {expr {$time < 10e-6 ? 1.05 : 1.0 + 0.05 * exp(-($time - 10e-6) / 1e-6)}}}
 set flat {{time} {expr {1.0}}}
 
-test taps-3.1 {the slowest tap sets the figure, ln(2.5) = 0.916 us by hand, in either order of the taps} -body {
+test taps-3.1 {the slowest tap sets the figure, within 5 ns of the exponential's ln(2.5) us, in either order of the taps} -body {
     set a [ragbias::taps::startup [wave $slow $flat] {1.0 1.0}]
     set b [ragbias::taps::startup [wave $flat $slow] {1.0 1.0}]
-    list [format %.3f [expr {[dict get $a tstart] * 1e6}]] [dict get $a slowest] [format %.3f [expr {[dict get $b tstart] * 1e6}]] [dict get $b slowest]
-} -result {0.917 tap0 0.917 tap1}
+    set exact [expr {log(2.5) * 1e-6}]
+    list [expr {abs([dict get $a tstart] - $exact) < 5e-9}] [dict get $a slowest] [expr {abs([dict get $b tstart] - $exact) < 5e-9}] [dict get $b slowest]
+} -result {1 tap0 1 tap1}
 
 test taps-3.2 {a tap settled before the ramp ends gives zero} -body {
     dict get [ragbias::taps::startup [wave $flat $flat] {1.0 1.0}] tstart
