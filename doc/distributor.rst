@@ -65,7 +65,7 @@ Sizing with distributor size
 
 .. code-block:: text
 
-     legs                   9 units on gp, 14 on gc (9.436 and 13.949 for a flat sum)
+     legs                   9 units on gp, 14 on gc (9.436 and 13.949 for a flat sum), 2/20 um each
      ladder current         11.5140 uA at 27 C
      tap0                   0.3750 V, strip 32.569 kohm, 140.209 um
      tap1                   0.9250 V, strip 47.768 kohm, 206.203 um

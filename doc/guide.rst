@@ -275,7 +275,7 @@ The view holds one tanh, so the card's two transitions of 0.15 V and 0.35 V widt
 The distributor size command
 ----------------------------
 
-``bin/ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-corner C] [-keep 1]`` sizes the distributor of varactor_bias: the legs that copy the reference's PTAT and CTAT currents into a ladder, the ladder's strips, the feeds from its taps to the varactors' wells, and a bypass capacitor a well. It reads the record that ``varactor fit`` wrote for the device at the size ``-unit`` (5x0.5 by default) and corner, and stops in one line, naming the command that writes it, when there is none. The reference is read from netlist/reference.spice with its cells netlist/pnp_pair.spice and netlist/mirror_unit.spice, and the legs repeat its PMOS unit.
+``bin/ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-corner C] [-keep 1]`` sizes the distributor of varactor_bias: the legs that copy the reference's PTAT and CTAT currents into a ladder, the ladder's strips, the feeds from its taps to the varactors' wells, and a bypass capacitor a well. It reads the record that ``varactor fit`` wrote for the device at the size ``-unit`` (5x0.5 by default) and corner, and stops in one line, naming the command that writes it, when there is none. The reference is read from netlist/reference.spice with its cells netlist/pnp_pair.spice and netlist/mirror_unit.spice, and the legs repeat its PMOS unit, the one size of ``pfet_g5v0d10v5`` on ``gp`` and ``gc`` in that schematic. A schematic with no such device or with two sizes of it stops the command.
 
 The N taps are centred on ``-center`` a step apart, and the step is twice the fitted V1 unless you give it. The ladder current is N times ``-ivaractor`` (2.925 uA by default). The command stops in one line when the lowest tap would lie at or below ``vss``, when the top tap lies above the lowest supply of 3.0 V, and when a leg unit at 3.0 V gives more than 1% less current with its drain at the top tap than 0.5 V deeper in saturation, at any of the three temperatures.
 

@@ -60,11 +60,30 @@ test distributor-2.4 {a current that no count reaches fails} -body {
 
 # The netlist
 test distributor-3.1 {the netlist has a leg a unit, a strip a tap and a feed and bypass a well} -body {
-    set plan [dict create taps {0.375 0.925} legs {gp 2 gc 3} strips_um {140.15 206.117} feed_um 4.004 bypass_side_um 22.22]
+    set plan [dict create taps {0.375 0.925} unit {2.0 20.0} legs {gp 2 gc 3} strips_um {140.15 206.117} feed_um 4.004 bypass_side_um 22.22]
     set text [ragbias::distributor::netlist $plan]
-    list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -line {^XLgp} $text] [regexp -all -line {^XLgc} $text] \
+    list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -line {^XLgp\d+ tap1 gp vdd vdd \S+ w=2 l=20$} $text] [regexp -all -line {^XLgc} $text] \
         [regexp -all -line -inline {^XR.*$} $text] [regexp -all -line {^XF} $text] [regexp -all -line {^XC} $text]
 } -result {{.subckt distributor vdd vss gp gc tap0 tap1 well0 well1} 2 3 {{XR0 tap0 vss vss sky130_fd_pr__res_high_po w=1.41 l=140.150} {XR1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=206.117}} 2 2}
+
+# The legs' unit, read from the reference's schematic
+set cases [file join $root tests cases distributor]
+
+test distributor-3.2 {the unit is the reference's PMOS device on gp and gc} -body {
+    ragbias::distributor::reference_unit [file join $root netlist reference.spice]
+} -result {2.0 20.0}
+
+test distributor-3.3 {units of two sizes fail} -body {
+    user_error {ragbias::distributor::reference_unit [file join $cases two_units.spice]}
+} -match glob -result {*/two_units.spice holds 2 sizes of sky130_fd_pr__pfet_g5v0d10v5 on gp and gc, not one unit}
+
+test distributor-3.4 {a schematic without a unit fails} -body {
+    user_error {ragbias::distributor::reference_unit [file join $cases no_unit.spice]}
+} -match glob -result {*/no_unit.spice holds 0 sizes of sky130_fd_pr__pfet_g5v0d10v5 on gp and gc, not one unit}
+
+test distributor-3.5 {a garbled size fails} -body {
+    user_error {ragbias::distributor::reference_unit [file join $cases garbled_unit.spice]}
+} -match glob -result {*/garbled_unit.spice: cannot read the PMOS unit w=2x l=20}
 
 # The command's input
 foreach {name arguments message} [list \

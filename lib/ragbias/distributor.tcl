@@ -9,15 +9,10 @@ namespace eval ragbias::distributor {
     variable nfet sky130_fd_pr__nfet_g5v0d10v5
     variable resistor sky130_fd_pr__res_high_po
     variable capacitor sky130_fd_pr__cap_mim_m3_1
-    variable kit_parts {
-        sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__res_high_po
-        sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__pnp_05v5_W3p40L3p40
-    }
+    variable kit_parts [list $pfet $nfet $resistor $capacitor sky130_fd_pr__diode_pw2nd_05v5 sky130_fd_pr__pnp_05v5_W3p40L3p40]
 
-    # The reference's schematics, and its PMOS unit that the legs repeat, um
+    # The reference's schematics, the first of which gives the PMOS unit that the legs repeat
     variable reference_cells {netlist/reference.spice netlist/pnp_pair.spice netlist/mirror_unit.spice}
-    variable unit_w 2
-    variable unit_l 20
 
     # Ladder and feed strips, the width of the reference's segments, um
     variable strip_width 1.41
@@ -129,13 +124,33 @@ proc ragbias::distributor::mim_side {farad area perimeter} {
     return [expr {(-4 * $perimeter + sqrt(16 * $perimeter ** 2 + 4 * $area * $farad)) / (2 * $area)}]
 }
 
+# Width and length of the reference's PMOS unit on gp and gc, read from its schematic, um
+proc ragbias::distributor::reference_unit {path} {
+    variable pfet
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set sizes {}
+    foreach {-> width length} [regexp -all -inline -line "^X\\S+\\s+\\S+\\s+(?:gp|gc)\\s+vdd\\s+vdd\\s+$pfet\\s+w=(\\S+)\\s+l=(\\S+)\\s*\$" $text] {
+        if {![string is double -strict $width] || ![string is double -strict $length]} {
+            ragbias::fail "$path: cannot read the PMOS unit w=$width l=$length"
+        }
+        set size [list [expr {double($width)}] [expr {double($length)}]]
+        if {$size ni $sizes} {
+            lappend sizes $size
+        }
+    }
+    if {[llength $sizes] != 1} {
+        ragbias::fail "$path holds [llength $sizes] sizes of $pfet on gp and gc, not one unit"
+    }
+    return [lindex $sizes 0]
+}
+
 # Deck of the reference at one temperature, at the typical and the lowest supply, with a unit of each leg
 # at the top tap and deeper in saturation, and two strips
-proc ragbias::distributor::reference_deck {includes cells temp top} {
+proc ragbias::distributor::reference_deck {includes cells unit temp top} {
     variable pfet
     variable resistor
-    variable unit_w
-    variable unit_l
     variable strip_width
     variable probe_lengths
     variable supply
@@ -143,6 +158,7 @@ proc ragbias::distributor::reference_deck {includes cells temp top} {
     variable headroom_margin
     set lines [concat [list "* ragbias distributor size: reference units at $temp C"] $includes \
         [lmap cell $cells {format {.include "%s"} $cell}] [list ".temp $temp" ".option klu"]]
+    lassign $unit unit_w unit_l
     set saves {}
     foreach {tag volt} [list typ $supply low $low_supply] {
         lappend lines "Vdd_$tag vdd_$tag 0 dc $volt" "Xref_$tag vdd_$tag 0 nbias_$tag 0 0 0 gp_$tag gc_$tag reference"
@@ -195,9 +211,8 @@ proc ragbias::distributor::netlist {plan} {
     variable pfet
     variable resistor
     variable capacitor
-    variable unit_w
-    variable unit_l
     variable strip_width
+    lassign [dict get $plan unit] unit_w unit_l
     set count [llength [dict get $plan taps]]
     set top tap[expr {$count - 1}]
     set pins [list vdd vss gp gc]
@@ -210,7 +225,7 @@ proc ragbias::distributor::netlist {plan} {
     set lines [list "* distributor, written by ragbias distributor size" ".subckt distributor [join $pins]" "* legs into the top tap"]
     foreach gate {gp gc} {
         for {set index 0} {$index < [dict get $plan legs $gate]} {incr index} {
-            lappend lines "XL${gate}$index $top $gate vdd vdd $pfet w=$unit_w l=$unit_l"
+            lappend lines [format "XL%s%d %s %s vdd vdd %s w=%g l=%g" $gate $index $top $gate $pfet $unit_w $unit_l]
         }
     }
     lappend lines "* ladder, from the bottom tap down to vss and between taps"
@@ -309,6 +324,8 @@ proc ragbias::distributor::main {arguments} {
         }
     }
     set cells [lmap cell $reference_cells {file normalize $cell}]
+    set unit [reference_unit [lindex $reference_cells 0]]
+    lassign $unit unit_w unit_l
     set includes {}
     foreach part $kit_parts {
         foreach line [ragbias::card::includes $kit $part] {
@@ -325,7 +342,7 @@ proc ragbias::distributor::main {arguments} {
     foreach temp $temps {
         set folder [file join $job reference_$temp]
         ragbias::say $command "reference units at [format %g $temp] C in $folder"
-        ragbias::spice::run $command $folder reference [reference_deck $includes $cells $temp $top] {reference.txt}
+        ragbias::spice::run $command $folder reference [reference_deck $includes $cells $unit $temp $top] {reference.txt}
         set row [lindex [ragbias::spice::table $command [file join $folder reference.txt] 13] 0]
         lassign [lrange $row 1 end] p_top p_deep c_top c_deep supply_typ lp_top lp_deep lc_top lc_deep supply_low strip_short strip_long
         foreach value [list $p_top $c_top $p_deep $lp_deep $lc_deep] {
@@ -403,7 +420,7 @@ proc ragbias::distributor::main {arguments} {
     }
 
     # Write the netlist and the record
-    set plan [dict create taps $taps legs $legs strips_um $strips feed_um $feed_length bypass_side_um $side]
+    set plan [dict create taps $taps unit $unit legs $legs strips_um $strips feed_um $feed_length bypass_side_um $side]
     set netlist_path [file join build netlist distributor.spice]
     file mkdir [file dirname $netlist_path]
     set temporary_netlist $netlist_path.[pid]
@@ -423,6 +440,7 @@ proc ragbias::distributor::main {arguments} {
         {*}[ragbias::record::words [list kind distributor device $device unit $unit corner $corner varactor_record $record_path netlist $netlist_path]] \
         {*}[ragbias::record::figures [list varactors $count units $units center_v $center step_v $step ladder_target_a $current \
             ladder_a $ladder gp_units [dict get $legs gp] gc_units [dict get $legs gc] flat_drift [dict get $legs drift] \
+            unit_w_um [lindex $unit 0] unit_l_um [lindex $unit 1] \
             strip_width_um $strip_width sheet_ohm_per_um $per_um strip_ends_ohm $ends strip_ends_share $worst_ends \
             feed_ohm $feed feed_um $feed_length varactor_cmax_f $varactor_cmax bypass_f $bypass bypass_side_um $side \
             mim_area_f_per_um2 $area mim_perimeter_f_per_um $perimeter]] \
@@ -434,7 +452,7 @@ proc ragbias::distributor::main {arguments} {
     set temporary [ragbias::record::write $record_out $text]
 
     # Table
-    puts [format "  %-22s %s" legs "[dict get $legs gp] units on gp, [dict get $legs gc] on gc ([format %.3f [dict get $legs real_gp]] and [format %.3f [dict get $legs real_gc]] for a flat sum)"]
+    puts [format "  %-22s %s" legs "[dict get $legs gp] units on gp, [dict get $legs gc] on gc ([format %.3f [dict get $legs real_gp]] and [format %.3f [dict get $legs real_gc]] for a flat sum), [format %g/%g $unit_w $unit_l] um each"]
     puts [format "  %-22s %.4f uA at 27 C" "ladder current" [expr {$ladder * 1e6}]]
     for {set index 0} {$index < $count} {incr index} {
         puts [format "  %-22s %.4f V, strip %.3f kohm, %.3f um" tap$index [lindex $taps $index] \
