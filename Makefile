@@ -22,7 +22,7 @@ TSW = 20n
 DRIVER_RECORD = build/records/driver.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records varactors driver distributor ringcheck antenna attempts mc crossings proof-sweep test signoff setup clean
+.PHONY: all lef mag gds netlist records varactors driver distributor ringcheck antenna attempts mc crossings proof-sweep plots test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records varactors driver distributor lef
@@ -191,6 +191,14 @@ CROSSINGS = $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.
 
 crossings: setup all
 	signoff sim signoff/crossings.toml dc switch --schematic --samples 0 --corner $(shell echo $(CROSSINGS) | tr ' ' ,) -j $(CORES) --out build/signoff/crossings
+
+# Plot of the distributor guide: the composite C-V of the committed cv run at tt against its bank and the prediction
+plots: setup doc/distributor/cv_tt.png
+
+doc/distributor/cv_tt.png: doc/distributor_cv.gp doc/cv_data.tcl tests/fixtures/cv/tt.data $(DISTRIBUTOR_RECORD)
+	@mkdir -p build/doc doc/distributor
+	tclsh doc/cv_data.tcl tests/fixtures/cv/tt.data $(DISTRIBUTOR_RECORD) > build/doc/cv_tt.data
+	gnuplot -e "data='build/doc/cv_tt.data'; out='$@'" doc/distributor_cv.gp
 
 # Proof sweep of the driver's prediction over ON currents, each point sized and simulated in its own copy
 SWEEP = 0.5m 1.5m 2m 3m 5m

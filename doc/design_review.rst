@@ -229,7 +229,7 @@ No simulation was run for the second review's cases when they were found. The ru
      - The composite's width hardly moves with the fitted V1, and the block's fixed step bypasses it.
      - a proof row that cannot fail
      - The proof row compares the whole predicted C-V with the bench's, and the varactor_model rows hold the fit to the card.
-     - The varactor_model rows and the fault v1_halved. The row distributor_cv and its cv and distributor_proof benches are not built yet: ``varactor_bias:spec:distributor_cv`` in signoff/pending.
+     - The varactor_model rows and the fault v1_halved, caught by arm_bias's varactor_hvt_cv. The row distributor_cv is met on the schematic at tt, 1.853% against 3%, but does not catch v1_halved, which gives 2.43% there: halving V1 moves the predicted composite by 1.9% of its swing, because the four transitions overlap (test distributor-6.8, distributor guide). The miss is listed in signoff/pending as ``varactor_bias:faults:v1_halved``.
    * - 25
      - The ladder current had too little margin inside its row.
      - At low resistance and -40 C the ladder runs 0.826 of nominal, so 12 uA with a tap 5% high passes 15 uA.

@@ -1,7 +1,7 @@
 The varactor bias distributor
 =============================
 
-varactor_bias biases the n-wells of four MOS varactors whose gates share the RF node ``rf``. Each well sits at its own voltage, a step of 0.55 V from the next, so the C-V transitions of the four varactors are staggered and the composite curve is wider and less steep than that of one varactor. A ladder of non-silicided poly strips makes the four voltages from a current that the arm_bias reference sets, and each tap reaches its well through a 1.2 kohm poly feed, with a 1 pF MIM capacitor from the well to ``vss`` that holds the well still against the RF swing. The block is built in schematic only: its layout, its C-V benches and the tool's proof rows are not built yet and are listed in signoff/pending.
+varactor_bias biases the n-wells of four MOS varactors whose gates share the RF node ``rf``. Each well sits at its own voltage, a step of 0.55 V from the next, so the C-V transitions of the four varactors are staggered and the composite curve is wider and less steep than that of one varactor. A ladder of non-silicided poly strips makes the four voltages from a current that the arm_bias reference sets, and each tap reaches its well through a 1.2 kohm poly feed, with a 1 pF MIM capacitor from the well to ``vss`` that holds the well still against the RF swing. The block is built and measured in schematic only: its layout is not drawn yet and is listed in signoff/pending.
 
 The schematic is netlist/varactor_bias.spice. It places the reference of arm_bias with its trim inputs tied to ``vss``, the distributor cell that ``distributor size`` writes to build/netlist/distributor.spice, and the four varactors, each of four ``sky130_fd_pr__cap_var_hvt`` devices of 5 x 0.5 um in one well.
 
@@ -76,13 +76,14 @@ Sizing with distributor size
      predicted at -40 C     0.3766, 0.9290, 1.4814, 2.0338 V, ladder 11.901 uA, supply 22.629 uA
      predicted at 27 C      0.3750, 0.9250, 1.4750, 2.0250 V, ladder 11.514 uA, supply 22.512 uA
      predicted at 125 C     0.3724, 0.9187, 1.4649, 2.0111 V, ladder 10.778 uA, supply 21.945 uA
+     predicted C-V          width 3.722, steepest slope 0.256 of a bank at 1.2000 V, dip 0.578, at 1 MHz
 
 The dc bench at tt, 3.3 V and 27 C gives the predicted taps to 0.1 mV, 11.514 uA down the ladder and 22.512 uA from the supply.
 
 Benches
 -------
 
-Both benches are ngspice decks in bench/, each followed by a script that reads what the deck wrote and prints the remaining figures. Each adds the kit's n-well diode (``sky130_fd_pr__model__parasitic__diode_pd2nw``, 36 um2 and 24 um) from every well to the substrate, because the varactor card has none. ``rf`` is held at 1.4 V.
+The benches are ngspice decks in bench/, each followed by a script that reads what the deck wrote and prints the remaining figures. Each adds the kit's n-well diode (``sky130_fd_pr__model__parasitic__diode_pd2nw``, 36 um2 and 24 um) from every well to the substrate, because the varactor card has none. ``rf`` is held at 1.4 V in the dc and startup benches.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +98,14 @@ Both benches are ngspice decks in bench/, each followed by a script that reads w
    * - startup
      - operating point at the full supply, then a ramp of ``vdd`` from zero over 10 us and 6 us more. bench/distributor_startup.tcl prints how far each tap ends from its operating point, and the time after the ramp of the last entry of the slowest tap into 2% of its operating point, zero when every tap is inside before the ramp ends. A run in which a tap ends outside the band gets no start-up time.
      - tap0_end_pct to tap3_end_pct, tstart_us
+   * - cv
+     - bench/distributor_cv.spice: the operating point, whose taps it writes, then ``rf`` stepped from -0.3 to 3.3 V in 181 steps of 20 mV with an AC analysis at 1 MHz at each, writing the capacitance into ``rf`` from the imaginary part of its AC current. The same deck holds test equipment: a bank of the same sixteen devices on its own gate node ``rfb``, swept with ``rf``, with every well on one ideal source set to the mean of the block's taps. bench/distributor_cv.tcl measures the two curves.
+     - width_ratio, slope_ratio, dip
+   * - distributor_proof
+     - the cv deck again, at tt, 3.3 V and 27 C. bench/distributor_proof.tcl compares its taps and composite curve with the prediction in build/records/distributor.json.
+     - tap_error_pct, cv_error_pct
 
-Both decks start the operating point near the taps (``.nodeset``) and allow the first Newton iteration 1000 steps. Without them ngspice fell back to gmin stepping at some corners, during which the varactor card's log(cosh()) overflowed and ngspice printed an error, which voids a sign-off run.
+All four decks start the operating point near the taps (``.nodeset``) and allow the first Newton iteration 1000 steps. Without them ngspice fell back to gmin stepping at some corners, during which the varactor card's log(cosh()) overflowed and ngspice printed an error, which voids a sign-off run.
 
 Results on the schematic
 ------------------------
@@ -155,6 +162,71 @@ Results on the schematic
      - ss, 3.6 V, 125 C
 
 The start-up row is missed at one point of 28. At ss, 3.6 V and 125 C the reference's output ends the ramp high, and the taps follow it: tap0 is 3.9% over its operating point as the ramp ends and returns into the 2% band 2.42 us later, while the ladder's own time constant is about 0.35 us. At ss, 3.0 V and -40 C, where the plan expected the slowest start, the figure is 1.64 us. One attempt is recorded: with the reference's earlier 1/10 um PMOS unit, the run at ss, 3.6 V and 125 C gave no figure, because ngspice's transient stopped on the varactor card's overflow. The row stays listed in signoff/pending with its figure.
+
+The composite C-V
+-----------------
+
+The cv bench's script, with lib/ragbias/cv.tcl, measures the two curves as follows.
+
+- The 10% and 90% levels are those of the bank: its least capacitance over the sweep plus 10% and 90% of its swing.
+- A curve's width runs from its first crossing of the 10% level to its last crossing of the 90% level, each crossing interpolated between points and counted from either side, because the hvt card is not monotonic at 125 C. width_ratio is the composite's width over the bank's. A curve that never crosses a level, such as a composite whose swing stops short of the bank's 90% level, gives no figure, and the run fails.
+- dC/dV is taken by central differences, one-sided at the ends of the sweep. slope_ratio is the composite's greatest dC/dV over the bank's.
+- The peaks of dC/dV are its local maxima that reach half of its greatest value. dip is the least dC/dV between the first and the last peak, over the greatest. A curve with one peak has a dip of 1.
+
+The tests cv-1.1 to cv-8.4 hold the reading and each measurement, with curves of tanh terms worked by hand: a width ratio of 3.2035 for four transitions at the block's step of 2.2 V1, and 3.3149 where the composite's swing is 3% short of the bank's, curves just inside and just outside each row's limit, and a non-monotonic curve. A second computation of the three figures on the bench's curve at tt, with numpy in place of the project's code, agrees to six digits (cv-6.1).
+
+``signoff sim signoff/varactor_bias.toml cv --schematic`` with the bench added gives the figures below, each the range over 3.0 and 3.6 V and -40, 27 and 125 C at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - width_ratio, at least 2.5
+     - slope_ratio, at most 0.40
+     - dip, at least 0.30
+   * - tt
+     - 3.418 to 3.617
+     - 0.2641 to 0.2694
+     - 0.416 to 0.438
+   * - ss
+     - 3.299 to 3.460
+     - 0.2659 to 0.2705
+     - 0.424 to 0.447
+   * - ff
+     - 3.544 to 3.827
+     - 0.2627 to 0.2681
+     - 0.411 to 0.430
+   * - sf
+     - 3.352 to 3.536
+     - 0.2648 to 0.2703
+     - 0.415 to 0.437
+   * - fs
+     - 3.505 to 3.739
+     - 0.2634 to 0.2686
+     - 0.419 to 0.441
+   * - ss_rlow
+     - 3.247 to 3.409
+     - 0.2674 to 0.2720
+     - 0.426 to 0.447
+   * - ff_rhigh
+     - 3.834 to 4.413
+     - 0.2605 to 0.2656
+     - 0.407 to 0.429
+
+The least width ratio is 3.247 at ss_rlow, 3.0 V and -40 C, the steepest slope 0.2720 at ss_rlow, 3.0 V and 27 C, and the least dip 0.407 at ff_rhigh, 3.6 V and -40 C. The plan's probe with ideal well sources gave a width ratio of 2.95 at a step of 2.0 V1. The block's figure at tt, 3.3 V and 27 C is 3.455, wider, because at 1 MHz the upper wells are not held at their taps: each varactor sits in series with its bypass, and only the ladder below its tap, 32.6 to 175.9 kohm, takes the well towards its tap. The composite's top is 5.7% under the bank's there (335.4 against 355.7 fF), so its last crossing of the bank's 90% level comes late. The higher the ladder's resistance, the more the upper wells follow ``rf``: at each MOS corner the high-resistance crossing is the wider (ff_rhigh against ff, ss against ss_rlow), and 125 C is wider than -40 C.
+
+.. image:: distributor/cv_tt.png
+   :alt: the composite C-V of the block at tt against the bank and the tool's prediction
+
+The plot is drawn by ``make plots`` (doc/cv_data.tcl and doc/distributor_cv.gp, with Debian's gnuplot-nox) from the committed run at tt, 3.3 V and 27 C in tests/fixtures/cv/tt.data, and from the record of ``make distributor``.
+
+Proof rows of the tool
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/varactor_bias.toml distributor_proof --schematic --corner tt`` gives a tap error of 0.00006% (the taps within 0.1 mV of the prediction) against 5%, and a C-V error of 1.853% of the composite's swing against 3%. The prediction's own figures at tt are a width ratio of 3.722, a slope ratio of 0.256 and a dip of 0.578, against 3.455, 0.269 and 0.424 simulated. One tanh has a flatter dC/dV than the card, whose charge model is a sum of two tanh terms, so the prediction's dips are shallower, as the plan noted. Without the wells' network, with every well held at its tap, the same fit misses the bench's curve by 3.37% of its swing (test distributor-6.9).
+
+The fault v1_halved halves the fitted V1 in ``varactor fit``, and varactor_bias holds it to distributor_cv. It is not caught there: under the fault, ``signoff run`` gives a C-V error of 2.43% against 3%. Halving V1 moves the predicted composite by 1.9% of its swing, rms over the sweep (test distributor-6.8), where one varactor's curve moves by 4.8%. The four transitions overlap, and the flat ends of the sweep dilute the rms, so the row cannot fail on this fault alone, whatever the fit's own error. The miss is listed in signoff/pending. The fault is caught by arm_bias's varactor_hvt_cv, which holds the compiled view of one device to the kit's card.
 
 The spread of the top tap
 -------------------------

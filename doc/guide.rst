@@ -294,7 +294,9 @@ The N taps are centred on ``-center`` a step apart, and the step is twice the fi
 
 The taps are a resistor ratio times the sum of the unit currents weighted by the unit counts, times the strip's resistance over its value at 27 C. The command finds the ratio of the two counts for which that sum is the same at -40 and 125 C, scales it to the ladder current at 27 C, and then tries the whole counts around it that keep the current within 15% of its target, keeping the one whose largest drift over the three temperatures, plus a quarter of its miss of the current, is least. The strips are cut to the resistance below each tap at the resulting current, from the sheet and end resistance of the two strips, and the feeds to 1.2 kohm in the same way. Each bypass is 11 times the varactor's Cmax (M devices of the record's size), rounded up to 0.1 pF.
 
-It writes build/netlist/distributor.spice, the subcircuit ``distributor`` with pins ``vdd vss gp gc``, the taps and the wells, and the record build/records/distributor.json, which holds the targets, the unit counts, the strips in ohm and um, the feed and bypass, and the predicted taps, ladder current and supply current at each temperature. ``make distributor`` runs it for varactor_bias, and the distributor guide (doc/distributor.rst) gives its output and the block's figures.
+The command then predicts the composite C-V that varactor_bias's cv bench measures: ``rf`` from -0.3 to 3.3 V in 20 mV steps at 1 MHz. Each varactor is M times the fitted C(V) of the record, c0 + c1 tanh((V - V0) / V1), at ``rf`` less its tap at 27 C. At 1 MHz a well is not held at its tap: the varactor sits in series with the well's bypass, in parallel with the feed and the ladder below the tap, and the top of the ladder is a current source. The command solves that network at each point and takes the capacitance from the current into ``rf``. It does the same for a bank of the same N varactors with their wells on one ideal source at the mean tap, as the bench does, and gives the composite's width ratio, slope ratio and dip against that bank with the measurement of the cv bench (lib/ragbias/cv.tcl). With the wells held ideally at their taps, the same fit would miss the bench's curve at tt by 3.37% of its swing, and with the network it misses by 1.85% (test distributor-6.9).
+
+It writes build/netlist/distributor.spice, the subcircuit ``distributor`` with pins ``vdd vss gp gc``, the taps and the wells, and the record build/records/distributor.json. The record holds the targets, the unit counts, the strips in ohm and um, the feed and bypass, and the predicted taps, ladder current and supply current at each temperature. It also holds the composite's prediction: the table ``cv`` of ``volts_v``, ``block_f`` and ``bank_f``, the bank's well voltage, the drawn bypass's capacitance, and ``cv_width_ratio``, ``cv_slope_ratio`` and ``cv_dip``. ``make distributor`` runs it for varactor_bias, and the distributor guide (doc/distributor.rst) gives its output and the block's figures.
 
 The arm size command
 --------------------
@@ -727,4 +729,4 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
      - the spec row tap3 of varactor_bias, as the taps rise with temperature
    * - v1_halved
      - halves the fitted V1 that ``varactor fit`` writes into the record and the Verilog-A view
-     - the spec row varactor_hvt_cv
+     - the spec row varactor_hvt_cv of arm_bias. varactor_bias's entry of the same name holds it to distributor_cv, which does not catch it: the predicted composite moves by 1.9% of its swing, under the row's 3%, and the miss is listed in signoff/pending

@@ -117,6 +117,7 @@ foreach cell {reference pnp_pair mirror_unit} {
 file copy [file join $root build records $hvt-5x0.5-tt.json] [file join $project build records]
 file copy [file join $root ragbias.settings] $project
 lassign [ragbias_run $project [list distributor size -varactors 4 -device $hvt -center 1.2 -step 0.55 -ivaractor 2.925u]] status output
+set block_record [ragbias::record::load [file join $project build records distributor.json]]
 
 test distributor-5.1 {the block's distributor is sized and written} -body {
     list $status [last_line $output] [file isfile [file join $project build netlist distributor.spice]]
@@ -149,5 +150,93 @@ test distributor-5.4 {the step defaults to twice the fitted V1} -body {
     set record [ragbias::record::load [file join $root build records $hvt-5x0.5-tt.json]]
     list $code [regexp "step [format %.4g [expr {2 * [dict get $record v1_v]}]] V, twice the fitted V1" $text]
 } -result {0 1}
+
+# The composite C-V that the record predicts
+test distributor-6.1 {the sweep is the cv bench's, each voltage computed from its index} -body {
+    set volts [ragbias::distributor::sweep_volts {-0.3 3.3 0.02}]
+    list [llength $volts] [lindex $volts 0] [format %.12g [lindex $volts 90]] [format %.12g [lindex $volts end]]
+} -result {181 -0.3 1.5 3.3}
+
+test distributor-6.2 {a varactor whose feed is open sees its bypass in series, C Cb / (C + Cb)} -body {
+    set loaded [ragbias::distributor::loaded_capacitance {88e-15} {30e3} 1e15 1e-12 1e6]
+    format %.6f [expr {$loaded / (88e-15 * 1e-12 / (88e-15 + 1e-12))}]
+} -result 1.000000
+
+test distributor-6.3 {a varactor on one tap against a hand calculation of its well's impedance} -body {
+    # Yw = 1 / (Rf + R0) + j w Cb, and Y = j w C Yw / (j w C + Yw), so C' = Im(Y) / w. At 1 MHz with
+    # C = 88 fF, Cb = 1 pF, Rf = 1.2 kohm and R0 = 150 kohm: w = 6.283185e6, g = 6.6138e-6 S, b = w Cb = 6.2832e-6 S
+    # and w C = 0.55292e-6 S. Im(Y) / (w C) is the real part of (g + j b) / (g + j (b + w C)), which is
+    # (43.742 + 42.953) / (43.742 + 46.732) = 0.95823, so C' = 88 fF x 0.95823 = 84.32 fF.
+    set w [expr {2 * acos(-1) * 1e6}]
+    set g [expr {1.0 / 151.2e3}]
+    set b [expr {$w * 1e-12}]
+    set wc [expr {$w * 88e-15}]
+    # (g + j b) / (g + j (b + wc)), then times j wc: the imaginary part is wc times the real part of the quotient
+    set d [expr {$g * $g + ($b + $wc) ** 2}]
+    set real [expr {($g * $g + $b * ($b + $wc)) / $d}]
+    set hand [expr {$wc * $real / $w}]
+    set loaded [ragbias::distributor::loaded_capacitance {88e-15} {150e3} 1200.0 1e-12 1e6]
+    list [format %.2f [expr {$hand * 1e15}]] [format %.6f [expr {$loaded / $hand}]]
+} -result {84.32 1.000000}
+
+test distributor-6.4 {a well on a short ladder keeps its varactor's capacitance} -body {
+    format %.4f [expr {[ragbias::distributor::loaded_capacitance {88e-15 88e-15} {1.0 1.0} 1.0 1e-12 1e6] / 176e-15}]
+} -result 1.0000
+
+test distributor-6.5 {a ladder of another length than the varactors fails} -body {
+    user_error {ragbias::distributor::loaded_capacitance {88e-15 88e-15} {30e3} 1200.0 1e-12 1e6}
+} -result {2 varactors on a ladder of 1 strips}
+
+test distributor-6.6 {the record predicts the composite and its bank on the bench's sweep from the fit} -body {
+    set record $block_record
+    set fit [ragbias::record::load [file join $root build records $hvt-5x0.5-tt.json]]
+    set cv [dict get $record cv]
+    set volts [dict get $cv volts_v]
+    # the bank at 1.5 V is sixteen devices at 1.5 - 1.2 V: 16 (c0 + c1 tanh((0.3 - v0) / v1))
+    dict with fit {}
+    set hand [expr {16 * ($c0_f + $c1_f * tanh((0.3 - $v0_v) / $v1_v))}]
+    list [llength $volts] [llength [dict get $cv block_f]] [format %.6f [expr {[lindex [dict get $cv bank_f] 90] / $hand}]] \
+        [format %.3f [dict get $record bank_well_v]] [expr {[dict get $record cv_width_ratio] > 2.5}] \
+        [expr {[dict get $record cv_slope_ratio] < 0.4}] [expr {[dict get $record cv_dip] > 0.3}]
+} -result {181 181 1.000000 1.200 1 1 1}
+
+test distributor-6.7 {the composite at the top of the sweep is short of the bank by the bypasses in series} -body {
+    # at 3.3 V every varactor is at its Cmax; the lower wells reach vss through the ladder at 1 MHz, the top one
+    # mostly through its bypass, so the composite ends 1% to 8% under the bank (8% is 1 pF in series with 88 fF)
+    set cv [dict get $block_record cv]
+    set short [expr {1 - [lindex [dict get $cv block_f] end] / [lindex [dict get $cv bank_f] end]}]
+    expr {$short > 0.01 && $short < 0.08}
+} -result 1
+
+test distributor-6.8 {halving the fitted V1 moves the predicted composite by under 3% of its swing} -body {
+    # the proof row distributor_cv cannot catch a halved V1 on its own: the composite's transitions overlap, so
+    # the rms change over the sweep is about 1.9% of the swing, where one varactor's is about 4.8%
+    set record $block_record
+    set fit [ragbias::record::load [file join $root build records $hvt-5x0.5-tt.json]]
+    set taps {0.375 0.925 1.475 2.025}
+    set volts [ragbias::distributor::sweep_volts {-0.3 3.3 0.02}]
+    set p [lmap key {c0_f c1_f v0_v v1_v} {dict get $fit $key}]
+    set halved [lreplace $p 3 3 [expr {[lindex $p 3] / 2}]]
+    set arguments [list 4 $taps [dict get $record strips_ohm] 1200.0 [dict get $record bypass_drawn_f] 1e6 $volts]
+    lassign [ragbias::distributor::composite $p {*}$arguments] volts block
+    lassign [ragbias::distributor::composite $halved {*}$arguments] - moved
+    set change [ragbias::cv::rms_error [list $volts $moved] $volts $block]
+    list [expr {$change > 1.5 && $change < 2.5}] [format %.1f $change]
+} -result {1 1.9}
+
+test distributor-6.9 {the wells' network is what brings the prediction within 3% of the bench's curve at tt} -body {
+    # the fixture is the cv bench's run at tt, 3.3 V and 27 C; with its wells held ideally at their taps the same
+    # fit misses the curve by over 3% of its swing, because at 1 MHz the bypasses sit in series with the upper wells
+    set curve [ragbias::cv::read [file join $root tests fixtures cv tt.data]]
+    set fit [ragbias::record::load [file join $root build records $hvt-5x0.5-tt.json]]
+    set p [lmap key {c0_f c1_f v0_v v1_v} {dict get $fit $key}]
+    set volts [dict get $curve volts]
+    set taps {0.375 0.925 1.475 2.025}
+    lassign [ragbias::distributor::composite $p 4 $taps {1e-3 1e-3 1e-3 1e-3} 1e-3 1.0 1e6 $volts] - ideal
+    lassign [ragbias::distributor::composite $p 4 $taps [dict get $block_record strips_ohm] 1200.0 \
+        [dict get $block_record bypass_drawn_f] 1e6 $volts] - loaded
+    set errors [lmap prediction [list $ideal $loaded] {ragbias::cv::rms_error [list $volts $prediction] $volts [dict get $curve block]}]
+    list [expr {[lindex $errors 0] > 3}] [expr {[lindex $errors 1] < 2.5}] [lmap error $errors {format %.2f $error}]
+} -result {1 1 {3.37 1.85}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ragbias distributor size
-foreach part {card spice record} {
+foreach part {card spice record fit cv varactor} {
     source [file join $::ragbias::library $part.tcl]
 }
 
@@ -36,6 +36,10 @@ namespace eval ragbias::distributor {
 
     # Leg counts may move the ladder current this far from its target
     variable current_window 0.15
+
+    # The composite C-V that the cv bench measures: rf's sweep {first last step}, V, and the frequency, Hz
+    variable cv_sweep {-0.3 3.3 0.02}
+    variable cv_frequency 1e6
 }
 
 # Tap targets, the lowest first
@@ -206,6 +210,82 @@ proc ragbias::distributor::mim_deck {includes} {
     return [concat $lines [ragbias::spice::finish]]
 }
 
+# Voltages of a sweep {first last step}, each computed from its index
+proc ragbias::distributor::sweep_volts {sweep} {
+    lassign $sweep first last step
+    set count [expr {int(round(($last - $first) / $step)) + 1}]
+    set volts {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend volts [expr {$first + $index * $step}]
+    }
+    return $volts
+}
+
+# Capacitance into rf of varactors whose wells reach vss through their bypasses and, by their feeds, through the
+# ladder, at one frequency: caps are the varactors' own small-signal capacitances, the lowest tap's first, and
+# strips the ladder's resistances from vss up, ohm. The top of the ladder is a current source, so it is open.
+proc ragbias::distributor::loaded_capacitance {caps strips feed bypass frequency} {
+    set count [llength $caps]
+    if {$count == 0 || [llength $strips] != $count} {
+        ragbias::fail "[llength $caps] varactors on a ladder of [llength $strips] strips"
+    }
+    set omega [expr {2 * acos(-1) * $frequency}]
+
+    # Nodes: the wells 0 to n-1 and the taps n to 2n-1; the system [G -B; B G] [xr; xi] = [0; omega C]
+    set size [expr {2 * $count}]
+    set g [lrepeat $size [lrepeat $size 0.0]]
+    set b [lrepeat $size [lrepeat $size 0.0]]
+    set stamp {{matrix a c value} {
+        upvar 1 $matrix m
+        lset m $a $a [expr {[lindex $m $a $a] + $value}]
+        if {$c ne ""} {
+            lset m $c $c [expr {[lindex $m $c $c] + $value}]
+            lset m $a $c [expr {[lindex $m $a $c] - $value}]
+            lset m $c $a [expr {[lindex $m $c $a] - $value}]
+        }
+    }}
+    for {set index 0} {$index < $count} {incr index} {
+        set tap [expr {$count + $index}]
+        apply $stamp b $index "" [expr {$omega * ([lindex $caps $index] + $bypass)}]
+        apply $stamp g $index $tap [expr {1.0 / $feed}]
+        apply $stamp g $tap [expr {$index == 0 ? "" : $tap - 1}] [expr {1.0 / [lindex $strips $index]}]
+    }
+    set matrix {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend matrix [concat [lindex $g $row] [lmap value [lindex $b $row] {expr {-$value}}]]
+    }
+    for {set row 0} {$row < $size} {incr row} {
+        lappend matrix [concat [lindex $b $row] [lindex $g $row]]
+    }
+    set vector [concat [lrepeat $size 0.0] [lmap cap $caps {expr {$omega * $cap}}] [lrepeat $count 0.0]]
+    set solution [ragbias::fit::solve $matrix $vector]
+    if {$solution eq ""} {
+        ragbias::fail "the wells' network is singular"
+    }
+
+    # The current into rf is j omega sum C (1 - v_well), so the capacitance is sum C (1 - Re v_well)
+    set total 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set total [expr {$total + [lindex $caps $index] * (1 - [lindex $solution $index])}]
+    }
+    return $total
+}
+
+# The composite C-V on rf and that of a bank of the same varactors with their wells at the mean tap, from the
+# fitted C(V) of one device, p = {c0 c1 v0 v1}, times the devices of a varactor. Gives {volts block bank}.
+proc ragbias::distributor::composite {p units taps strips feed bypass frequency volts} {
+    set mean [expr {[tcl::mathop::+ {*}$taps] / double([llength $taps])}]
+    set count [llength $taps]
+    set block {}
+    set bank {}
+    foreach volt $volts {
+        set caps [lmap tap $taps {expr {$units * [ragbias::varactor::capacitance $p [expr {$volt - $tap}]]}}]
+        lappend block [loaded_capacitance $caps $strips $feed $bypass $frequency]
+        lappend bank [expr {$count * $units * [ragbias::varactor::capacitance $p [expr {$volt - $mean}]]}]
+    }
+    return [list $volts $block $bank]
+}
+
 # Netlist of the legs, ladder, feeds and bypasses
 proc ragbias::distributor::netlist {plan} {
     variable pfet
@@ -260,6 +340,8 @@ proc ragbias::distributor::main {arguments} {
     variable low_supply
     variable headroom_margin
     variable current_window
+    variable cv_sweep
+    variable cv_frequency
     set command "distributor size"
     set settings [ragbias::record::settings]
     set options [ragbias::options $command $arguments $settings]
@@ -297,7 +379,7 @@ proc ragbias::distributor::main {arguments} {
         ragbias::fail "$command: no varactor record $record_path, which 'bin/ragbias varactor fit -device $device -w $width -l $length -corner $corner' writes"
     }
     set varactor [ragbias::record::load $record_path]
-    ragbias::record::require $varactor $record_path {kind device v1_v cmax_f} $command
+    ragbias::record::require $varactor $record_path {kind device c0_f c1_f v0_v v1_v cmax_f} $command
     if {[dict get $varactor kind] ne "varactor" || [dict get $varactor device] ne $device} {
         ragbias::fail "$command: $record_path is not a varactor record of $device"
     }
@@ -419,6 +501,16 @@ proc ragbias::distributor::main {arguments} {
         dict set predicted $temp supply [expr {[dict get $figures $temp supply] + [dict get $predicted $temp ladder]}]
     }
 
+    # Predict the composite C-V that the cv bench measures, from the fit at the taps of 27 C and the drawn bypass
+    set fitted [lmap key {c0_f c1_f v0_v v1_v} {dict get $varactor $key}]
+    set drawn_bypass [expr {$area * $side ** 2 + 4 * $perimeter * $side}]
+    set curve [composite $fitted $units [dict get $predicted $nominal taps] $ohms $feed $drawn_bypass $cv_frequency [sweep_volts $cv_sweep]]
+    lassign $curve curve_volts curve_block curve_bank
+    set bank_well [expr {[tcl::mathop::+ {*}[dict get $predicted $nominal taps]] / double($count)}]
+    if {[catch {ragbias::cv::figures {*}$curve} cv_figures]} {
+        ragbias::fail "$command: the predicted composite C-V has no $cv_figures"
+    }
+
     # Write the netlist and the record
     set plan [dict create taps $taps unit $unit legs $legs strips_um $strips feed_um $feed_length bypass_side_um $side]
     set netlist_path [file join build netlist distributor.spice]
@@ -447,7 +539,11 @@ proc ragbias::distributor::main {arguments} {
         targets_v [ragbias::record::numbers $taps] \
         strips_ohm [ragbias::record::numbers $ohms] \
         strips_um [ragbias::record::numbers $strips] \
-        predicted [json::write array {*}$over_temps]]
+        predicted [json::write array {*}$over_temps] \
+        {*}[ragbias::record::figures [list cv_frequency_hz $cv_frequency bypass_drawn_f $drawn_bypass bank_well_v $bank_well \
+            cv_width_ratio [dict get $cv_figures width_ratio] cv_slope_ratio [dict get $cv_figures slope_ratio] cv_dip [dict get $cv_figures dip]]] \
+        cv [json::write object volts_v [ragbias::record::numbers $curve_volts] block_f [ragbias::record::numbers $curve_block] \
+            bank_f [ragbias::record::numbers $curve_bank]]]
     set record_out [file join $records distributor.json]
     set temporary [ragbias::record::write $record_out $text]
 
@@ -465,6 +561,8 @@ proc ragbias::distributor::main {arguments} {
             [join [lmap tap [dict get $predicted $temp taps] {format %.4f $tap}] {, }] \
             [expr {[dict get $predicted $temp ladder] * 1e6}] [expr {[dict get $predicted $temp supply] * 1e6}]]
     }
+    puts [format "  %-22s width %.3f, steepest slope %.3f of a bank at %.4f V, dip %.3f, at %g MHz" "predicted C-V" \
+        [dict get $cv_figures width_ratio] [dict get $cv_figures slope_ratio] $bank_well [dict get $cv_figures dip] [expr {$cv_frequency / 1e6}]]
     ragbias::say $command [format "the ends are at most %.2f%% of a strip, the leg counts leave a drift of %.2f%% over temperature" \
         [expr {100 * $worst_ends}] [expr {100 * [dict get $legs drift]}]]
 
