@@ -173,7 +173,7 @@ The cv bench's script, with lib/ragbias/cv.tcl, measures the two curves as follo
 - dC/dV is taken by central differences, one-sided at the ends of the sweep. slope_ratio is the composite's greatest dC/dV over the bank's.
 - The peaks of dC/dV are its local maxima that reach half of its greatest value. dip is the least dC/dV between the first and the last peak, over the greatest. A curve with one peak has a dip of 1.
 
-The tests cv-1.1 to cv-8.4 hold the reading and each measurement, with curves of tanh terms worked by hand: a width ratio of 3.2035 for four transitions at the block's step of 2.2 V1, and 3.3149 where the composite's swing is 3% short of the bank's, curves just inside and just outside each row's limit, and a non-monotonic curve. A second computation of the three figures on the bench's curve at tt, with numpy in place of the project's code, agrees to six digits (cv-6.1).
+The tests cv-1.1 to cv-8.4 hold the reading and each measurement, with curves of tanh terms whose figures the tests' comments calculate from the tanh model: a width ratio of 3.2035 for four transitions at the block's step of 2.2 V1, and 3.3149 where the composite's swing is 3% short of the bank's, curves just inside and just outside each row's limit, and a non-monotonic curve. A second computation of the three figures on the bench's curve at tt, with numpy in place of the project's code, agrees to six digits (cv-6.1).
 
 ``signoff sim signoff/varactor_bias.toml cv --schematic`` with the bench added gives the figures below, each the range over 3.0 and 3.6 V and -40, 27 and 125 C at the corner.
 
@@ -215,6 +215,8 @@ The tests cv-1.1 to cv-8.4 hold the reading and each measurement, with curves of
      - 0.407 to 0.429
 
 The least width ratio is 3.247 at ss_rlow, 3.0 V and -40 C, the steepest slope 0.2720 at ss_rlow, 3.0 V and 27 C, and the least dip 0.407 at ff_rhigh, 3.6 V and -40 C. The plan's probe with ideal well sources gave a width ratio of 2.95 at a step of 2.0 V1. The block's figure at tt, 3.3 V and 27 C is 3.455, wider, because at 1 MHz the upper wells are not held at their taps: each varactor sits in series with its bypass, and only the ladder below its tap, 32.6 to 175.9 kohm, takes the well towards its tap. The composite's top is 5.7% under the bank's there (335.4 against 355.7 fF), so its last crossing of the bank's 90% level comes late. The higher the ladder's resistance, the more the upper wells follow ``rf``: at each MOS corner the high-resistance crossing is the wider (ff_rhigh against ff, ss against ss_rlow), and 125 C is wider than -40 C.
+
+The width has little room at the top. The bank's 90% level lies 7.27% under its top capacitance at ff_rhigh, 3.6 V and 125 C, and the composite's top is 7.17% under the bank's there, so the composite crosses that level with 0.1% of the bank's top to spare (4.54% short at ss_rlow, 3.0 V and -40 C, the least). A composite that stopped short of the level would give no width at all, and the run would fail. At RF the ladder no longer helps the wells, and every varactor would sit in series with its 1 pF bypass, 8% short of its own Cmax. The bypass is sized at 11 times a varactor's Cmax; a larger one would widen the room but lengthen the ladder's start-up, whose row is already missed. The extracted block, once laid out, is the next test of this margin.
 
 .. image:: distributor/cv_tt.png
    :alt: the composite C-V of the block at tt against the bank and the tool's prediction

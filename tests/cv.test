@@ -89,7 +89,7 @@ test cv-2.6 {a falling curve has no width} -body {
     user_error {ragbias::cv::width {0 1 2 3 4} {5 4 3 2 1} 1.4 4.6}
 } -result {the curve crosses its high level last 3.2 V before it first crosses its low one}
 
-# Width of tanh curves by hand
+# Width of tanh curves against calculations from the tanh model
 test cv-3.1 {the width of one tanh is 2 atanh(0.8) V1, 2.19722 V1} -body {
     set volts [grid -2.0 0.001 4001]
     set caps [tanh_curve $volts 14e-15 8e-15 0.25 0.2]
@@ -97,7 +97,7 @@ test cv-3.1 {the width of one tanh is 2 atanh(0.8) V1, 2.19722 V1} -body {
     format %.4f [expr {[ragbias::cv::width $volts $caps $low $high] / (2.19722 * 0.25)}]
 } -result 1.0000
 
-test cv-3.2 {the width ratio of four tanh curves at the block's step against a bank at their mean, by hand} -body {
+test cv-3.2 {the width ratio of four tanh curves at the block's step against a bank at their mean, against the tanh model} -body {
     # V1 = 0.25 V and a step of 0.55 V, a = 2.2 V1. The bank is 4 tanh(x - 1.5 a) and its 10% level is
     # tanh = -0.8, so the bank is 2 atanh(0.8) V1 = 0.549306 V wide. The composite crosses the same level where
     # tanh(x) + tanh(x - a) + tanh(x - 2a) + tanh(x - 3a) = -3.2: at x = -0.219359 the terms are -0.215907,
@@ -111,7 +111,7 @@ test cv-3.2 {the width ratio of four tanh curves at the block's step against a b
     list [format %.2f $ratio] [expr {abs($ratio / 3.203458 - 1) < 2e-3}]
 } -result {3.20 1}
 
-test cv-3.3 {the levels come from the bank, not from a block whose swing is 3% smaller, by hand} -body {
+test cv-3.3 {the levels come from the bank, not from a block whose swing is 3% smaller, against the tanh model} -body {
     # The block of 3.2 scaled by 0.97 reaches the bank's 10% level at x = -0.102875 and its 90% level last at
     # x = 7.180758 (bisection of 0.97 sum (14 + 8 tanh(x - k a)) fF against 4 (6 + 1.6) and 4 (6 + 14.4) fF),
     # so it is 7.283633 V1 wide and 3.314924 times the bank. Levels from its own swing would give 3.203458.
@@ -193,7 +193,7 @@ test cv-5.5 {a curve that never rises has no peak} -body {
     user_error {ragbias::cv::dip {0 1 2 3 4} {5 4 3 2 1}}
 } -result {the curve never rises, so it has no peak of dC/dV}
 
-test cv-5.6 {two tanh curves just inside and just outside a dip of 0.30, by hand} -body {
+test cv-5.6 {two tanh curves just inside and just outside a dip of 0.30, against its closed form} -body {
     # sech^2(x) + sech^2(x - a) peaks near x = 0 at 1 + sech^2(a) and dips to 2 sech^2(a/2) midway, so the dip
     # is 2 sech^2(a/2) / (1 + sech^2(a)): 0.305015 at a = 3.178322 and 0.295012 at a = 3.215035
     set volts [grid -0.5 0.0005 2001]
