@@ -20,9 +20,12 @@ ION = 2m
 VDD = 3.3
 TSW = 20n
 DRIVER_RECORD = build/records/driver.json
+
+# Distributor of varactor_bias
+DISTRIBUTOR_RECORD = build/records/distributor.json
 units = $$(sed -n 's/.*"$(1)" *: *\([0-9]*\).*/\1/p' $(DRIVER_RECORD))
 
-.PHONY: all lef mag gds netlist records varactors driver distributor ringcheck antenna attempts mc crossings proof-sweep plots test signoff setup clean
+.PHONY: all lef mag gds netlist records varactors driver distributor ringcheck antenna attempts mc crossings split proof-sweep plots test signoff setup clean
 .DELETE_ON_ERROR:
 
 all: mag gds netlist records varactors driver distributor lef
@@ -30,7 +33,7 @@ all: mag gds netlist records varactors driver distributor lef
 setup:
 	bash .ci/setup
 
-mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag build/mag/varactor_hvt.mag
+mag: build/mag/diode_array.mag build/mag/mirror_copy.mag build/mag/mirror_array.mag build/mag/reference.mag build/mag/driver.mag build/mag/arm_bias.mag build/mag/varactor_hvt.mag build/mag/varactor_bias.mag
 
 netlist: build/netlist/diode_array.spice build/netlist/mirror_copy.spice build/netlist/mirror_array.spice build/netlist/driver.spice build/netlist/distributor.spice
 
@@ -58,14 +61,15 @@ build/mag/reference.mag build/mag/ref_pmos.mag build/mag/ref_nmos.mag &: mag/ref
 # Varactor cells of the model check, drawn with the kit's generators
 # Magic's full rules count the lvt varactor's gate region as a tap (licon.16), which the kit's generator
 # and KLayout's deck do not, so that one error is let through here and listed in signoff/pending.
-build/mag/varactor_hvt.mag build/mag/varactor_lvt.mag &: mag/varactor.tcl mag/draw.tcl
+build/mag/varactor_hvt.mag build/mag/varactor_lvt.mag build/mag/varactor_unit.mag &: mag/varactor.tcl mag/draw.tcl
 	@mkdir -p build/mag
 	MAG_OUT=build/mag $(MAGIC) mag/varactor.tcl < /dev/null > build/mag/varactor.log 2>&1 || { tail -20 build/mag/varactor.log; exit 1; }
 	@grep -q '^varactor_hvt: 0 DRC errors in Magic' build/mag/varactor.log && \
+		grep -q '^varactor_unit: 0 DRC errors in Magic' build/mag/varactor.log && \
 		grep -q '^varactor_lvt: 1 DRC errors in Magic' build/mag/varactor.log && \
 		grep -q '^varactor_lvt: 1 x All taps must be contacted (licon.16)$$' build/mag/varactor.log || \
 		{ echo "varactor: Magic reported DRC errors, see build/mag/varactor.log"; exit 1; }
-	@echo "mag: wrote build/mag/varactor_hvt.mag and build/mag/varactor_lvt.mag"
+	@echo "mag: wrote build/mag/varactor_hvt.mag, build/mag/varactor_lvt.mag and build/mag/varactor_unit.mag"
 
 # Driver, drawn from its record
 DRIVER_CELLS = mag/driver.tcl mag/driver_resistors.tcl mag/draw.tcl lib/ragbias/wiring.tcl mag/mirror_unit.mag \
@@ -85,15 +89,23 @@ build/mag/arm_bias.mag: mag/arm_bias.tcl mag/draw.tcl lib/ragbias/wiring.tcl bui
 	@grep -q '^arm_bias: 0 DRC errors in Magic' build/mag/arm_bias.log || { echo "arm_bias: Magic reported DRC errors, see build/mag/arm_bias.log"; exit 1; }
 	@echo "mag: wrote build/mag/arm_bias.mag"
 
-# Abstract of the top cell
-lef: build/lef/arm_bias.lef
+# varactor_bias: the distributor drawn from its record, and the block assembled around it
+build/mag/varactor_bias.mag build/mag/distributor.mag &: mag/varactor_bias.tcl mag/draw.tcl build/mag/reference.mag build/mag/varactor_unit.mag $(DISTRIBUTOR_RECORD)
+	@mkdir -p build/mag
+	MAG_OUT=build/mag $(MAGIC) mag/varactor_bias.tcl < /dev/null > build/mag/varactor_bias.log 2>&1 || { tail -20 build/mag/varactor_bias.log; exit 1; }
+	@! grep -E '^(Error|[a-z_]+: [1-9][0-9]* DRC errors)' build/mag/varactor_bias.log || { echo "varactor_bias: Magic failed or reported DRC errors, see build/mag/varactor_bias.log"; exit 1; }
+	@grep -q '^varactor_bias: 0 DRC errors in Magic' build/mag/varactor_bias.log || { echo "varactor_bias: Magic did not finish the block, see build/mag/varactor_bias.log"; exit 1; }
+	@echo "mag: wrote build/mag/varactor_bias.mag"
 
-build/lef/arm_bias.lef: mag/lef.tcl build/mag/arm_bias.mag
+# Abstracts of the top cells
+lef: build/lef/arm_bias.lef build/lef/varactor_bias.lef
+
+build/lef/%.lef: mag/lef.tcl build/mag/%.mag
 	@mkdir -p build/lef
 	rm -f $@
-	$(MAGIC) mag/lef.tcl < /dev/null > build/lef/arm_bias.log 2>&1 || { tail -20 build/lef/arm_bias.log; exit 1; }
-	@test -s $@ || { echo "lef: Magic wrote no $@, see build/lef/arm_bias.log"; exit 1; }
-	@grep '^lef:' build/lef/arm_bias.log
+	LEF_CELL=$* $(MAGIC) mag/lef.tcl < /dev/null > build/lef/$*.log 2>&1 || { tail -20 build/lef/$*.log; exit 1; }
+	@test -s $@ || { echo "lef: Magic wrote no $@, see build/lef/$*.log"; exit 1; }
+	@grep '^lef:' build/lef/$*.log
 
 # Unit and array records from the tool
 records: $(ARM_RECORD)
@@ -121,13 +133,12 @@ $(DRIVER_RECORD) build/netlist/driver.spice &: $(ARM_RECORD) netlist/mirror_unit
 
 # Distributor of varactor_bias, from the varactor record and the reference's schematic
 VARACTOR = sky130_fd_pr__cap_var_hvt
-DISTRIBUTOR_RECORD = build/records/distributor.json
 
 distributor: $(DISTRIBUTOR_RECORD)
 
 $(DISTRIBUTOR_RECORD) build/netlist/distributor.spice &: build/records/$(VARACTOR)-$(VARACTOR_UNIT)-$(CORNER).json \
-		netlist/reference.spice netlist/pnp_pair.spice netlist/mirror_unit.spice $(TOOL)
-	bin/ragbias distributor size -varactors 4 -device $(VARACTOR) -center 1.2 -step 0.55 -ivaractor 2.925u
+		netlist/reference.spice netlist/pnp_pair.spice netlist/mirror_unit.spice build/mag/varactor_unit.mag $(TOOL)
+	bin/ragbias distributor size -varactors 4 -device $(VARACTOR) -center 1.2 -step 0.55 -ivaractor 2.925u -row build/mag/varactor_unit.mag
 
 # GDS from Magic
 build/gds/%.gds: mag/write_gds.tcl
@@ -192,12 +203,18 @@ CROSSINGS = $(shell sed -n 's/^name = "\(x_[a-z_]*\)"$$/\1/p' signoff/crossings.
 crossings: setup all
 	signoff sim signoff/crossings.toml dc switch --schematic --samples 0 --corner $(shell echo $(CROSSINGS) | tr ' ' ,) -j $(CORES) --out build/signoff/crossings
 
-# Plot of the distributor guide: the composite C-V of the committed cv run at tt against its bank and the prediction
+# Split of the top tap's spread into its sources, on 30 samples of the schematic at tt (signoff/split.toml)
+split: setup all
+	signoff sim signoff/split.toml split --schematic --corner tt --samples 30 -j $(CORES)
+	tclsh doc/tap_split.tcl build/signoff/varactor_bias_split.sim.split/spec \
+		$$(sed -n 's/.*"gp_units" *: *\([0-9]*\).*/\1/p' $(DISTRIBUTOR_RECORD)) $$(sed -n 's/.*"gc_units" *: *\([0-9]*\).*/\1/p' $(DISTRIBUTOR_RECORD))
+
+# Plot of the distributor guide: the composite C-V of the extracted block in a committed run at tt, against its bank and the prediction
 plots: setup doc/distributor/cv_tt.png
 
-doc/distributor/cv_tt.png: doc/distributor_cv.gp doc/cv_data.tcl tests/fixtures/cv/tt.data $(DISTRIBUTOR_RECORD)
+doc/distributor/cv_tt.png: doc/distributor_cv.gp doc/cv_data.tcl tests/fixtures/cv/tt_extracted.data $(DISTRIBUTOR_RECORD)
 	@mkdir -p build/doc doc/distributor
-	tclsh doc/cv_data.tcl tests/fixtures/cv/tt.data $(DISTRIBUTOR_RECORD) > build/doc/cv_tt.data
+	tclsh doc/cv_data.tcl tests/fixtures/cv/tt_extracted.data $(DISTRIBUTOR_RECORD) > build/doc/cv_tt.data
 	gnuplot -e "data='build/doc/cv_tt.data'; out='$@'" doc/distributor_cv.gp
 
 # Proof sweep of the driver's prediction over ON currents, each point sized and simulated in its own copy

@@ -6,6 +6,11 @@ Vdd vdd 0 dc {vdd}
 Vrf rf 0 dc 1.4
 Xdut vdd 0 rf tap0 tap1 tap2 tap3 varactor_bias
 
+* Test equipment: a second reference, tied as the block ties its own, whose supply current the block's
+* is compared with, so that the rest is the current of the distributor's legs down the ladder
+Vdr vdr 0 dc {vdd}
+Xrep vdr 0 nrep 0 0 0 gprep gcrep reference
+
 * n-well junction of each well to the substrate, which the varactor card leaves out
 XDw0 0 xdut.well0 sky130_fd_pr__model__parasitic__diode_pd2nw area=36 perim=24
 XDw1 0 xdut.well1 sky130_fd_pr__model__parasitic__diode_pd2nw area=36 perim=24
@@ -29,16 +34,9 @@ let tap0_v = v(tap0)
 let tap1_v = v(tap1)
 let tap2_v = v(tap2)
 let tap3_v = v(tap3)
-let iladder_ua = 1e6 * @r.xdut.xdist.xr0.rbody[i]
 let isupply_ua = -1e6 * i(vdd)
+let iladder_ua = -1e6 * (i(vdd) - i(vdr))
 print tap0_v tap1_v tap2_v tap3_v iladder_ua isupply_ua
-
-* print the drops across R1 and R2 of the reference and their currents, for the split of the taps' spread
-let vr1_mv = 1e3 * (v(xdut.xref.b) - v(xdut.xref.e8))
-let vr2_mv = 1e3 * v(xdut.xref.c)
-let ir1_ua = 1e6 * @r.xdut.xref.xr1_0.rbody[i]
-let ir2_ua = 1e6 * @r.xdut.xref.xr2_0.rbody[i]
-print vr1_mv vr2_mv ir1_ua ir2_ua
 
 * write each feed's drop at two injected currents for the script that follows
 set wr_singlescale

@@ -46,7 +46,7 @@ mag/arm_bias.tcl places the three cells and draws their wiring. The driver sits 
 
 The pins are labelled as ports on their risers in the top cell: ``vdd``, ``vss``, ``on`` and the trims at the top edge, and ``anode`` and ``cathode`` on the array's risers. ``nbias`` is labelled on its trunk, because the benches probe ``xdut.nbias``. ``make lef`` writes the abstract, build/lef/arm_bias.lef, with Magic's ``lef write -hide``: every pin on its own metal3 and all other metal under obstructions. lef/arm_bias.lef is the committed copy, which sign-off compares with the one it builds. Each trim pin gives its diode as ANTENNADIFFAREA (0.1764 um2). Magic also adds the diode to the pin's ANTENNAGATEAREA, 0.6764 um2 against the switch gate's 0.5 um2, which only makes a router more careful.
 
-signoff runs no antenna rules, so ``make antenna`` checks the kit's with Magic's ``antennacheck`` on every laid-out cell of the configuration, as the user guide describes. The trim pins were the only nets over the limit. Each trim riser is a metal3 line 158.34 um long and 0.34 um wide from the reference's pin to the top edge, and it reaches only the gate of its trim switch (1/0.5 um). Its sidewall, 317.4 um of perimeter times the 0.845 um of metal3, is 268.2 um2, which is 536.3 times the gate's 0.5 um2 against the kit's ratio of 400 for metal3, and Magic reported 536.418 for each of the three gates. The reference now ties each trim spine to an n+ diode of 0.42 x 0.42 um (``diode_pw2nd_05v5``) to ``vss``, drawn by the project and listed in the reference's schematic, so the check passes on all 12 cells and LVS stays clean. A diode protects the gate whatever metal the integration adds to the pin, which a jump to a higher metal inside the block would not. Its junction adds 0.2 fF to an input driven from outside, and no row moves.
+signoff runs no antenna rules, so ``make antenna`` checks the kit's with Magic's ``antennacheck`` on every laid-out cell of the configuration, as the user guide describes. The trim pins were the only nets over the limit. Each trim riser is a metal3 line 158.34 um long and 0.34 um wide from the reference's pin to the top edge, and it reaches only the gate of its trim switch (1/0.5 um). Its sidewall, 317.4 um of perimeter times the 0.845 um of metal3, is 268.2 um2, which is 536.3 times the gate's 0.5 um2 against the kit's ratio of 400 for metal3, and Magic reported 536.418 for each of the three gates. The reference now ties each trim spine to an n+ diode of 0.42 x 0.42 um (``diode_pw2nd_05v5``) to ``vss``, drawn by the project and listed in the reference's schematic, so the check passes on every laid-out cell, 14 of them with varactor_bias, and LVS stays clean. A diode protects the gate whatever metal the integration adds to the pin, which a jump to a higher metal inside the block would not. Its junction adds 0.2 fF to an input driven from outside, and no row moves.
 
 The user guide describes the driver's layout. The reference guide describes the reference's.
 

@@ -223,13 +223,13 @@ No simulation was run for the second review's cases when they were found. The ru
      - Each 1 pF bypass charges through the ladder below its tap, 0.35 to 0.39 us, and the reference is still high at the end of the ramp at ss and -40 C.
      - degrades startup
      - The startup bench times every tap into 2% of its operating point after a 10 us ramp, and was run at ss, 3.0 V and -40 C first.
-     - Row startup on the schematic: 1.64 us at ss, 3.0 V and -40 C, but 2.42 us at ss, 3.6 V and 125 C, where the reference ends the ramp 3.9% high, so the row is missed and listed in signoff/pending. Tests taps-3.1 to 3.5 cover the figure.
+     - Row startup on the schematic: 1.64 us at ss, 3.0 V and -40 C, but 2.42 us at ss, 3.6 V and 125 C, where the reference ends the ramp 3.9% high. After extraction it is 4.75 us there and 14 of 28 points miss, so the row is listed in signoff/pending. Tests taps-3.1 to 3.5 cover the figure.
    * - 24
      - No row could fail for a wrong varactor fit.
      - The composite's width hardly moves with the fitted V1, and the block's fixed step bypasses it.
      - a proof row that cannot fail
      - The proof row compares the whole predicted C-V with the bench's, and the varactor_model rows hold the fit to the card.
-     - The varactor_model rows and the fault v1_halved, caught by arm_bias's varactor_hvt_cv. The row distributor_cv is met on the schematic at tt, 1.853% against 3%, but does not catch v1_halved, which gives 2.43% there: halving V1 moves the predicted composite by 1.9% of its swing, because the four transitions overlap (test distributor-6.8, distributor guide). The miss is listed in signoff/pending as ``varactor_bias:faults:v1_halved``.
+     - The varactor_model rows and the fault v1_halved, caught by arm_bias's varactor_hvt_cv. The row distributor_cv is met at tt, 1.853% against 3% on the schematic and 1.265% on the extracted block, where the tool counts the capacitance of the varactor row's cell. It does not catch v1_halved, which gives 2.43% on the schematic and 1.94% after extraction: halving V1 moves the predicted composite by 1.9% of its swing, because the four transitions overlap (test distributor-6.8, distributor guide). The miss is listed in signoff/pending as ``varactor_bias:faults:v1_halved``.
    * - 25
      - The ladder current had too little margin inside its row.
      - At low resistance and -40 C the ladder runs 0.826 of nominal, so 12 uA with a tap 5% high passes 15 uA.
@@ -252,4 +252,4 @@ No simulation was run for the second review's cases when they were found. The ru
      - Magic's ``antennacheck`` with the kit's tech file finds the three trim gates of the reference in the top cell at a ratio of 536.4 on metal3 against 400. Each gate (1/0.5 um) sees only its trim pin's riser, 158.34 x 0.34 um of metal3 from the reference to the top edge.
      - breaks a rule of the kit that no check of the project ran
      - Each trim spine of the reference carries an n+ diode of 0.42 x 0.42 um (``diode_pw2nd_05v5``) to ``vss``, drawn by the project and listed in the reference's schematic. ``make antenna`` checks every laid-out cell of the configuration with ``antennacheck``.
-     - ``make antenna`` passes on all 12 cells in CI, and LVS of the reference and the top cell is clean with the diodes. The planted fault antenna_diodes_removed draws the reference without them and is caught by ``make antenna``. Test antenna-4.1 compares the fault's ratio with a hand calculation from the riser and the gate, and tests antenna-1.1 to antenna-5.3 cover the reading of the report.
+     - ``make antenna`` passes on every laid-out cell in CI, 14 with varactor_bias, and LVS of the reference and the top cell is clean with the diodes. The planted fault antenna_diodes_removed draws the reference without them and is caught by ``make antenna``. Test antenna-4.1 compares the fault's ratio with a hand calculation from the riser and the gate, and tests antenna-1.1 to antenna-5.3 cover the reading of the report.

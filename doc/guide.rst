@@ -294,9 +294,11 @@ The N taps are centred on ``-center`` a step apart, and the step is twice the fi
 
 The taps are a resistor ratio times the sum of the unit currents weighted by the unit counts, times the strip's resistance over its value at 27 C. The command finds the ratio of the two counts for which that sum is the same at -40 and 125 C, scales it to the ladder current at 27 C, and then tries the whole counts around it that keep the current within 15% of its target, keeping the one whose largest drift over the three temperatures, plus a quarter of its miss of the current, is least. The strips are cut to the resistance below each tap at the resulting current, from the sheet and end resistance of the two strips, and the feeds to 1.2 kohm in the same way. Each bypass is 11 times the varactor's Cmax (M devices of the record's size), rounded up to 0.1 pF.
 
-The command then predicts the composite C-V that varactor_bias's cv bench measures: ``rf`` from -0.3 to 3.3 V in 20 mV steps at 1 MHz. Each varactor is M times the fitted C(V) of the record, c0 + c1 tanh((V - V0) / V1), at ``rf`` less its tap at 27 C. At 1 MHz a well is not held at its tap: the varactor sits in series with the well's bypass, in parallel with the feed and the ladder below the tap, and the top of the ladder is a current source. The command solves that network at each point and takes the capacitance from the current into ``rf``. It does the same for a bank of the same N varactors with their wells on one ideal source at the mean tap, as the bench does, and gives the composite's width ratio, slope ratio and dip against that bank with the measurement of the cv bench (lib/ragbias/cv.tcl). With the wells held ideally at their taps, the same fit would miss the bench's curve at tt by 3.37% of its swing, and with the network it misses by 1.85% (test distributor-6.9).
+``-row CELL`` names the drawn cell of one device of the varactor row, a .mag with ports ``rf``, ``well`` and ``vss``. The command extracts it with Magic in its run folder, flat and with every capacitance, and adds its capacitance from ``rf`` to ``vss`` and from ``rf`` to its well to each device of the prediction. For varactor_bias the cell is varactor_unit (mag/varactor.tcl): one varactor_hvt with its gate taken up to a 1 um piece of the ``rf`` trunk as wide as the row's pitch, 3.3 um, and its well on a metal2 pad. It adds 0.901 fF to ``vss`` and 0.582 fF to the well, and the sixteen devices add 23.7 fF, against 21.1 fF on ``rf`` in signoff's extraction of the whole block (test distributor-7.8). Without ``-row`` the prediction holds the varactors alone, which is what the schematic measures.
 
-It writes build/netlist/distributor.spice, the subcircuit ``distributor`` with pins ``vdd vss gp gc``, the taps and the wells, and the record build/records/distributor.json. The record holds the targets, the unit counts, the strips in ohm and um, the feed and bypass, and the predicted taps, ladder current and supply current at each temperature. It also holds the composite's prediction: the table ``cv`` of ``volts_v``, ``block_f`` and ``bank_f``, the bank's well voltage, the drawn bypass's capacitance, and ``cv_width_ratio``, ``cv_slope_ratio`` and ``cv_dip``. ``make distributor`` runs it for varactor_bias, and the distributor guide (doc/distributor.rst) gives its output and the block's figures.
+The command then predicts the composite C-V that varactor_bias's cv bench measures: ``rf`` from -0.3 to 3.3 V in 20 mV steps at 1 MHz. Each varactor is M times the fitted C(V) of the record, c0 + c1 tanh((V - V0) / V1), at ``rf`` less its tap at 27 C. At 1 MHz a well is not held at its tap: the varactor sits in series with the well's bypass, in parallel with the feed and the ladder below the tap, and the top of the ladder is a current source. The command solves that network at each point and takes the capacitance from the current into ``rf``. It does the same for a bank of the same N varactors with their wells on one ideal source at the mean tap, as the bench does, and gives the composite's width ratio, slope ratio and dip against that bank with the measurement of the cv bench (lib/ragbias/cv.tcl). On the schematic at tt, the same fit with the wells held ideally at their taps would miss the bench's curve by 3.37% of its swing, and with the network it misses by 1.85% (test distributor-6.9). On the extracted block at tt the prediction with the row's cell misses by 1.27%, and without it by 10.27%, because the row's 21 fF on ``rf`` lifts the whole curve.
+
+It writes build/netlist/distributor.spice, the subcircuit ``distributor`` with pins ``vdd vss gp gc``, the taps and the wells, and the record build/records/distributor.json. The record holds the targets, the unit counts, the strips in ohm and um, the feed and bypass, and the predicted taps, ladder current and supply current at each temperature. It also holds the composite's prediction: the table ``cv`` of ``volts_v``, ``block_f`` and ``bank_f``, the row's cell and its ``row_rf_vss_f`` and ``row_rf_well_f``, the bank's well voltage, the drawn bypass's capacitance, and ``cv_width_ratio``, ``cv_slope_ratio`` and ``cv_dip``. ``make distributor`` runs it for varactor_bias, and the distributor guide (doc/distributor.rst) gives its output and the block's figures.
 
 The arm size command
 --------------------
@@ -677,7 +679,7 @@ An anode island is diffusion, psdm and n-well that touches areaid.diode (81/23).
 The antenna check
 -----------------
 
-``make antenna`` runs ``tclsh checks/antenna.tcl signoff/arm_bias.toml``. It takes every cell of the configuration that has a Magic layout, extracts it with the kit's Magic set-up in a run folder of its own under build/antenna, and runs ``antennacheck`` on it, which applies the kit's partial antenna model to every gate. It prints one line a gate over its limit, with the cell, the layer, the ratio and its limit, the gate's rectangle in um and the placed cell that holds the gate, then a line a cell and a summary that names the worst gate, the one furthest past its own limit. The last line is ``antenna: PASS`` or ``antenna: FAIL``. Name more configurations on the command line to check their cells too. A cell named in two of them must have the same layout in both.
+``make antenna`` runs ``tclsh checks/antenna.tcl signoff/arm_bias.toml signoff/varactor_bias.toml``. It takes every cell of the configurations that has a Magic layout, extracts it with the kit's Magic set-up in a run folder of its own under build/antenna, and runs ``antennacheck`` on it, which applies the kit's partial antenna model to every gate. It prints one line a gate over its limit, with the cell, the layer, the ratio and its limit, the gate's rectangle in um and the placed cell that holds the gate, then a line a cell and a summary that names the worst gate, the one furthest past its own limit. The last line is ``antenna: PASS`` or ``antenna: FAIL``. Name more configurations on the command line to check their cells too. A cell named in two of them must have the same layout in both.
 
 The check fails on any violation, on a cell whose layout is missing or that Magic cannot read or loads empty, on a run of ``antennacheck`` that does not reach its end, on any line of its report that it cannot read, and on a reported violation whose ratio is not above its limit. Note that the check reads Magic's verdict and applies no rule of its own. A gate is protected when its net reaches diffusion of a non-FET type, such as a diode or a tap, on the layer being checked or below, and the kit then lifts the limit by the diode's area. signoff's drc runs no antenna rules.
 
@@ -725,8 +727,11 @@ Each planted fault is a patch under tests/faults, which signoff applies to a cop
      - draws the reference with both start-up devices held off
      - the spec row ref_settled after extraction
    * - ctat_legs_removed
-     - has ``distributor size`` put every leg unit on ``gp`` and none on ``gc``
-     - the spec row tap3 of varactor_bias, as the taps rise with temperature
+     - has ``distributor size`` put every leg unit on ``gp`` and none on ``gc``, and the layout is drawn from that record
+     - the spec row tap3 of varactor_bias after extraction, as the taps rise with temperature
+   * - feed_unmarked
+     - places the first feed of the distributor as a copy of the feed cell with its resistor layers swapped for plain poly and poly contacts
+     - LVS of the distributor, which finds ``tap0`` and ``well0`` shorted
    * - v1_halved
      - halves the fitted V1 that ``varactor fit`` writes into the record and the Verilog-A view
-     - the spec row varactor_hvt_cv of arm_bias. varactor_bias's entry of the same name holds it to distributor_cv, which does not catch it: the predicted composite moves by 1.9% of its swing, under the row's 3%, and the miss is listed in signoff/pending
+     - the spec row varactor_hvt_cv of arm_bias. varactor_bias's entry of the same name holds it to distributor_cv, which does not catch it (1.94% against 3% on the extracted block): the predicted composite moves by 1.9% of its swing, and the miss is listed in signoff/pending

@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # Split of the top tap's Monte Carlo spread
 #
-# Reads the sample runs of a dc bench that also printed vr1_mv, vr2_mv, ir1_ua and ir2_ua (the drops across
-# R1 and R2 of the reference and their currents), and splits the spread of tap3 into the PTAT voltage,
-# the CTAT voltage, the legs' copy of the core currents and the ratio of the ladder to R1 and R2.
+# Reads the sample runs of the split bench (bench/distributor_split.spice, which prints vr1_mv, vr2_mv, ir1_ua
+# and ir2_ua, the drops across R1 and R2 of the reference and their currents, beside tap3_v and iladder_ua), and
+# splits the spread of tap3 into the PTAT voltage, the CTAT voltage, the legs' copy of the core currents and the
+# ratio of the ladder to R1 and R2. make split runs it on the samples of signoff/split.toml.
 # Usage: tclsh doc/tap_split.tcl SPEC_FOLDER GP_UNITS GC_UNITS
 
 proc figures {path} {
@@ -35,8 +36,8 @@ if {[llength $argv] != 3 || ![string is integer -strict $np] || ![string is inte
     puts stderr "usage: tclsh doc/tap_split.tcl SPEC_FOLDER GP_UNITS GC_UNITS"
     exit 1
 }
-set base [figures [file join $folder dc tt run.log]]
-set samples [lsort -dictionary [glob -directory [file join $folder dc] tt_sample_*]]
+set base [figures [file join $folder split tt run.log]]
+set samples [lsort -dictionary [glob -directory [file join $folder split] tt_sample_*]]
 dict with base {
     set share [expr {$np * $ir1_ua / ($np * $ir1_ua + $nc * $ir2_ua)}]
     set r1 [expr {$vr1_mv / $ir1_ua}]

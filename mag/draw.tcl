@@ -14,6 +14,21 @@ set mos_parameters [dict create \
     m1_enclosure 0.03 \
     m1_end 0.06]
 
+# Bands and tap rings of the reference's MOS groups, which the distributor's legs share, um
+set band_parameters [dict create \
+    pitch 0.62 \
+    stub 0.23 \
+    track 0.32 \
+    node_reach 0.50 \
+    gate_reach 0.35 \
+    row_gap 0.30]
+
+set ring_parameters [dict create \
+    ring 0.41 \
+    ring_contact 0.12 \
+    inner_space 0.60 \
+    well_enclosure 0.40]
+
 proc paint_box {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
@@ -463,4 +478,34 @@ proc resistor_unit_paint {device width length} {
     select clear
     units internal
     dict create half_width $x2 half_height $y2 pad_half $pad_half pad_bottom $pad_bottom pad_top $pad_top
+}
+
+# Draw a MIM in its own cell, both plates brought to metal3 ports on the left edge
+proc mim_cell_draw {cell side top bottom parameters generator} {
+    dict with parameters {}
+    fresh_cell $cell
+    set x1 [expr {$mim_island + $mim_tab_gap}]
+    set y1 [expr {$mim_port + 2 * $mim_surround}]
+    set x2 [expr {$x1 + $side}]
+    set y2 [expr {$y1 + $side}]
+
+    # Cap and its plates
+    mim_plates $x1 $y1 $x2 $y2 $mim_surround $mim_contact_surround
+
+    # Take the top plate to a metal3 island on the left edge
+    set tab_y2 [expr {$y2 - $mim_contact_surround}]
+    set tab_y1 [expr {$tab_y2 - $mim_tab}]
+    paint_box metal4 0 $tab_y1 [expr {$x1 + 1.0}] $tab_y2
+    paint_box metal3 0 $tab_y1 $mim_island $tab_y2
+    paint_box via3 0.3 [expr {$tab_y1 + 0.3}] [expr {$mim_island - 0.3}] [expr {$tab_y2 - 0.3}]
+    port_label $top 1 metal3 0 $tab_y1 $mim_island $tab_y2
+
+    # Run the bottom plate out under the cap to the left edge
+    paint_box metal3 0 0 [expr {$x2 + $mim_surround}] $mim_port
+    paint_box metal3 [expr {$x1 - $mim_surround}] 0 [expr {$x2 + $mim_surround}] $y1
+    port_label $bottom 2 metal3 0 0 $mim_island $mim_port
+    puts "$cell: MIM [format {%.2f x %.2f} $side $side] um, top plate $top, bottom plate $bottom"
+    drc_report $cell
+    save_cell $cell $generator
+    return [list [expr {$x2 + $mim_surround}] [expr {$y2 + $mim_surround}]]
 }

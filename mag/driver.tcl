@@ -247,36 +247,6 @@ proc renamed_ports {ports names nets} {
     return $renamed
 }
 
-# Draw a MIM in its own cell, both plates brought to metal3 ports on the left edge
-proc mim_cell_draw {cell side top bottom parameters generator} {
-    dict with parameters {}
-    fresh_cell $cell
-    set x1 [expr {$mim_island + $mim_tab_gap}]
-    set y1 [expr {$mim_port + 2 * $mim_surround}]
-    set x2 [expr {$x1 + $side}]
-    set y2 [expr {$y1 + $side}]
-
-    # Cap and its plates
-    mim_plates $x1 $y1 $x2 $y2 $mim_surround $mim_contact_surround
-
-    # Take the top plate to a metal3 island on the left edge
-    set tab_y2 [expr {$y2 - $mim_contact_surround}]
-    set tab_y1 [expr {$tab_y2 - $mim_tab}]
-    paint_box metal4 0 $tab_y1 [expr {$x1 + 1.0}] $tab_y2
-    paint_box metal3 0 $tab_y1 $mim_island $tab_y2
-    paint_box via3 0.3 [expr {$tab_y1 + 0.3}] [expr {$mim_island - 0.3}] [expr {$tab_y2 - 0.3}]
-    port_label $top 1 metal3 0 $tab_y1 $mim_island $tab_y2
-
-    # Run the bottom plate out under the cap to the left edge
-    paint_box metal3 0 0 [expr {$x2 + $mim_surround}] $mim_port
-    paint_box metal3 [expr {$x1 - $mim_surround}] 0 [expr {$x2 + $mim_surround}] $y1
-    port_label $bottom 2 metal3 0 0 $mim_island $mim_port
-    puts "$cell: MIM [format {%.2f x %.2f} $side $side] um, top plate $top, bottom plate $bottom"
-    drc_report $cell
-    save_cell $cell $generator
-    return [list [expr {$x2 + $mim_surround}] [expr {$y2 + $mim_surround}]]
-}
-
 # Estimate the ground path's wiring from the cathode and vss ports to the ground switch, and write it down
 proc ground_wiring {placed spine_x spine_width top mos band} {
     global env ground_nets

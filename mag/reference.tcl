@@ -3,20 +3,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # Sizes, um
-set band_parameters [dict create \
-    pitch 0.62 \
-    stub 0.23 \
-    track 0.32 \
-    node_reach 0.50 \
-    gate_reach 0.35 \
-    row_gap 0.30]
-
-set ring_parameters [dict create \
-    ring 0.41 \
-    ring_contact 0.12 \
-    inner_space 0.60 \
-    well_enclosure 0.40]
-
 set top_parameters [dict create \
     pmos_gap 0.80 \
     nmos_gap 1.40 \

@@ -1,4 +1,4 @@
-# Draw varactor_hvt and varactor_lvt
+# Draw varactor_hvt and varactor_lvt, and varactor_unit, one hvt device of varactor_bias's row with its piece of rf
 
 source [file join [file dirname [info script]] draw.tcl]
 
@@ -21,6 +21,12 @@ set varactor_parameters [dict create \
     lead 0.46 \
     lead_end 0.8 \
     pad 0.46]
+
+# The unit of varactor_bias's row: its width is the row's pitch, and the rf trunk runs across it on metal2
+set unit_parameters [dict create \
+    pitch 3.30 \
+    trunk 1.00 \
+    pad 0.32]
 
 # Draw one varactor about the origin, where the kit's generator always draws it
 proc varactor_draw {cell device parameters} {
@@ -70,6 +76,29 @@ proc varactor_draw {cell device parameters} {
     save_cell $cell mag/varactor.tcl
 }
 
+# Draw the row's unit: the hvt cell, its gate up to a piece of the rf trunk and its well to a metal2 pad, ports rf, well, vss
+proc varactor_unit_draw {parameters} {
+    dict with parameters {}
+    set ports [label_boxes varactor_hvt.mag]
+    fresh_cell varactor_unit
+    place_cell varactor_hvt Xvaractor 0 0
+    lassign [dict get $ports gate] - gx1 gy1 gx2 gy2
+    set gate_y [expr {($gy1 + $gy2) / 2}]
+    via1_at 0 $gate_y
+    set half [expr {$pitch / 2}]
+    wire metal2 $trunk -$half $gate_y $half $gate_y
+    via1_at 0 0
+    set trunk_half [expr {$trunk / 2}]
+    port_label rf 1 metal2 -$half [expr {$gate_y - $trunk_half}] $half [expr {$gate_y + $trunk_half}]
+    set pad_half [expr {$pad / 2}]
+    port_label well 2 metal2 -$pad_half -$pad_half $pad_half $pad_half
+    lassign [dict get $ports vss] - vx1 vy1 vx2 vy2
+    paint_box locali $vx1 $vy1 $vx2 $vy2
+    port_label vss 3 locali $vx1 $vy1 $vx2 $vy2
+    drc_report varactor_unit
+    save_cell varactor_unit mag/varactor.tcl
+}
+
 # Save from inside the output folder, build/mag unless MAG_OUT names another, so that the cells keep their names
 set source [file normalize [file dirname [info script]]]
 set output [file join [file dirname $source] build mag]
@@ -84,4 +113,5 @@ drc off
 foreach {cell device} $varactors {
     varactor_draw $cell $device $varactor_parameters
 }
+varactor_unit_draw $unit_parameters
 quit -noprompt

@@ -268,12 +268,12 @@ test cv-8.2 {the cv bench's script fails on a truncated table} -body {
     post distributor_cv.tcl $folder
 } -match glob -result {1 {distributor_cv: */cv.data:5 has 3 columns, not 4*}}
 
-test cv-8.3 {the proof bench's script prints the taps' and the curve's errors against the record} -body {
+test cv-8.3 {the proof bench's script prints the taps' and the curve's errors of the extracted block against the record} -body {
     set folder [makeDirectory proof-run]
-    file copy -force [file join $fixtures tt.data] [file join $folder cv.data]
-    file copy -force [file join $fixtures tt_taps.data] [file join $folder taps.data]
+    file copy -force [file join $fixtures tt_extracted.data] [file join $folder cv.data]
+    file copy -force [file join $fixtures tt_extracted_taps.data] [file join $folder taps.data]
     lassign [post distributor_proof.tcl $folder] status output
-    list $status [regexp {^tap_error_pct = 0\.000\d+\ncv_error_pct = 1\.85\d+$} $output]
+    list $status [regexp {^tap_error_pct = 0\.049\d+\ncv_error_pct = 1\.26\d+$} $output]
 } -result {0 1}
 
 test cv-8.4 {the proof bench's script fails without the taps} -body {

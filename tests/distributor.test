@@ -59,12 +59,12 @@ test distributor-2.4 {a current that no count reaches fails} -body {
 } -result {no whole count of leg units comes within 15% of 10 uA}
 
 # The netlist
-test distributor-3.1 {the netlist has a leg a unit, a strip a tap and a feed and bypass a well} -body {
+test distributor-3.1 {the netlist has a leg a unit, a strip a tap, a dummy strip at each end and a feed and bypass a well} -body {
     set plan [dict create taps {0.375 0.925} unit {2.0 20.0} legs {gp 2 gc 3} strips_um {140.15 206.117} feed_um 4.004 bypass_side_um 22.22]
     set text [ragbias::distributor::netlist $plan]
     list [lindex [regexp -line -inline {^\.subckt .*$} $text] 0] [regexp -all -line {^XLgp\d+ tap1 gp vdd vdd \S+ w=2 l=20$} $text] [regexp -all -line {^XLgc} $text] \
         [regexp -all -line -inline {^XR.*$} $text] [regexp -all -line {^XF} $text] [regexp -all -line {^XC} $text]
-} -result {{.subckt distributor vdd vss gp gc tap0 tap1 well0 well1} 2 3 {{XR0 tap0 vss vss sky130_fd_pr__res_high_po w=1.41 l=140.150} {XR1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=206.117}} 2 2}
+} -result {{.subckt distributor vdd vss gp gc tap0 tap1 well0 well1} 2 3 {{XR0 tap0 vss vss sky130_fd_pr__res_high_po w=1.41 l=140.150} {XR1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=206.117} {XRd0 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=206.117} {XRd1 vss vss vss sky130_fd_pr__res_high_po w=1.41 l=206.117}} 2 2}
 
 # The legs' unit, read from the reference's schematic
 set cases [file join $root tests cases distributor]
@@ -110,13 +110,17 @@ test distributor-4.10 {a top tap that leaves the legs too little headroom at 3.0
 
 # The command at the block's point, in a scratch project
 set project [scratch_project]
-file mkdir [file join $project netlist] [file join $project build records]
+file mkdir [file join $project netlist] [file join $project build records] [file join $project build mag]
 foreach cell {reference pnp_pair mirror_unit} {
     file copy [file join $root netlist $cell.spice] [file join $project netlist]
 }
+foreach cell {varactor_unit varactor_hvt} {
+    file copy [file join $root build mag $cell.mag] [file join $project build mag]
+}
 file copy [file join $root build records $hvt-5x0.5-tt.json] [file join $project build records]
 file copy [file join $root ragbias.settings] $project
-lassign [ragbias_run $project [list distributor size -varactors 4 -device $hvt -center 1.2 -step 0.55 -ivaractor 2.925u]] status output
+lassign [ragbias_run $project [list distributor size -varactors 4 -device $hvt -center 1.2 -step 0.55 -ivaractor 2.925u \
+    -row build/mag/varactor_unit.mag]] status output
 set block_record [ragbias::record::load [file join $project build records distributor.json]]
 
 test distributor-5.1 {the block's distributor is sized and written} -body {
@@ -203,8 +207,12 @@ test distributor-6.6 {the record predicts the composite and its bank on the benc
 test distributor-6.7 {the composite at the top of the sweep is short of the bank by the bypasses in series} -body {
     # at 3.3 V every varactor is at its Cmax; the lower wells reach vss through the ladder at 1 MHz, the top one
     # mostly through its bypass, so the composite ends 1% to 8% under the bank (8% is 1 pF in series with 88 fF)
-    set cv [dict get $block_record cv]
-    set short [expr {1 - [lindex [dict get $cv block_f] end] / [lindex [dict get $cv bank_f] end]}]
+    # (the row's own capacitance on rf is left out here)
+    set fit [ragbias::record::load [file join $root build records $hvt-5x0.5-tt.json]]
+    set p [lmap key {c0_f c1_f v0_v v1_v} {dict get $fit $key}]
+    lassign [ragbias::distributor::composite $p 4 {0.375 0.925 1.475 2.025} [dict get $block_record strips_ohm] 1200.0 \
+        [dict get $block_record bypass_drawn_f] 1e6 {3.3}] - block bank
+    set short [expr {1 - [lindex $block end] / [lindex $bank end]}]
     expr {$short > 0.01 && $short < 0.08}
 } -result 1
 
@@ -238,5 +246,56 @@ test distributor-6.9 {the wells' network is what brings the prediction within 3%
     set errors [lmap prediction [list $ideal $loaded] {ragbias::cv::rms_error [list $volts $prediction] $volts [dict get $curve block]}]
     list [expr {[lindex $errors 0] > 3}] [expr {[lindex $errors 1] < 2.5}] [lmap error $errors {format %.2f $error}]
 } -result {1 1 {3.37 1.85}}
+
+# What each drawn device of the row adds on rf
+set cases [file join $root tests cases distributor]
+
+test distributor-7.1 {the row's cell adds its rf capacitances to vss and to its well, in either order of the nodes} -body {
+    lmap value [ragbias::distributor::row_caps test [file join $cases row.spice]] {format %.5e $value}
+} -result {1.00082e-15 5.82020e-16}
+
+test distributor-7.2 {a garbled capacitance fails} -body {
+    user_error {ragbias::distributor::row_caps test [file join $cases row_garbled.spice]}
+} -match glob -result {test: the capacitor of 'C0 well rf 0.58x02f' must be a number*}
+
+test distributor-7.3 {a cell without an rf port fails} -body {
+    user_error {ragbias::distributor::row_caps test [file join $cases row_no_rf.spice]}
+} -match glob -result {test: */row_no_rf.spice gives rf no capacitance to vss or to its well*}
+
+test distributor-7.4 {a capacitor line without its value fails} -body {
+    user_error {ragbias::distributor::row_caps test [file join $cases row_short.spice]}
+} -match glob -result {test: */row_short.spice holds a capacitor line it cannot read: 'C0 well rf'}
+
+test distributor-7.5 {a missing netlist fails} -body {
+    user_error {ragbias::distributor::row_caps test [file join $cases nothing.spice]}
+} -match glob -result {test: Magic wrote no netlist */nothing.spice}
+
+test distributor-7.6 {a missing row cell fails before Magic runs} -body {
+    user_error {ragbias::distributor::row_load test [file join $cases nothing.mag] [makeDirectory row-missing]}
+} -match glob -result {test: no row cell */nothing.mag, which make mag draws}
+
+test distributor-7.7 {with the wells held at their taps, the row adds all of its capacitance to the composite} -body {
+    # short feeds and strips hold every well, so each device adds rf_vss + rf_well: 2 x 4 x 1.5 fF = 12 fF
+    set p {1.371393267e-14 8.053091068e-15 0.2272745409 0.238494953}
+    set arguments [list 4 {0.375 0.925} {1e-3 1e-3} 1e-3 1e-9 1e6 {0.0 1.0 2.0}]
+    lassign [ragbias::distributor::composite $p {*}$arguments {1.0e-15 0.5e-15}] - with
+    lassign [ragbias::distributor::composite $p {*}$arguments] - without
+    lmap a $with b $without {format %.4f [expr {($a - $b) * 1e15}]}
+} -result {12.0000 12.0000 12.0000}
+
+test distributor-7.8 {the row's cell of the block, extracted in the tool, against Magic's extraction of the whole block} -body {
+    # the fixture holds rf's capacitors in signoff's extraction of the laid-out block: 16 devices and the trunk
+    set record $block_record
+    set tool [expr {16 * ([dict get $record row_rf_vss_f] + [dict get $record row_rf_well_f])}]
+    set handle [open [file join $root tests fixtures distributor block_rf.spice]]
+    set block 0.0
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^C\S+ (\S+) (\S+) (\S+)$} $line -> a b value] && "rf" in [list $a $b]} {
+            set block [expr {$block + $value}]
+        }
+    }
+    close $handle
+    list [expr {$block > 15e-15}] [expr {abs($tool / $block - 1) < 0.2}]
+} -result {1 1}
 
 cleanupTests

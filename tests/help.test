@@ -36,12 +36,12 @@ proc quiet_run {folder arguments} {
 test help-1.1 {ragbias help lists every command with its synopsis} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [lsearch -all -inline [split $output \n] usage:*]
-} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]} {usage: ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-corner C] [-keep 1]} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
+} -result {0 {{usage: ragbias tile -leaf CELL -n N [-cols C] [-name ARRAY]} {usage: ragbias diode extract -device D -unit WxL [-corner C] [-vr V] [-temp T] [-keep 1]} {usage: ragbias varactor fit -device D [-w W] [-l L] [-corner C] [-temp T] [-vmin V] [-vmax V] [-keep 1]} {usage: ragbias distributor size -varactors N -device D -center V [-step V] [-ivaractor I] [-units M] [-unit WxL] [-row CELL] [-corner C] [-keep 1]} {usage: ragbias arm size -cells N -unit WxL [-device D] [-corner C]} {usage: ragbias driver size -ion I -vdd V -tsw T [-iref I] [-cells N] [-device D] [-corner C] [-name CELL] [-keep 1]}}}
 
 test help-1.2 {ragbias help holds the option table of every built command} -body {
     lassign [ragbias_run [help_project] help] code output
     list $code [llength [option_rows $output]] [llength [lsearch -all [split $output \n] {  option *}]]
-} -result {0 40 6}
+} -result {0 41 6}
 
 # Option tables, with defaults from the folder's settings
 set folder [help_project "device nokit\ncorner ff"]
@@ -90,7 +90,7 @@ test help-2.7 {every row of a table has a description} -body {
     lassign [ragbias_run $folder help] code output
     set rows [lsearch -all -inline -regexp [split $output \n] {^  -}]
     list [llength $rows] [llength [lsearch -all -inline -regexp $rows {^  -\S+\s{2,}.+?\s{2,}\S+\s{2,}\S}]]
-} -result {40 40}
+} -result {41 41}
 
 test help-2.8 {a garbled settings file stops the help in one line} -body {
     quiet_run [help_project "device"] {help driver size}

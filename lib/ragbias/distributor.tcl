@@ -210,6 +210,86 @@ proc ragbias::distributor::mim_deck {includes} {
     return [concat $lines [ragbias::spice::finish]]
 }
 
+# Capacitances that one drawn device of the varactor row adds from its rf port to vss and to its well,
+# from a ngspice netlist of Magic's flat extraction; gives {rf_vss rf_well}, F
+proc ragbias::distributor::row_caps {command path} {
+    if {![file isfile $path]} {
+        ragbias::fail "$command: Magic wrote no netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set to_vss 0.0
+    set to_well 0.0
+    set seen 0
+    foreach line [split $text \n] {
+        if {![regexp {^[Cc]} $line]} {
+            continue
+        }
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] != 4} {
+            ragbias::fail "$command: $path holds a capacitor line it cannot read: '$line'"
+        }
+        lassign $tokens - a b value
+        set farad [ragbias::quantity $command "the capacitor of '$line'" $value]
+        set pair [lsort [list $a $b]]
+        if {$pair eq {rf vss}} {
+            set to_vss [expr {$to_vss + $farad}]
+            incr seen
+        } elseif {$pair eq {rf well}} {
+            set to_well [expr {$to_well + $farad}]
+            incr seen
+        }
+    }
+    if {!$seen} {
+        ragbias::fail "$command: $path gives rf no capacitance to vss or to its well, so the cell has no ports rf, well and vss"
+    }
+    return [list $to_vss $to_well]
+}
+
+# Extract one drawn device of the varactor row with Magic in a run folder; gives {rf_vss rf_well}, F
+proc ragbias::distributor::row_load {command cell folder} {
+    if {![file isfile $cell]} {
+        ragbias::fail "$command: no row cell $cell, which make mag draws"
+    }
+    if {[auto_execok magic] eq ""} {
+        ragbias::fail "$command: magic is not on PATH"
+    }
+    set magicrc [dict get [ragbias::pdk] magicrc]
+    set folder [file normalize $folder]
+    file delete -force $folder
+    file mkdir $folder
+    set name [file rootname [file tail $cell]]
+    set handle [open [file join $folder extract.tcl] w]
+    puts $handle [join [list \
+        "addpath [file dirname [file normalize $cell]]" \
+        "load $name -silent" \
+        "select top cell" \
+        "extract path $folder" \
+        "extract all" \
+        "ext2spice hierarchy off" \
+        "ext2spice cthresh 0" \
+        "ext2spice format ngspice" \
+        "ext2spice -o row.spice" \
+        "puts \"row_load: extracted\"" \
+        "quit -noprompt"] \n]
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc extract.tcl < /dev/null > extract.log 2>@1} message]
+    cd $here
+    set log ""
+    if {[file isfile [file join $folder extract.log]]} {
+        set handle [open [file join $folder extract.log]]
+        set log [read $handle]
+        close $handle
+    }
+    if {$status || ![regexp -line {^row_load: extracted$} $log]} {
+        ragbias::fail "$command: Magic did not extract $cell, see [file join $folder extract.log]"
+    }
+    return [row_caps $command [file join $folder row.spice]]
+}
+
 # Voltages of a sweep {first last step}, each computed from its index
 proc ragbias::distributor::sweep_volts {sweep} {
     lassign $sweep first last step
@@ -272,15 +352,17 @@ proc ragbias::distributor::loaded_capacitance {caps strips feed bypass frequency
 }
 
 # The composite C-V on rf and that of a bank of the same varactors with their wells at the mean tap, from the
-# fitted C(V) of one device, p = {c0 c1 v0 v1}, times the devices of a varactor. Gives {volts block bank}.
-proc ragbias::distributor::composite {p units taps strips feed bypass frequency volts} {
+# fitted C(V) of one device, p = {c0 c1 v0 v1}, times the devices of a varactor. row is what each drawn device
+# adds from rf {to vss, to its well}, F; the bank is test equipment and has none. Gives {volts block bank}.
+proc ragbias::distributor::composite {p units taps strips feed bypass frequency volts {row {0.0 0.0}}} {
+    lassign $row rf_vss rf_well
     set mean [expr {[tcl::mathop::+ {*}$taps] / double([llength $taps])}]
     set count [llength $taps]
     set block {}
     set bank {}
     foreach volt $volts {
-        set caps [lmap tap $taps {expr {$units * [ragbias::varactor::capacitance $p [expr {$volt - $tap}]]}}]
-        lappend block [loaded_capacitance $caps $strips $feed $bypass $frequency]
+        set caps [lmap tap $taps {expr {$units * ([ragbias::varactor::capacitance $p [expr {$volt - $tap}]] + $rf_well)}}]
+        lappend block [expr {[loaded_capacitance $caps $strips $feed $bypass $frequency] + $count * $units * $rf_vss}]
         lappend bank [expr {$count * $units * [ragbias::varactor::capacitance $p [expr {$volt - $mean}]]}]
     }
     return [list $volts $block $bank]
@@ -315,6 +397,11 @@ proc ragbias::distributor::netlist {plan} {
         lappend lines [format "XR%d tap%d %s vss %s w=%g l=%.3f" $index $index $below $resistor $strip_width $length]
         set below tap$index
         incr index
+    }
+    set dummy [tcl::mathfunc::max {*}[dict get $plan strips_um]]
+    lappend lines "* a dummy strip at each end of the ladder's row, tied to vss"
+    foreach index {0 1} {
+        lappend lines [format "XRd%d vss vss vss %s w=%g l=%.3f" $index $resistor $strip_width $dummy]
     }
     lappend lines "* feeds and bypasses of the wells"
     for {set index 0} {$index < $count} {incr index} {
@@ -366,6 +453,7 @@ proc ragbias::distributor::main {arguments} {
         ragbias::fail "$command: -unit must be WxL in um, such as 5x0.5, not '$unit'"
     }
     set unit [format %gx%g $width $length]
+    set row_cell [dict get $options row]
     set started [clock milliseconds]
     set ragbias::spice::seconds 0.0
     set ragbias::spice::runs 0
@@ -501,10 +589,18 @@ proc ragbias::distributor::main {arguments} {
         dict set predicted $temp supply [expr {[dict get $figures $temp supply] + [dict get $predicted $temp ladder]}]
     }
 
-    # Predict the composite C-V that the cv bench measures, from the fit at the taps of 27 C and the drawn bypass
+    # What each drawn device of the row adds on rf, from Magic's extraction of the row's cell
+    set row {0.0 0.0}
+    if {$row_cell ne ""} {
+        ragbias::say $command "the row's cell $row_cell in [file join $job row]"
+        set row [row_load $command $row_cell [file join $job row]]
+    }
+    lassign $row rf_vss rf_well
+
+    # Predict the composite C-V that the cv bench measures, from the fit at the taps of 27 C, the drawn bypass and the row
     set fitted [lmap key {c0_f c1_f v0_v v1_v} {dict get $varactor $key}]
     set drawn_bypass [expr {$area * $side ** 2 + 4 * $perimeter * $side}]
-    set curve [composite $fitted $units [dict get $predicted $nominal taps] $ohms $feed $drawn_bypass $cv_frequency [sweep_volts $cv_sweep]]
+    set curve [composite $fitted $units [dict get $predicted $nominal taps] $ohms $feed $drawn_bypass $cv_frequency [sweep_volts $cv_sweep] $row]
     lassign $curve curve_volts curve_block curve_bank
     set bank_well [expr {[tcl::mathop::+ {*}[dict get $predicted $nominal taps]] / double($count)}]
     if {[catch {ragbias::cv::figures {*}$curve} cv_figures]} {
@@ -540,6 +636,8 @@ proc ragbias::distributor::main {arguments} {
         strips_ohm [ragbias::record::numbers $ohms] \
         strips_um [ragbias::record::numbers $strips] \
         predicted [json::write array {*}$over_temps] \
+        row_cell [ragbias::record::text $row_cell] \
+        {*}[ragbias::record::figures [list row_rf_vss_f $rf_vss row_rf_well_f $rf_well]] \
         {*}[ragbias::record::figures [list cv_frequency_hz $cv_frequency bypass_drawn_f $drawn_bypass bank_well_v $bank_well \
             cv_width_ratio [dict get $cv_figures width_ratio] cv_slope_ratio [dict get $cv_figures slope_ratio] cv_dip [dict get $cv_figures dip]]] \
         cv [json::write object volts_v [ragbias::record::numbers $curve_volts] block_f [ragbias::record::numbers $curve_block] \
@@ -560,6 +658,11 @@ proc ragbias::distributor::main {arguments} {
         puts [format "  %-22s %s V, ladder %.3f uA, supply %.3f uA" "predicted at [format %g $temp] C" \
             [join [lmap tap [dict get $predicted $temp taps] {format %.4f $tap}] {, }] \
             [expr {[dict get $predicted $temp ladder] * 1e6}] [expr {[dict get $predicted $temp supply] * 1e6}]]
+    }
+    if {$row_cell ne ""} {
+        puts [format "  %-22s %.3f fF to vss and %.3f fF to its well on rf, a device" "row's cell" [expr {$rf_vss * 1e15}] [expr {$rf_well * 1e15}]]
+    } else {
+        puts [format "  %-22s %s" "row's cell" "none given, so rf carries the varactors alone"]
     }
     puts [format "  %-22s width %.3f, steepest slope %.3f of a bank at %.4f V, dip %.3f, at %g MHz" "predicted C-V" \
         [dict get $cv_figures width_ratio] [dict get $cv_figures slope_ratio] $bank_well [dict get $cv_figures dip] [expr {$cv_frequency / 1e6}]]

@@ -54,6 +54,7 @@ namespace eval ragbias {
                 {-ivaractor I {value 2.925u} A {ladder current for each varactor}}
                 {-units M {value 4} count {devices of the record's size in each varactor}}
                 {-unit WxL {value 5x0.5} um {device size of the varactor record}}
+                {-row CELL {computed {none, so that rf carries the varactors alone}} word {drawn cell (.mag) of one device of the varactor row, ports rf, well and vss, whose extracted capacitance joins each device}}
                 {-corner C {settings corner} word {process corner}}
                 {-keep 1 {value 0} word {1 keeps the run folders}}
             }
