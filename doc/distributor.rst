@@ -290,7 +290,34 @@ The start-up row is missed at 14 of the 28 points after extraction, every one of
      - 4.75 us, ss, 3.6 V, 125 C
      - 14 of 28
 
-Shortening the legs' wiring moved the figure by 0.1 us, so the slow settling belongs to the reference's PTAT loop, which the block shares with arm_bias. The row stays listed in signoff/pending with its figure.
+Shortening the legs' wiring moved the figure by 0.1 us, so the slow settling belongs to the reference's PTAT loop, which the block shares with arm_bias. Its slow pole is ``gp``. The node carries the gates of 26 PMOS units of 2/20 um, about 2.2 pF with the nine legs, and only the two diode-connected units of the PTAT branch drive it, about 2.8 uS, which puts the open-loop pole near 0.8 us. The core's positive loop gain of about 0.56 stretches it to about 1.9 us. Runs on copies of the schematic's deck at ss, 3.6 V and 125 C show it (``ngspice -b`` on the run folder of ``signoff sim signoff/varactor_bias.toml startup --schematic``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - change to the deck
+     - decay time constant
+     - PTAT voltage over final at the ramp's end
+     - start-up
+   * - none
+     - 1.98 us
+     - 5.35%
+     - 2.43 us
+   * - 1 pF more from ``gp`` to ``vdd``
+     - 2.77 us
+     - 9.04%
+     - 4.89 us
+   * - 1 pF more from ``gn`` to ``vss``
+     - 2.15 us
+     - 6.24%
+     - 2.50 us
+   * - 1 pF more from ``gc`` to ``vdd``
+     - 1.93 us
+     - 5.37%
+     - 2.74 us
+
+A 20 nA step out of ``gp`` at 3.6 V settles with 1.92 us in the loop and 0.79 us with ``gn`` held by a source, and it moves ``gp`` by 16.4 mV against 7.16 mV, a ratio of 2.29 that gives the loop gain of 0.56. The extraction puts 405 fF of wiring on ``gp`` (207 fF to ``vdd`` and 105 fF to ``gc``), and the schematic with those capacitances added gives 4.73 us at the worst point, within 0.05 us of the extracted block at 27 of the 28 points. The start-up node ``k`` is at 0.4 mV by 12 us and sets none of it. A faster ``gp`` pole needs more current or less gate area on ``gp`` in the reference's PTAT core, which arm_bias shares, and the row stays listed in signoff/pending with its figure until that is done.
 
 The composite C-V
 -----------------
