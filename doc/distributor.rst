@@ -97,7 +97,7 @@ mag/varactor_bias.tcl draws the distributor from its record and then assembles t
    * - feeds and bypasses
      - a column beside the spines: the four bypass MIMs of 22.22 um, 27 um apart, each with its feed to its left. The feed's upper pad sits level with the bypass's top plate, and metal2 lines take the well to its spine and its plate, the tap to its spine, and the lower plate to ``vss``.
    * - legs
-     - the 23 PMOS units in 8 rows of 3 in one n-well, ringed by an n-tap on ``vdd`` with tap bars between rows 2 and 3, 4 and 5, 6 and 7, above the bypasses. ``gp`` and ``gc`` alternate along the rows, and every track of the group runs left to its spine.
+     - the 23 PMOS units in 8 rows of 3 in one n-well, ringed by an n-tap on ``vdd`` with a tap bar after every second row, above the bypasses. ``gp`` and ``gc`` alternate along the rows, and every track of the group runs left to its spine.
    * - ladder
      - one row, right of the column, of a dummy, the four strips from ``vss`` up and a dummy, their tops in line, in a p+ ring on ``vss``. Neighbouring ends are strapped in metal1, and each tap is taken up or down to a metal2 line of its own that runs left over the column to its spine. The dummies are as long as the longest strip and tied to ``vss`` at both ends, and the schematic lists them.
    * - reference
@@ -107,7 +107,7 @@ mag/varactor_bias.tcl draws the distributor from its record and then assembles t
 
 The distributor is 94.2 x 221.4 um and the block 284.6 x 221.4 um. signoff gives 20931 um2 and 63118 um2 as their areas, against the stretch row's 30000 um2 for the block. The reference takes 22519 um2, and the ladder's 206 um strips set the block's height.
 
-``signoff run signoff/varactor_bias.toml`` passes drc, lvs, pex, lef and rebuilt on all seven cells, and ``make antenna`` finds no gate over its limit in the distributor or the block. The planted fault feed_unmarked places the first feed as a copy of the feed cell with its resistor layers swapped for plain poly and poly contacts, so that Magic extracts no resistor there, and LVS of the distributor fails on ``tap0`` and ``well0`` shorted.
+The script draws from any record of ``distributor size``: test distributor-8.1 draws three varactors of three units, with 17 legs in 6 rows, and Magic finds no DRC error. ``signoff run signoff/varactor_bias.toml`` passes drc, lvs, pex, lef and rebuilt on all seven cells, and ``make antenna`` finds no gate over its limit in the distributor or the block. The planted fault feed_unmarked places the first feed as a copy of the feed cell with its resistor layers swapped for plain poly and poly contacts, so that Magic extracts no resistor there, and LVS of the distributor fails on ``tap0`` and ``well0`` shorted.
 
 Benches
 -------

@@ -32,8 +32,8 @@ set layout_parameters [dict create \
     stub 0.50 \
     port_depth 0.50]
 
-# Nets of the distributor's spines, left to right
-set spine_nets {vdd vss gp gc tap0 tap1 tap2 tap3 well0 well1 well2 well3}
+# Nets of the distributor's spines, left to right, before the taps and wells of the record's varactors
+set spine_nets {vdd vss gp gc}
 
 # Block assembly, um
 set top_parameters [dict create \
@@ -154,7 +154,12 @@ proc distributor_draw {record parameters mos band group_ring mim spine_nets port
     set gates [leg_gates [dict get $record gp_units] [dict get $record gc_units]]
     set top_tap tap[expr {$count - 1}]
     set rows [leg_rows $gates $legs_per_row [dict get $record unit_w_um] [dict get $record unit_l_um] $top_tap]
-    lassign [mos_group_draw dist_legs p $rows vdd 1.0 0 {1 3 5} $mos $band $group_ring mag/varactor_bias.tcl] legs_size legs_tracks
+    # Run an n-tap bar after every second row, so that no p+ diffusion lies far from a tap
+    set bars {}
+    for {set row 1} {$row < [llength $rows] - 1} {incr row 2} {
+        lappend bars $row
+    }
+    lassign [mos_group_draw dist_legs p $rows vdd 1.0 0 $bars $mos $band $group_ring mag/varactor_bias.tcl] legs_size legs_tracks
     lassign $legs_size legs_w legs_h
 
     fresh_cell distributor
@@ -364,6 +369,12 @@ proc varactor_bias_draw {record top_parameters distributor_args reference_lines 
     dict with top_parameters {}
     set count [dict get $record varactors]
     set units [dict get $record units]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend spine_nets tap$index
+    }
+    for {set index 0} {$index < $count} {incr index} {
+        lappend spine_nets well$index
+    }
 
     # Lines between the cells, one height a net: the reference's nets, lowest on the right, then the wells
     set reference_ports [label_boxes reference.mag]

@@ -298,4 +298,22 @@ test distributor-7.8 {the row's cell of the block, extracted in the tool, agains
     list [expr {$block > 15e-15}] [expr {abs($tool / $block - 1) < 0.2}]
 } -result {1 1}
 
+# The layout drawn from a record of another size
+test distributor-8.1 {three varactors of three units each are drawn and assembled with no DRC error} -body {
+    lassign [ragbias_run $project [list distributor size -varactors 3 -device $hvt -center 1.3 -step 0.6 -units 3 \
+        -row build/mag/varactor_unit.mag]] code output
+    set cells [file join $project build mag]
+    foreach cell {reference ref_pmos ref_nmos} {
+        file copy -force [file join $root build mag $cell.mag] $cells
+    }
+    set env(MAG_OUT) $cells
+    set env(DISTRIBUTOR_RECORD) [file join $project build records distributor.json]
+    set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root mag varactor_bias.tcl] < /dev/null 2>@1} log
+    unset env(MAG_OUT) env(DISTRIBUTOR_RECORD)
+    list $code [regexp -line {^distributor: ladder of 3 strips and two dummies, 17 legs in 6 rows} $log] \
+        [regexp -line {^distributor: 0 DRC errors in Magic$} $log] [regexp -line {^varactor_bias: 0 DRC errors in Magic$} $log] \
+        [regexp -line {^Error} $log]
+} -result {0 1 1 1 0}
+
 cleanupTests
