@@ -485,7 +485,6 @@ proc varactor_bias_draw {record top_parameters distributor_args reference_lines 
             set half [expr {$rf_trunk / 2}]
             port_label rf $index metal2 [expr {$rf_x1 - $half}] [expr {$gate_y - $half}] [expr {$rf_x1 + $half}] [expr {$gate_y + $half}]
         } else {
-            lassign [dict get [label_boxes distributor.mag] $net] - - - - -
             set x [expr {$dist_x + [dict get $::spine_x $net]}]
             paint_box metal3 [expr {$x - 0.25}] [expr {$dist_h - 0.5}] [expr {$x + 0.25}] $dist_h
             port_label $net $index metal3 [expr {$x - 0.25}] [expr {$dist_h - 0.5}] [expr {$x + 0.25}] $dist_h

@@ -35,19 +35,19 @@ test cv-1.1 {the bench's table gives its voltages and both curves} -body {
 
 test cv-1.2 {an empty table fails} -body {
     user_error {ragbias::cv::read [file join $cases empty.data]}
-} -match glob -result {*/empty.data holds 0 points, fewer than 5}
+} -match glob -result {*/empty.data: no data rows}
 
 test cv-1.3 {a garbled value fails} -body {
     user_error {ragbias::cv::read [file join $cases garbled.data]}
-} -match glob -result {*/garbled.data:2: '9.13x-14' is not a finite number}
+} -match glob -result {*/garbled.data line 2: '9.13x-14' is not a finite number}
 
 test cv-1.4 {a truncated last row fails} -body {
     user_error {ragbias::cv::read [file join $cases truncated.data]}
-} -match glob -result {*/truncated.data:5 has 3 columns, not 4}
+} -match glob -result {*/truncated.data line 5 has 3 columns, not 4}
 
 test cv-1.5 {a sweep that does not rise fails} -body {
     user_error {ragbias::cv::read [file join $cases falling.data]}
-} -match glob -result {*/falling.data:3: the sweep does not rise at -0.28 V}
+} -match glob -result {*/falling.data: the sweep does not rise at -0.28 V}
 
 test cv-1.6 {a sweep of four points fails} -body {
     user_error {ragbias::cv::read [file join $cases few.data]}
@@ -55,7 +55,7 @@ test cv-1.6 {a sweep of four points fails} -body {
 
 test cv-1.7 {a negative capacitance fails} -body {
     user_error {ragbias::cv::read [file join $cases negative.data]}
-} -match glob -result {*/negative.data:3 gives a capacitance that is not positive}
+} -match glob -result {*/negative.data gives a capacitance that is not positive at -0.26 V}
 
 test cv-1.8 {a missing table fails} -body {
     user_error {ragbias::cv::read [file join $cases nothing.data]}
@@ -266,7 +266,7 @@ test cv-8.2 {the cv bench's script fails on a truncated table} -body {
     set folder [makeDirectory cv-truncated]
     file copy -force [file join $cases truncated.data] [file join $folder cv.data]
     post distributor_cv.tcl $folder
-} -match glob -result {1 {distributor_cv: */cv.data:5 has 3 columns, not 4*}}
+} -match glob -result {1 {distributor_cv: */cv.data line 5 has 3 columns, not 4*}}
 
 test cv-8.3 {the proof bench's script prints the taps' and the curve's errors of the extracted block against the record} -body {
     set folder [makeDirectory proof-run]

@@ -145,7 +145,7 @@ test tile-2.15 {a failed Magic run leaves the earlier array intact} -body {
     set handle [open $earlier]
     set kept [string trim [read $handle]]
     close $handle
-    list $code [string match {ragbias: tile: Magic did not draw diode_array*see build/runs/tile-diode_array-*/magic.log} [last_line $output]] $kept [file exists [file join $clean build netlist]]
+    list $code [string match {ragbias: tile: Magic did not finish build/runs/tile-diode_array-*/tile.tcl, see build/runs/tile-diode_array-*/tile.log} [last_line $output]] $kept [file exists [file join $clean build netlist]]
 } -result {1 1 earlier 0}
 
 test tile-2.16 {a Magic other than 8.3 fails in one line} -body {

@@ -16,45 +16,21 @@ namespace eval ragbias::cv {
 # Read the cv bench's table: a row a point, with the frequency, rf's voltage, the block's and the bank's capacitance
 proc ragbias::cv::read {path} {
     variable least_points
-    if {![file isfile $path]} {
-        ragbias::fail "$path: no such file"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    set volts {}
-    set block {}
-    set bank {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set tokens [regexp -all -inline {\S+} $line]
-        if {[llength $tokens] != 4} {
-            ragbias::fail "$path:$number has [llength $tokens] columns, not 4"
-        }
-        foreach token $tokens {
-            if {![ragbias::wave::is_number $token]} {
-                ragbias::fail "$path:$number: '$token' is not a finite number"
-            }
-        }
-        lassign [lmap token $tokens {expr {double($token)}}] frequency volt c_block c_bank
-        if {$c_block <= 0 || $c_bank <= 0} {
-            ragbias::fail "$path:$number gives a capacitance that is not positive"
-        }
-        if {[llength $volts] > 0 && $volt <= [lindex $volts end]} {
-            ragbias::fail "$path:$number: the sweep does not rise at $volt V"
-        }
-        lappend volts $volt
-        lappend block $c_block
-        lappend bank $c_bank
-    }
+    set table [ragbias::wave::read $path {volts block bank}]
+    set volts [dict get $table volts]
     if {[llength $volts] < $least_points} {
         ragbias::fail "$path holds [llength $volts] points, fewer than $least_points"
     }
-    return [dict create volts $volts block $block bank $bank]
+    foreach volt $volts c_block [dict get $table block] c_bank [dict get $table bank] {
+        if {$c_block <= 0 || $c_bank <= 0} {
+            ragbias::fail "$path gives a capacitance that is not positive at $volt V"
+        }
+        if {[info exists last] && $volt <= $last} {
+            ragbias::fail "$path: the sweep does not rise at $volt V"
+        }
+        set last $volt
+    }
+    return [dict create volts $volts block [dict get $table block] bank [dict get $table bank]]
 }
 
 # The 10% and 90% levels of a curve's swing, {low high}

@@ -1,5 +1,5 @@
 # ragbias distributor size
-foreach part {card spice record fit cv varactor} {
+foreach part {card spice record fit cv varactor mag} {
     source [file join $::ragbias::library $part.tcl]
 }
 
@@ -252,18 +252,11 @@ proc ragbias::distributor::row_load {command cell folder} {
     if {![file isfile $cell]} {
         ragbias::fail "$command: no row cell $cell, which make mag draws"
     }
-    if {[auto_execok magic] eq ""} {
-        ragbias::fail "$command: magic is not on PATH"
-    }
-    set magicrc [dict get [ragbias::pdk] magicrc]
     set folder [file normalize $folder]
     file delete -force $folder
-    file mkdir $folder
-    set name [file rootname [file tail $cell]]
-    set handle [open [file join $folder extract.tcl] w]
-    puts $handle [join [list \
+    ragbias::mag::run $command $folder extract [list \
         "addpath [file dirname [file normalize $cell]]" \
-        "load $name -silent" \
+        "load [file rootname [file tail $cell]] -silent" \
         "select top cell" \
         "extract path $folder" \
         "extract all" \
@@ -272,21 +265,7 @@ proc ragbias::distributor::row_load {command cell folder} {
         "ext2spice format ngspice" \
         "ext2spice -o row.spice" \
         "puts \"row_load: extracted\"" \
-        "quit -noprompt"] \n]
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc extract.tcl < /dev/null > extract.log 2>@1} message]
-    cd $here
-    set log ""
-    if {[file isfile [file join $folder extract.log]]} {
-        set handle [open [file join $folder extract.log]]
-        set log [read $handle]
-        close $handle
-    }
-    if {$status || ![regexp -line {^row_load: extracted$} $log]} {
-        ragbias::fail "$command: Magic did not extract $cell, see [file join $folder extract.log]"
-    }
+        "quit -noprompt"] "row_load: extracted"
     return [row_caps $command [file join $folder row.spice]]
 }
 

@@ -175,3 +175,32 @@ proc ragbias::mag::net_boxes {layout label} {
     }
     return $net
 }
+
+# Run a Magic batch script in a run folder with the kit's set-up; the script must print the marker line
+# when it has done its work. Gives the log's path.
+proc ragbias::mag::run {command folder name lines marker} {
+    if {[auto_execok magic] eq ""} {
+        ragbias::fail "$command: magic is not on PATH"
+    }
+    set magicrc [dict get [ragbias::pdk] magicrc]
+    file mkdir $folder
+    set handle [open [file join $folder $name.tcl] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc $name.tcl < /dev/null > $name.log 2>@1} message]
+    cd $here
+    set log [file join $folder $name.log]
+    set text ""
+    if {[file isfile $log]} {
+        set handle [open $log]
+        set text [::read $handle]
+        close $handle
+    }
+    if {$status || [lsearch -exact [split $text \n] $marker] < 0} {
+        ragbias::fail "$command: Magic did not finish [file join $folder $name.tcl], see $log"
+    }
+    return $log
+}
+

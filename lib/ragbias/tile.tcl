@@ -249,7 +249,7 @@ proc ragbias::tile::main {arguments} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         ragbias::fail "tile: array name '$name' is not a plain cell name"
     }
-    set pdk [ragbias::pdk]
+    ragbias::pdk
     set source [file join mag $leaf.mag]
     if {![file isfile $source]} {
         ragbias::fail "tile: unknown leaf $leaf (no $source)"
@@ -273,27 +273,20 @@ proc ragbias::tile::main {arguments} {
     magic_version
     set folder [file join build runs tile-$name-[pid]]
     file delete -force $folder
-    file mkdir $folder
-    set script [file join $folder tile.tcl]
-    set handle [open $script w]
-    puts $handle [list lappend auto_path [file dirname $ragbias::library]]
-    puts $handle {package require ragbias}
-    puts $handle [list source [file join $ragbias::library tile.tcl]]
-    puts $handle [list path search +[file normalize mag]]
-    puts $handle [list set plan $plan]
-    puts $handle [list set folder [file normalize $folder]]
-    puts $handle {if {[catch {ragbias::tile::draw $plan $folder} message]} {puts "tile failed: $message"} else {puts "tile drawn"}}
-    puts $handle {quit -noprompt}
-    close $handle
-    ragbias::say tile "drawing in Magic, log in $folder/magic.log"
-    set log [file join $folder magic.log]
-    set status [catch {exec magic -dnull -noconsole -rcfile [dict get $pdk magicrc] $script < /dev/null > $log 2>@1} message]
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
+    ragbias::say tile "drawing in Magic, log in $folder/tile.log"
+    ragbias::mag::run tile $folder tile [list \
+        [list lappend auto_path [file dirname $ragbias::library]] \
+        {package require ragbias} \
+        [list source [file join $ragbias::library tile.tcl]] \
+        [list path search +[file normalize mag]] \
+        [list set plan $plan] \
+        [list set folder [file normalize $folder]] \
+        {if {[catch {ragbias::tile::draw $plan $folder} message]} {puts "tile failed: $message"} else {puts "tile drawn"}} \
+        {quit -noprompt}] "tile drawn"
+    set log [file join $folder tile.log]
     set drawn [file join $folder $name.mag]
-    if {$status || ![string match "*tile drawn*" $text] || ![file isfile $drawn]} {
-        ragbias::fail "tile: Magic did not draw $name ($message), see $log"
+    if {![file isfile $drawn]} {
+        ragbias::fail "tile: Magic did not draw $name, see $log"
     }
 
     # Check what Magic wrote
